@@ -1,0 +1,40 @@
+# Noalay flow. `make` installs, builds every cell and prints one line per cell; `make test` checks.
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+export PDK_ROOT ?= /opt/pdk
+export OMP_NUM_THREADS := 1
+
+.PHONY: all install build lock primitives fdccii views test signoff datasheet clean
+
+all: install build
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -e .
+	touch $@
+
+install: $(VENV)/.installed
+
+build primitives: install
+	$(PY) -m noalay.build --out build
+
+# The specification's locked tables, copied unchanged; CI never runs this (signoff compares the lock).
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+# pytest, then every sign-off configuration, then the open items; fails when pytest or signoff fails.
+test: build
+	$(PY) -m pytest -q
+	@status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+signoff:
+	signoff run signoff/primitives.toml
+
+fdccii views datasheet:
+	@echo "make $@: not built yet (release 0.2; see signoff/pending)" >&2; exit 1
+
+clean:
+	rm -rf build

@@ -1,0 +1,220 @@
+"""Device templates drawn by the project: diffusion, poly, contacts, implants, wells and markers.
+
+No kit cell or PCell is used. Every template is a laygo2 UserDefinedTemplate whose generate()
+returns a VirtualInstance of Rect, Pin and Text objects in nm; the origin is the lower-left
+corner of the device's diffusion (MOS) or of the tap's diffusion (taps).
+
+MOS layout, bottom to top: source strap (met1), diffusion with nf gates between nf+1 contact
+columns (sources on even columns, drains on odd), gate bar (poly) with its contact strap (met1).
+Drains join on a met2 strap across the diffusion, so no wire crosses another on one layer.
+"""
+import numpy as np
+from laygo2.object.physical import Pin, Rect, Text, VirtualInstance
+from laygo2.object.template import UserDefinedTemplate
+
+from . import rules as r
+from .devices import DEVICES, check_mos
+
+GATE_BAR_GAP = 250     # diffusion top to gate bar: poly.4 asks 75; room for licon.14 and npc
+GATE_BAR_H = 2 * r.POLY_ENC_LICON + r.LICON
+SOURCE_STRAP_TOP = -200  # below the gate end caps (poly.8) and clear of the drain columns
+STRAP_H = r.MCON + 2 * r.M1_ENC_MCON_END
+COL_M1_W = r.VIA + 2 * r.M1_ENC_VIA  # contact-column met1, wide enough for the drain via
+LI_EXT = 85            # li past the contact stack: li.5 asks 80; 85 keeps li.6's area at W = 0.42
+
+
+def snap(v):
+    """Down to the 5 nm manufacturing grid."""
+    return int(v // r.GRID * r.GRID)
+
+
+class Drawing:
+    """Shapes of one template, collected as laygo2 objects."""
+
+    def __init__(self):
+        self.elements = {}
+        self.pins = {}
+
+    def rect(self, layer, x0, y0, x1, y1, purpose="drawing"):
+        if x1 <= x0 or y1 <= y0:
+            raise ValueError(f"empty {layer} rectangle ({x0}, {y0}, {x1}, {y1})")
+        name = f"{layer}_{purpose}_{len(self.elements)}"
+        self.elements[name] = Rect(xy=[[x0, y0], [x1, y1]], layer=[layer, purpose])
+        return (x0, y0, x1, y1)
+
+    def pin(self, net, layer, box):
+        """A port: the pin shape over the metal and a label at its centre (Magic reads both)."""
+        (x0, y0, x1, y1) = box
+        self.pins[net] = Pin(xy=[[x0, y0], [x1, y1]], layer=[layer, "pin"], netname=net)
+        self.elements[f"{net}_pin"] = self.pins[net]
+        xc, yc = snap((x0 + x1) // 2), snap((y0 + y1) // 2)
+        self.elements[f"{net}_label"] = Text(xy=[[xc, yc], [xc, yc]], layer=[layer, "label"], text=net)
+
+    def boxes(self, layer, purpose="drawing"):
+        return [tuple(int(v) for v in e.xy.flatten()) for e in self.elements.values()
+                if isinstance(e, Rect) and not isinstance(e, Pin) and list(e.layer) == [layer, purpose]]
+
+    def bbox(self):
+        xy = np.array([e.xy for e in self.elements.values() if isinstance(e, Rect)])
+        return np.array([[xy[:, 0, 0].min(), xy[:, 0, 1].min()], [xy[:, 1, 0].max(), xy[:, 1, 1].max()]])
+
+    def instance(self, cellname, params, name=None, transform="R0"):
+        bbox = self.bbox()
+        return VirtualInstance(name=name, libname="noalay", cellname=cellname, xy=np.array([0, 0]),
+                               native_elements=self.elements, shape=None, pitch=None,
+                               unit_size=bbox[1] - bbox[0], pins=self.pins, transform=transform, params=params)
+
+
+def contact_stack(length, cut, space, enclosure):
+    """(count, first offset) of cuts of size cut at pitch cut + space, centred in length."""
+    count = max(1, (length - 2 * enclosure + space) // (cut + space))
+    span = count * (cut + space) - space
+    if span + 2 * enclosure > length:
+        raise ValueError(f"no room for one {cut} nm cut in {length} nm")
+    return count, snap((length - span) / 2)
+
+
+def column_pitch(l_nm):
+    """Gate pitch of a row: gate, two contact-to-gate spaces (licon.11) and a contact."""
+    return l_nm + 2 * r.LICON_GATE_SP + r.LICON
+
+
+def draw_mos(device, w, l, nf=1):
+    """All shapes of one multi-finger transistor without its body tap."""
+    p = check_mos(device, w, l, nf)
+    W, L, nf = p["w_nm"], p["l_nm"], p["nf"]
+    dev = DEVICES[device]
+    d = Drawing()
+    P = column_pitch(L)
+    x_col = [r.DIFF_ENC_LICON_END + r.LICON // 2 + j * P for j in range(nf + 1)]
+    x_gate = [xc + r.LICON // 2 + r.LICON_GATE_SP for xc in x_col[:-1]]
+    diff_r = x_col[-1] + r.LICON // 2 + r.DIFF_ENC_LICON_END
+    d.rect("diff", 0, 0, diff_r, W)
+
+    # contact columns: licon, li, mcon, met1; drains also via to the met2 strap
+    n_ct, y_ct = contact_stack(W, r.LICON, r.LICON_SP, r.DIFF_ENC_LICON_END)
+    stack = n_ct * (r.LICON + r.LICON_SP) - r.LICON_SP
+    n_mc, y_mc = contact_stack(stack, r.MCON, r.MCON_SP, 0)
+    mstack = n_mc * (r.MCON + r.MCON_SP) - r.MCON_SP
+    h = r.LICON // 2
+    y_via = snap(W / 2) - r.VIA // 2
+    col_bot = min(y_ct + y_mc - r.M1_ENC_MCON_END, y_via - r.M1_ENC_VIA)
+    col_top = max(y_ct + y_mc + mstack + r.M1_ENC_MCON_END, y_via + r.VIA + r.M1_ENC_VIA)
+    strap_bot = SOURCE_STRAP_TOP - STRAP_H
+    for j, xc in enumerate(x_col):
+        for k in range(n_ct):
+            y = y_ct + k * (r.LICON + r.LICON_SP)
+            d.rect("licon1", xc - h, y, xc + h, y + r.LICON)
+        d.rect("li1", xc - h, y_ct - LI_EXT, xc + h, y_ct + stack + LI_EXT)
+        for k in range(n_mc):
+            y = y_ct + y_mc + k * (r.MCON + r.MCON_SP)
+            d.rect("mcon", xc - h, y, xc + h, y + r.MCON)
+        source = j % 2 == 0
+        d.rect("met1", xc - COL_M1_W // 2, strap_bot if source else col_bot, xc + COL_M1_W // 2, col_top)
+        if not source:
+            d.rect("via", xc - r.VIA // 2, y_via, xc + r.VIA // 2, y_via + r.VIA)
+    src, drn = x_col[0::2], x_col[1::2]
+    s_box = d.rect("met1", src[0] - COL_M1_W // 2, strap_bot, src[-1] + COL_M1_W // 2, SOURCE_STRAP_TOP)
+    e = r.VIA // 2 + r.M2_ENC_VIA
+    d_box = d.rect("met2", drn[0] - e, y_via - r.M2_ENC_VIA, drn[-1] + e, y_via + r.VIA + r.M2_ENC_VIA)
+
+    # gates, the gate bar above the diffusion, its contacts and strap
+    bar_bot = W + GATE_BAR_GAP
+    bar_top = bar_bot + GATE_BAR_H
+    for xg in x_gate:
+        d.rect("poly", xg, -r.POLY_EXT_DIFF, xg + L, bar_bot)
+    d.rect("poly", x_gate[0], bar_bot, x_gate[-1] + L, bar_top)
+    yb = bar_bot + GATE_BAR_H // 2
+    xgc = [xg + L // 2 for xg in x_gate]
+    for xc in xgc:
+        d.rect("licon1", xc - h, yb - h, xc + h, yb + h)
+        d.rect("mcon", xc - h, yb - h, xc + h, yb + h)
+    d.rect("li1", xgc[0] - h - LI_EXT, yb - h, xgc[-1] + h + LI_EXT, yb + h)
+    d.rect("npc", xgc[0] - h - r.NPC_ENC_LICON, yb - h - r.NPC_ENC_LICON,
+           xgc[-1] + h + r.NPC_ENC_LICON, yb + h + r.NPC_ENC_LICON)
+    g_ext = max(r.M1_ENC_MCON_END, 65)  # 65: a one-finger strap still meets m1.6's area
+    g_box = d.rect("met1", xgc[0] - h - g_ext, yb - h - r.M1_ENC_MCON_END,
+                   xgc[-1] + h + g_ext, yb + h + r.M1_ENC_MCON_END)
+
+    # implants and markers around the gates and the diffusion
+    sdm = "nsdm" if dev["polarity"] == "n" else "psdm"
+    e = r.SDM_ENC_DIFF
+    d.rect(sdm, -e, -e, diff_r + e, W + e)
+    e = r.LVTN_ENC_GATE
+    d.rect("lvtn", x_gate[0] - e, -e, x_gate[-1] + L + e, W + e)
+    if dev["thick_oxide"]:
+        e = r.HVNTM_ENC_DIFF
+        d.rect("hvntm", -e, -e, diff_r + e, W + e)
+        e = r.LVID_ENC_GATE
+        for xg in x_gate:
+            d.rect("areaid_lvid", xg - e, -e, xg + L + e, W + e)
+    for net, layer, box in (("D", "met2", d_box), ("G", "met1", g_box), ("S", "met1", s_box)):
+        d.pin(net, layer, box)
+    return d
+
+
+def draw_tap(kind, length, thick_oxide=False, net="B"):
+    """A contacted tap strip of a given diffusion length: kind 'p' (substrate) or 'n' (n-well)."""
+    if kind not in ("p", "n"):
+        raise ValueError(f"tap kind {kind!r}: 'p' or 'n'")
+    length = int(length)
+    d = Drawing()
+    height = r.LICON + 2 * r.DIFF_ENC_LICON_END
+    d.rect("tap", 0, 0, length, height)
+    n, x0 = contact_stack(length, r.LICON, r.LICON_SP, r.TAP_ENC_LICON_END)
+    h = r.LICON // 2
+    yc = height // 2
+    xs = [x0 + h + k * (r.LICON + r.LICON_SP) for k in range(n)]
+    for xc in xs:
+        d.rect("licon1", xc - h, yc - h, xc + h, yc + h)
+    d.rect("li1", xs[0] - h - LI_EXT, yc - h, xs[-1] + h + LI_EXT, yc + h)
+    m, xm = contact_stack(xs[-1] - xs[0] + r.LICON, r.MCON, r.MCON_SP, 0)
+    for k in range(m):
+        x = xs[0] - h + xm + k * (r.MCON + r.MCON_SP)
+        d.rect("mcon", x, yc - h, x + r.MCON, yc + h)
+    e = max(r.M1_ENC_MCON_END, 65)
+    box = d.rect("met1", xs[0] - h - e, yc - h - r.M1_ENC_MCON_END, xs[-1] + h + e, yc + h + r.M1_ENC_MCON_END)
+    e = r.SDM_ENC_DIFF
+    d.rect("psdm" if kind == "p" else "nsdm", -e, -e, length + e, height + e)
+    if kind == "n":
+        e = r.NWELL_ENC_NTAP
+        ex, ey = (max(e, snap((r.NWELL_W - size) / 2 + r.GRID - 1)) for size in (length, height))
+        d.rect("nwell", -ex, -ey, length + ex, height + ey)  # a lone strip's well still meets nwell.1
+    if thick_oxide:
+        e = r.HVI_MARGIN
+        d.rect("hvi", -e, -e, length + e, height + e)
+    d.pin(net, "met1", box)
+    return d
+
+
+def mos_template(device):
+    """laygo2 template of one transistor kind; params: w, l (um), nf."""
+    def shapes(params):
+        return draw_mos(device, params["w"], params["l"], params.get("nf", 1))
+
+    def generate(name=None, shape=None, pitch=None, transform="R0", params=None):
+        return shapes(params).instance(device, params, name=name, transform=transform)
+
+    return UserDefinedTemplate(name=device, bbox_func=lambda p: shapes(p).bbox(),
+                               pins_func=lambda p: shapes(p).pins, generate_func=generate)
+
+
+def tap_template(kind):
+    """laygo2 template of a tap strip; params: length (nm), thick_oxide, net."""
+    def shapes(params):
+        return draw_tap(kind, params["length"], params.get("thick_oxide", False), params.get("net", "B"))
+
+    def generate(name=None, shape=None, pitch=None, transform="R0", params=None):
+        return shapes(params).instance(f"{kind}tap", params, name=name, transform=transform)
+
+    return UserDefinedTemplate(name=f"{kind}tap", bbox_func=lambda p: shapes(p).bbox(),
+                               pins_func=lambda p: shapes(p).pins, generate_func=generate)
+
+
+TEMPLATES = {
+    "nfet_01v8_lvt": mos_template("nfet_01v8_lvt"),
+    "pfet_01v8_lvt": mos_template("pfet_01v8_lvt"),
+    "nfet_03v3_nvt": mos_template("nfet_03v3_nvt"),
+    "ptap": tap_template("p"),
+    "ntap": tap_template("n"),
+}

@@ -1,0 +1,5 @@
+* a MOS cell whose device line was cut short and left a stray fragment behind
+.subckt nfet_01v8_lvt_m D G S B
+XM1 D G S B sky130_fd_pr__nfet_01v8_lvt W=1.0 L=
+=0.5 m=4
+.ends nfet_01v8_lvt_m

@@ -1,0 +1,47 @@
+# Design review table
+
+The project's record of what the plan's reviews found and which test or run must
+show each point fixed. Limits are the specification's and do not move; a point
+that is not built yet also stands on signoff/pending with its reason.
+
+Release 0.2 steps, in the order of work of "Noalay architecture", section 8:
+1 hand analysis as code (`make hand`, doc/hand_analysis.md, 27 points);
+2 whole schematic netlist with X and Z common-mode feedback, bias reference and
+start-up, and benches/dc.sp, ac.sp, startup.sp on it at 27 points;
+3 trim DAC, calibration and 40-sample Monte Carlo on the schematic;
+4 layout, extraction, re-simulation; 5 views.
+
+## 1. Findings of "Design review of the plan"
+
+| # | finding | test or run that must show it fixed | state | built in |
+|---|---|---|---|---|
+| R1 | Uncascoded loads and DDT drains leave about 0.28 MOhm at e and f, so Gm R_ef is near 7 and both RX and gain rows fail. | `make hand`: doc/hand_analysis.md prints R_ef from simulated gds and Gm R_ef gm_out (>= 20 mS) at 27 points; benches/dc.sp (dc.gain) and benches/ac.sp (ac.rx12_ohm) on the schematic at 27 points | open: not built yet | 0.2 step 1 (hand), step 2 (benches) |
+| R2 | Without a mirror per half, a common X move feeds back positively through the tail-less DDT and can latch X at a rail; Vcmirror must have a single owner. | benches/ac.sp X common-mode loop .ac at 27 points (gain and phase printed); benches/startup.sp from X = 0 and from X = VDD at 27 points; `make hand` prints Ve - Vf | open: not built yet | 0.2 step 1 (Ve - Vf), step 2 |
+| R3 | The followers' body effect lifts Vs above VB, and a free native VGS swings about 3 x over corners and may change sign, taking Gm with it. | `make hand`: doc/hand_analysis.md prints Vs, Gm and the M5-M8 overdrive at +-100 mV at 27 points | open: not built yet | 0.2 step 1 |
+| R4 | The offset budget left out its two largest terms, the load mirrors and the near-minimum natives, so about half the samples fall outside the trim range. | `make hand` prints offset sigma per matched group with the kit's slopes; 40-sample Monte Carlo on the schematic (`python3 -m noalay.fdccii.calibrate`, trim.offset_raw_mv) with its worst sample inside -38..+36 mV | open: not built yet | 0.2 step 1, step 3 |
+| R5 | A beta-multiplier reference grows 1.5 to 2 x at 85 C, taking the supply current past 300 uA. | `make hand` prints supply current at 27 points; dc.idd_ua from benches/dc.sp at 27 points | open: not built yet | 0.2 step 1 (reference chosen), step 2 |
+| R6 | One Miller capacitor cannot hold 15 MHz and 1 dB peaking across a 3 x Gm spread once C_ef (~0.2 pF) is counted. | benches/ac.sp on the schematic at 27 points: ac.f3db_mhz (worst at ss 85 C) and ac.peak_db (worst at ff -20 C, 1.6 V) | open: not built yet | 0.2 step 2 |
+| R7 | settle_us judged against the run's own end, and an offset read from a latched .op, both pass a dead part. | benches/startup.sp case from a latched start; tests/test_calibrate.py dead .op case (must exit non-zero); the no_startup [[fault]] | open: not built yet | 0.2 step 2 (startup, no_startup), step 3 (calibrate) |
+| R8 | The drop_dummy and sign-flip faults were judged by references their own patches could move. | tests/faults/drop_dummy.patch with its pytest (GDS changes; dummy count from the check's fixed rule); tests/faults/calibration_sign_flip.patch with its pytest (chosen code changes); both [[fault]] entries | open: not built yet | drop_dummy: release 0.1 (geometry checks and their faults); sign flip: 0.2 step 3 |
+| R9 | The CI estimate assumed concurrency and transient times nobody had measured. | `taskset -c 0,1` timing of a whole `signoff run` (.ci/run), written into doc/ci_budget.md with its command | open | first bench (release 0.1, benches/mirror.sp), then 0.2 step 2 and each release |
+
+## 2. Second review of the plan
+
+This section enters the five cases of issue 8 (the issue asked for an .rst review file; the project's review table is this one).
+
+Runs: decks in tests/cases/review/, each started as
+`cd tests/cases/review && OMP_NUM_THREADS=1 ngspice -b DECK` (ngspice 45,
+sky130.lib.spice; one session per deck; mismatch by the tt_mm section, which
+sets MC_MM_SWITCH=1, with `setseed 1..40` and `reset` per sample). The kit's
+per-device VT matching constants, read in its continuous model library: pfet_01v8_lvt
+10.89, nfet_01v8_lvt 5.456, native 6.0 mV um (a pair's difference is sqrt(2) x).
+Only delvto carries mismatch in these models, so sigma VGS at a fixed current is
+sigma VT. Nothing of the conveyor exists, so no case is shown on the block.
+
+| # | case | run | figures | verdict | resolution | rule put on the part that will be built |
+|---|---|---|---|---|---|---|
+| 1 | Mismatch alone takes IZ/IX and VX12/VY12 past their limits, and no check looks before layout. | case1_mismatch.sp (tt_mm, 27 C, 1.5 V, seeds 1..40) | pfet_01v8_lvt 40/0.5 diode at 100 uA and its copy at equal VSD: sigma(IZ/IX) 2.66 %, worst \|IZ/IX - 1\| 6.56 %, 18 of 40 samples over 2 %; gm/ID 8.50 /V. nfet_01v8_lvt 10/2.5 (25 um2): sigma VT 1.13 mV (sigma VGS 1.12 mV). By hand from that: DDT gain sigma sqrt(8) x 1.13 mV / (2 x 0.15 V) = 1.07 % in a 3 % window; IZ/IX by hand 8.5 x sqrt(2) x 10.89 mV / sqrt(20) = 2.9 % | holds for the plan (worse than the case's 2.2 %: the copy is a pair and the kit's slope is 10.89) | not built yet | The 40-sample schematic Monte Carlo (0.2 step 3) also prints dc.gain and dc.iz_error_pct per sample, judged against 0.98..1.01 and 2 % before any layout (the specification judges those rows on the nominal part; this check is the project's own). Output devices and Z copies sized for sigma(IZ/IX) <= 0.6 %: about 480 um2 per pMOS at gm/ID 8.5 (an nMOS at the same gm/ID needs a quarter, 5.456 mV um). M1-M8 and the bias-pair shifts sized so the gain sigma over all of them is <= 0.5 %: M1-M8 alone need about 105 um2 each at Vs = 0.15 V, and the shifts add to the same sum. The hand analysis redoes C_ef, Miller and bandwidth budgets with those areas. |
+| 2 | After an overload X can stay at VDD, and no bench starts there. | case2_overload_current.sp (ss, -20 C, one nfet_01v8_lvt 5/5, VDS 0.7 V) | VT 0.50 V; M3 current at VGS = 1.4 V is 7.7 x its value at VT + 0.3 V; one DDT half (I1 + I4 + I5 + I7, Vs = 0.15 V) asks 5.7 x, i.e. 42.7 uA where the plan has 7.5 uA. The latch itself needs the block and was not run. | holds for the plan (the premise: a few uA of X feedback cannot absorb ~35 uA of excess per half) | not built yet | benches/startup.sp, at all 27 points: after the ramp and settling, forces X1 and X2 to VDD, releases them, then to 0 and releases; settle_us is printed as 20 unless X and Z both come back within 10 mV of their final values; the recovery time is printed under a name of its own. The X common-mode feedback current is sized against the DDT's excess with X at VDD (42.7 uA per half at ss -20 C here) or the bench shows recovery with less. The longer .tran is timed against R9's budget. |
+| 3 | Matching the loads to 0.3 % puts the mirror pole near 4 MHz, inside a 15 MHz loop. | case3_mirror_pole.sp (tt, 27 C, 1.5 V): M19 diode + M18 copy, pfet_01v8_lvt 27/6.7 (181 um2) at 7.5 uA, f at AC ground | overdrive 0.300 V, gm 52.3 uS, cgg(M18) + cgg(M19) 1.86 pF; gm/(2 pi C) 4.48 MHz; .ac mirror pole 5.52 MHz (the diode's own Cgd does not load its node); with 13.3 kOhm degeneration (0.1 V) 4.63 MHz. Trim units' gates not yet counted. By hand from that run: a pair at 181 um2 gives sigma 1.14 mV, i.e. 0.80 % current mismatch undegenerated and 0.47 % degenerated, so 0.3 % needs ~450 um2 per device | holds for the plan (the pole sits below 15 MHz; 0.3 % is not even reached at 181 um2) | not built yet | The hand analysis (0.2 step 1) puts the mirror pole, trim units' gates included, into the differential and X common-mode loop budgets at ss 85 C and ff -20 C 1.6 V. The load mismatch is a sizing outcome of both budgets, not a fixed 0.3 %: at ~1 % (~40 um2 per device, pole ~21 MHz scaled from this run) the load term is 5 to 7 mV of offset sigma and the RSS of all groups must still be <= 10 mV inside the -38..+36 mV trim range; the hand analysis prints both. |
+| 4 | Printing the step furthest from 1 can hide a step above 1.01, since 0.98..1.01 is not centred on 1. | by hand | steps 1.012 (+200 mV) and 0.985 (-200 mV): \|g - 1\| is 0.012 and 0.015, so that rule prints 0.985 (0.005 inside 0.98) and passes, while 1.012 is 0.002 over 1.01. \|g - 0.995\| is 0.017 and 0.010 and picks 1.012, which fails; margins to the nearer limit are -0.002 and +0.005 | holds for the plan (the plan's "worst step" is not defined) | not built yet | benches/dc.sp prints the gain of every 25 mV step of both signs under dc.gain (16 values per point), so each is judged against both limits and no selection rule exists; `signoff help spec`, read on this machine, says each value printed under a name is judged. The worst step is among those printed, as the row's words ask. The same for dc.iz_error_pct: both Z outputs at +100 and -100 uA, four values. |
+| 5 | Start-up is judged against the block's own VCM, which may still be moving; the supply-current check has no tolerance. | by hand | a 164 mV VCM step with 20 us time constant reaches 10 mV at 56 us; in the plan's 12 us run it is still 90 mV off at the end, yet \|V(t) - V(12 us)\| <= 10 mV from 9.9 us, so settle_us meets 10 us and X tracking VCM passes the end-state check | holds for the plan | not built yet | benches/startup.sp takes the final X and Z common modes and the supply current from a .op at full supply of the same netlist and point, checks them against the hand analysis's VCM (within 20 mV) and supply current (within 20 %, the calibration's tolerances in "Noalay architecture", section 2.6), and measures the 10 mV band around those .op values; a miss of either check prints settle_us = 20. |
