@@ -9,8 +9,9 @@ for lib in combined ngspice; do
     w=${wl%/*} l=${wl#*/}
     sed "s|@W@|$w|g; s|@L@|$l|g; s|@LIB@|$PDK_ROOT/sky130A/libs.tech/$lib/sky130.lib.spice|g" \
       "$here/native_bin.sp" > "$work/t.sp"
-    out=$(cd "$work" && OMP_NUM_THREADS=1 ngspice -b t.sp 2>&1)
-    if grep -q "i(vd) =" <<<"$out"; then r=runs
+    status=0
+    out=$(cd "$work" && OMP_NUM_THREADS=1 ngspice -b t.sp 2>&1) || status=$?  # ngspice exits 1 on a missing model
+    if [ $status -eq 0 ] && grep -q "i(vd) =" <<<"$out"; then r=runs
     elif grep -q "could not find a valid modelname" <<<"$out"; then r="no model"
     else echo "$lib $w $l: unreadable ngspice output" >&2; exit 1; fi
     echo "$lib $w $l: $r"

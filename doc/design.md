@@ -88,4 +88,17 @@ transistor cells, sizes within 1 %. The tap cells' lvs is open (finding 3). Gate
 Native bins run (finding 1), `PDK_ROOT=/opt/pdk tests/cases/models/native_bins.sh`,
 2026-12-23:
 
-NATIVE_BINS_TABLE
+| W (um) | L (um) | continuous (libs.tech/combined) | discrete (libs.tech/ngspice) |
+|---|---|---|---|
+| 0.42 | 0.5 | runs | runs |
+| 0.43 | 0.5 | runs | no model |
+| 0.42 | 0.55 | runs | no model |
+| 1 | 0.6 | runs | runs |
+| 1 | 0.7 | runs | no model |
+| 2 | 0.5 | runs | no model |
+| 10 | 0.5 | runs | runs |
+| 10 | 0.6 | runs | no model |
+| 0.42 | 0.8 | runs | runs |
+| 4 | 0.8 | runs | no model |
+
+'no model' is ngspice's 'could not find a valid modelname'.

@@ -23,7 +23,7 @@ start-up, and benches/dc.sp, ac.sp, startup.sp on it at 27 points;
 | R6 | One Miller capacitor cannot hold 15 MHz and 1 dB peaking across a 3 x Gm spread once C_ef (~0.2 pF) is counted. | benches/ac.sp on the schematic at 27 points: ac.f3db_mhz (worst at ss 85 C) and ac.peak_db (worst at ff -20 C, 1.6 V) | open: not built yet | 0.2 step 2 |
 | R7 | settle_us judged against the run's own end, and an offset read from a latched .op, both pass a dead part. | benches/startup.sp case from a latched start; tests/test_calibrate.py dead .op case (must exit non-zero); the no_startup [[fault]] | open: not built yet | 0.2 step 2 (startup, no_startup), step 3 (calibrate) |
 | R8 | The drop_dummy and sign-flip faults were judged by references their own patches could move. | tests/faults/drop_dummy.patch with its pytest (GDS changes; dummy count from the check's fixed rule); tests/faults/calibration_sign_flip.patch with its pytest (chosen code changes); both [[fault]] entries | open: not built yet | drop_dummy: release 0.1 (geometry checks and their faults); sign flip: 0.2 step 3 |
-| R9 | The CI estimate rested on concurrency and transient times that had not been measured. | `taskset -c 0,1` timing of a whole `signoff run` (.ci/run), written into doc/ci_budget.md with its command | open | first bench (release 0.1, benches/mirror.sp), then 0.2 step 2 and each release |
+| R9 | The CI estimate rested on concurrency and transient times that had not been measured. | `taskset -c 0,1` timing of a whole `signoff run` (.ci/run), written into doc/ci_budget.md with its command | open: timed at the first landing, f8b10f9: 46.5 s on 2 cores, 40.9 s on 8 (doc/ci_budget.md); no bench runs yet, so the bench estimate is not measured | first bench (release 0.1, benches/mirror.sp), then 0.2 step 2 and each release |
 
 ## 2. Second review of the plan
 

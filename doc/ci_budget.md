@@ -1,0 +1,17 @@
+# CI budget
+
+The limit: `.ci/run` ends within 60 minutes on 2 cores. Each figure is a whole `bash .ci/run`
+(install into a new .venv, build, pytest, `signoff run signoff/primitives.toml`, print
+signoff/pending) on a clean clone of main with a copy of the shared folder beside it, timed by
+`/usr/bin/time`.
+
+| date | commit | command | cores | wall time | what ran |
+|---|---|---|---|---|---|
+| 2026-12-23 | 9640734 | `taskset -c 0,1 bash .ci/run` | 2 | 43 s | 15 cells; 105 pytest cases; drc, lvs, pex of 15 cells; no bench yet |
+| 2026-12-23 | f8b10f9 | `taskset -c 0,1 bash .ci/run` | 2 | 46.5 s | as above |
+| 2026-12-23 | f8b10f9 | `bash .ci/run` | 8 | 40.9 s | as above |
+
+Of the 46.5 s on f8b10f9, pytest took 6 s and the sign-off checks printed drc 8 s, pex 7 s and
+lvs 4 s (they run side by side); the rest is the install into the new .venv and the build. No ngspice bench runs yet, so the
+plan's estimate for the benches (section 7 of "Noalay architecture") is not measured by these
+figures; the next timing is due with the first bench (benches/mirror.sp).
