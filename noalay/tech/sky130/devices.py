@@ -6,11 +6,10 @@ the lvt devices from the continuous library, the native device from its discrete
 import functools
 import math
 import numbers
-import os
 import re
 from pathlib import Path
 
-from .layers import KitError
+from .layers import KitError, kit_file
 
 DEVICES = {
     "nfet_01v8_lvt": dict(subckt="sky130_fd_pr__nfet_01v8_lvt", polarity="n", thick_oxide=False),
@@ -30,15 +29,6 @@ LIMIT_WORDS = ("lmin", "lmax", "wmin", "wmax")
 
 class DeviceRuleError(ValueError):
     """A device size the kit cannot model or the project does not allow."""
-
-
-def kit_file(parts, kit="sky130"):
-    if kit != "sky130":
-        raise KitError(f"kit {kit!r}: only sky130 (sky130A under PDK_ROOT) is supported")
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise KitError("PDK_ROOT is not set: device size limits are read from the kit's model files")
-    return Path(root, *parts)
 
 
 def read_text(path):

@@ -31,13 +31,18 @@ class KitError(RuntimeError):
     """The kit's files are missing or do not say what the layer map needs."""
 
 
-def tech_file(kit="sky130"):
+def kit_file(parts, kit="sky130"):
+    """A file of the kit under PDK_ROOT; the one place that knows the kit and where it lies."""
     if kit != "sky130":
         raise KitError(f"kit {kit!r}: only sky130 (sky130A under PDK_ROOT) is supported")
     root = os.environ.get("PDK_ROOT")
     if not root:
-        raise KitError("PDK_ROOT is not set: the layer map is read from the kit's Magic technology file")
-    return Path(root, "sky130A", "libs.tech", "magic", "sky130A.tech")
+        raise KitError("PDK_ROOT is not set: layers and device limits are read from the kit's files")
+    return Path(root, *parts)
+
+
+def tech_file(kit="sky130"):
+    return kit_file(("sky130A", "libs.tech", "magic", "sky130A.tech"), kit)
 
 
 def parse_calma(text):

@@ -4,6 +4,7 @@
 set -euo pipefail
 here=$(cd "$(dirname "$0")" && pwd)
 work=$(mktemp -d)
+trap 'rm -rf "$work"' EXIT
 for lib in combined ngspice; do
   for wl in 0.42/0.5 0.43/0.5 0.42/0.55 1/0.6 1/0.7 2/0.5 10/0.5 10/0.6 0.42/0.8 4/0.8; do
     w=${wl%/*} l=${wl#*/}
