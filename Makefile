@@ -5,7 +5,7 @@ PY := $(VENV)/bin/python
 export PDK_ROOT ?= /opt/pdk
 export OMP_NUM_THREADS := 1
 
-.PHONY: all install build lock primitives fdccii views test signoff datasheet clean
+.PHONY: all install build lock primitives fdccii views test signoff datasheet random-sizes clean
 
 all: install build
 
@@ -32,6 +32,12 @@ test: build
 
 signoff:
 	signoff run signoff/primitives.toml
+
+# Random transistor sizes through drc and lvs, a score for review: make random-sizes SEED=N
+random-sizes: install
+	@test -n "$(SEED)" || { echo "make random-sizes: give SEED=N" >&2; exit 2; }
+	$(PY) -m noalay.random_cells --seed $(SEED) --out build
+	signoff run build/random_$(SEED).toml --only drc,lvs
 
 fdccii views datasheet:
 	@echo "make $@: not built yet (release 0.2; see signoff/pending)" >&2; exit 1

@@ -1,4 +1,4 @@
-"""The written GDS holds the devices its SPICE names: gate area and gate count, read back from the files."""
+"""GDS against SPICE: gate area and gate count read back from the files"""
 import re
 from pathlib import Path
 
@@ -6,6 +6,7 @@ import klayout.db as db
 import pytest
 
 import noalay.build
+from noalay.primitives.mos import segments
 from noalay.tech.sky130.layers import gds_layer
 
 CASES = Path(__file__).parent / "cases" / "spice"
@@ -19,7 +20,7 @@ class SpiceReadError(ValueError):
 
 
 def spice_devices(path):
-    """Sum of m over the X lines that call a sky130_fd_pr model; raises on any line it cannot read."""
+    """[(W, L, m)] of the X lines that call a sky130_fd_pr model; raises on any line it cannot read."""
     logical = []
     for number, raw in enumerate(Path(path).read_text().splitlines(), 1):
         if raw.startswith("+"):
@@ -28,7 +29,7 @@ def spice_devices(path):
             logical[-1] = (logical[-1][0], logical[-1][1] + " " + raw[1:])
         else:
             logical.append((number, raw))
-    devices, subckt, seen = 0, None, 0
+    devices, subckt, seen = [], None, 0
     for number, line in logical:
         where = f"{path}:{number}: {line.strip()!r}"
         words = line.split()
@@ -56,7 +57,7 @@ def spice_devices(path):
                         raise ValueError
                 except (KeyError, ValueError):
                     raise SpiceReadError(f"{where}: a {MODEL} device with no readable {key.upper()}") from None
-            devices += int(values["m"])
+            devices.append((float(values["w"]), float(values["l"]), int(values["m"])))
         else:
             raise SpiceReadError(f"{where}: cannot be read")
     if subckt is not None or seen != 1:
@@ -95,6 +96,10 @@ def built(tmp_path_factory):
     ("nfet_03v3_nvt_s", 0.42 * 0.5 * 1),    # 0.21
     ("nfet_03v3_nvt_m", 1.0 * 0.6 * 4),     # 2.4
     ("nfet_03v3_nvt_l", 0.42 * 0.8 * 16),   # 5.376
+    ("nfet_01v8_lvt_odd", 3.66 * 1.835 * 6),  # 40.2966
+    ("pfet_01v8_lvt_odd", 0.65 * 3.655 * 5),  # 11.87875
+    ("nfet_01v8_lvt_wide", 21.9 * 0.475 * 10),  # 104.025
+    ("pfet_01v8_lvt_wide", 58.07 * 1.405 * 2),  # 163.1767
 ])
 def test_gate_area_is_w_times_l_times_fingers(built, cell, hand_um2):
     region, dbu = gates(built / "gds" / f"{cell}.gds", cell)
@@ -105,9 +110,27 @@ def test_gate_area_is_w_times_l_times_fingers(built, cell, hand_um2):
 @pytest.mark.parametrize("cell", CELLS)
 def test_spice_devices_equal_gds_gates(built, cell):
     devices = spice_devices(built / "spice" / f"{cell}.spice")
-    region, _ = gates(built / "gds" / f"{cell}.gds", cell)
-    assert devices == region.count(), f"{cell}: SPICE {devices} devices, GDS {region.count()} gates"
-    assert devices > 0 or cell.startswith(("ptap", "ntap"))
+    region, dbu = gates(built / "gds" / f"{cell}.gds", cell)
+    assert devices, f"{cell}: no device; a cell without one cannot be judged by the sign-off LVS"
+
+    # count each finger once per row it is split into
+    expect = sum(m * len(segments(round(w * 1000))) for w, l, m in devices)
+    assert region.count() == expect, f"{cell}: SPICE gives {expect} gates, GDS {region.count()}"
+    spice_um2 = sum(w * l * m for w, l, m in devices)
+    assert region.area() * dbu * dbu == pytest.approx(spice_um2, rel=1e-6)
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_every_vertex_on_the_manufacturing_grid(built, cell):
+    layout = db.Layout()
+    layout.read(str(built / "gds" / f"{cell}.gds"))
+    grid = round(0.005 / layout.dbu)
+    off = [(layout.get_info(li).layer, layout.get_info(li).datatype, p.x * layout.dbu, p.y * layout.dbu)
+           for li in layout.layer_indexes()
+           for shape in layout.top_cells()[0].shapes(li).each()
+           for p in (shape.polygon.each_point_hull() if shape.is_box() or shape.is_polygon() else [shape.text_pos])
+           if p.x % grid or p.y % grid]
+    assert not off, f"{cell}: {len(off)} vertices off the 5 nm grid, first {off[:3]}"
 
 
 @pytest.mark.parametrize("case", ["mos_no_m.spice", "mos_cut_line.spice"])
@@ -136,4 +159,4 @@ def test_spice_just_past_a_limit_fails(tmp_path, body):
 def test_spice_continuation_line_is_read(tmp_path):
     path = tmp_path / "c.spice"
     path.write_text(".subckt c D G S B\nXM1 D G S B sky130_fd_pr__nfet_01v8_lvt\n+ W=1 L=0.5 m=3\n.ends c\n")
-    assert spice_devices(path) == 3
+    assert spice_devices(path) == [(1.0, 0.5, 3)]

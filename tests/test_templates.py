@@ -9,7 +9,8 @@ from noalay.export import gds
 from noalay.tech.sky130 import rules as r
 from noalay.tech.sky130.devices import DeviceRuleError
 from noalay.tech.sky130.grids import TRACKS, placement_grid
-from noalay.tech.sky130.templates import column_pitch, draw_mos, draw_tap
+from noalay.primitives.tap import tap
+from noalay.tech.sky130.templates import Drawing, column_pitch, draw_mos, draw_tap
 
 
 def test_gate_pitch_by_hand():
@@ -73,3 +74,37 @@ def test_writer_mirrors_about_the_origin(tmp_path):
 def test_build_refuses_an_unknown_cell(tmp_path, capsys):
     assert build.main(["--out", str(tmp_path), "nokit_cell"]) == 2
     assert "unknown cell" in capsys.readouterr().err
+
+
+def test_drawing_refuses_a_rectangle_off_the_grid():
+    d = Drawing()
+    d.rect("met1", 0, 0, 140, 300)
+    with pytest.raises(ValueError, match="off the 5 nm grid"):
+        d.rect("met1", 0, 0, 142, 300)  # 2 nm past a grid line
+    with pytest.raises(ValueError, match="off the 5 nm grid"):
+        d.rect("met1", 0, 0.5, 140, 300)
+
+
+def test_gate_contact_of_an_odd_length_by_hand():
+    d = draw_mos("nfet_01v8_lvt", 3.66, 1.835, 6)
+    # first gate at 60 + 85 + 85 + 60 = 290 nm; 1835 / 2 = 917.5 snaps down to 915: centre 1205
+    gate_contacts = sorted(b for b in d.boxes("licon1") if b[1] > 3660)
+    assert gate_contacts[0][:1] + gate_contacts[0][2:3] == (1205 - 85, 1205 + 85)
+    assert len(gate_contacts) == 6
+
+
+# odd multiples of 5 nm in L and W, at the ends of the accepted range and between
+@pytest.mark.parametrize("device", ["nfet_01v8_lvt", "pfet_01v8_lvt"])
+@pytest.mark.parametrize("w, l", [(0.42, 0.355), (0.425, 0.35), (0.425, 20.195), (3.665, 1.835),
+                                  (1009.995, 0.365), (0.655, 3.655)])
+@pytest.mark.parametrize("nf", [1, 2, 5])
+def test_accepted_sizes_draw_on_the_grid(device, w, l, nf):
+    d = draw_mos(device, w, l, nf)
+    assert len(d.boxes("poly")) == nf + 1
+
+
+def test_lone_tap_strip_draws():
+    dsn = tap("strip", "n", 1.43, "VNW")
+    shapes = [e for inst in dsn.virtual_instances.values() for e in inst.native_elements.values()]
+    assert ("nwell", "drawing") in {tuple(e.layer) for e in shapes}
+    assert [e.netname for e in shapes if list(e.layer) == ["met1", "pin"]] == ["VNW"]

@@ -1,18 +1,18 @@
-"""One transistor with its body tap: the mos primitive (n lvt, p lvt, native).
-
-Rows on the placement grid, bottom to top: the body tap, then the device. A p device sits in
-one n-well with its n-tap; a native device sits, with its tap, inside one thick-oxide marker.
-"""
+"""Transistor with its body taps"""
 from laygo2.object.database import Design
 from laygo2.object.physical import Rect
 
 from noalay.tech.sky130 import rules as r
-from noalay.tech.sky130.devices import DEVICES
+from noalay.tech.sky130.devices import DEVICES, check_mos
 from noalay.tech.sky130.grids import placement_grid
-from noalay.tech.sky130.templates import STRAP_H, SOURCE_STRAP_TOP, TEMPLATES, column_pitch, draw_tap
+from noalay.tech.sky130.templates import GATE_BAR_GAP, GATE_BAR_H, STRAP_H, SOURCE_STRAP_TOP, TEMPLATES, \
+    column_pitch, draw_mos
 
-TAP_STRAP_SP = 265  # tap met1 below the source strap: m1.2 asks 140
+TAP_STRAP_SP = 265  # tap met1 below the source strap, and above the gate strap: m1.2 asks 140
 TAP_H = r.LICON + 2 * r.DIFF_ENC_LICON_END
+RAIL_W = r.VIA + 2 * r.M2_ENC_VIA  # met2 rails joining the segments' sources and gates
+RAIL_M3_W = r.VIA2 + 2 * r.M3_ENC_VIA2  # met3 rail joining the drains
+SEGMENT_W_MAX = 25000  # a segment between two tap rows; LU.2 and LU.3 allow about 28 um
 
 
 def tap_row_height():
@@ -20,23 +20,77 @@ def tap_row_height():
     return -(SOURCE_STRAP_TOP - STRAP_H - TAP_STRAP_SP - TAP_H)
 
 
+def top_tap_gap():
+    """Device diffusion top to the bottom of the tap row above it."""
+    return GATE_BAR_GAP + GATE_BAR_H // 2 + r.LICON // 2 + r.M1_ENC_MCON_END + TAP_STRAP_SP
+
+
+def tapped_below_only(w_nm):
+    """One tap row below reaches the whole finger, with 1 um to spare."""
+    return w_nm + tap_row_height() - TAP_H <= r.TAP_REACH - 1000
+
+
+def segments(w_nm):
+    """Widths of the rows one finger is split into, each within reach of a tap row.
+
+    Past the reach of one tap row below, rows of at most SEGMENT_W_MAX with tap rows below and
+    above, widths equal to within one grid step.
+    """
+    if tapped_below_only(w_nm):
+        return [w_nm]
+    count = -(-w_nm // SEGMENT_W_MAX)
+    base, extra = divmod(w_nm // r.GRID, count)
+    return [(base + (i < extra)) * r.GRID for i in range(count)]
+
+
 def mos(cell, device, w, l, nf=1):
-    """A laygo2 Design of one transistor with its tap; ports D G S B."""
+    """A laygo2 Design of one transistor and its body taps; ports D G S B.
+
+    A wide finger is drawn as rows of segments in parallel, a tap row between every two, and
+    joined by rails: sources on met2 over the first contact column, gates on met2 right of the
+    diffusion, drains on met3 over the first drain column. Ports sit on the bottom row.
+    """
     dev = DEVICES[device]
+    size = check_mos(device, w, l, nf)
+    widths = segments(size["w_nm"])
+    tapped_above = not tapped_below_only(size["w_nm"])
     dsn = Design(name=cell, libname="noalay")
-    mos_inst = TEMPLATES[device].generate(name="MM1", params={"w": w, "l": l, "nf": nf})
-    width = int(mos_inst.unit_size[0])
-    (_, _, diff_r, w_dev), = _boxes(mos_inst, "diff")
+
+    # draw the segments and their taps
+    rows = [draw_mos(device, wi / 1000, l, nf, ports=(i == 0)) for i, wi in enumerate(widths)]
+    insts = [row.instance(device, {"w": wi / 1000, "l": l, "nf": nf}, name=f"MM{i + 1}")
+             for i, (row, wi) in enumerate(zip(rows, widths))]
+    diff_r = int(rows[0].boxes("diff")[0][2])
     tap_kind = "p" if dev["polarity"] == "n" else "n"
-    tap_inst = TEMPLATES[f"{tap_kind}tap"].generate(name="MTAP", params={"length": diff_r, "net": "B"})
-    pg = placement_grid(column_pitch(int(round(l * 1000))), [tap_row_height(), width], name=f"{cell}_rows")
-    dsn.place(inst=tap_inst, grid=pg, mn=[0, 0])
-    dsn.place(inst=mos_inst, grid=pg, mn=[0, 1])
-    y_dev = int(pg[0, 1][1])
-    if dev["polarity"] == "p":  # one n-well round the p diffusion and its n-tap (diff/tap.8, .10)
+    taps = [TEMPLATES[f"{tap_kind}tap"].generate(name=f"MTAP{i}", params={"length": diff_r, "net": "B",
+                                                                           "ports": i == 0})
+            for i in range(len(widths) + tapped_above)]
+
+    # stack tap, segment, tap, segment, ... on the placement grid
+    heights = []
+    for wi in widths:
+        heights += [tap_row_height(), wi + top_tap_gap()]
+    heights += [TAP_H] if tapped_above else []
+    pg = placement_grid(column_pitch(size["l_nm"]), heights, name=f"{cell}_rows")
+    for i, inst in enumerate(insts):
+        dsn.place(inst=taps[i], grid=pg, mn=[0, 2 * i])
+        dsn.place(inst=inst, grid=pg, mn=[0, 2 * i + 1])
+    if tapped_above:
+        dsn.place(inst=taps[-1], grid=pg, mn=[0, 2 * len(widths)])
+    y_rows = [int(pg[0, 2 * i + 1][1]) for i in range(len(widths))]
+    top = int(pg[0, 2 * len(widths)][1]) + TAP_H if tapped_above else y_rows[-1] + widths[-1]
+
+    # join the segments
+    if len(widths) > 1:
+        rails(dsn, rows, y_rows)
+
+    # wrap a p device and its n-taps in one n-well (diff/tap.8, .10)
+    if dev["polarity"] == "p":
         e = r.NWELL_ENC_PDIFF
-        dsn.append(Rect(xy=[[-e, -e], [diff_r + e, y_dev + w_dev + e]], layer=["nwell", "drawing"], name="NWELL"))
-    if dev["thick_oxide"]:  # one thick-oxide marker round the whole device and its tap
+        dsn.append(Rect(xy=[[-e, -e], [diff_r + e, top + e]], layer=["nwell", "drawing"], name="NWELL"))
+
+    # wrap a native device and its tap in one thick-oxide marker
+    if dev["thick_oxide"]:
         e = r.HVI_MARGIN
         bb = dsn.bbox
         dsn.append(Rect(xy=[[bb[0][0] - e, bb[0][1] - e], [bb[1][0] + e, bb[1][1] + e]],
@@ -44,6 +98,36 @@ def mos(cell, device, w, l, nf=1):
     return dsn
 
 
-def _boxes(inst, layer):
-    return [tuple(int(v) for v in e.xy.flatten()) for e in inst.native_elements.values()
-            if isinstance(e, Rect) and list(e.layer) == [layer, "drawing"]]
+def rails(dsn, rows, y_rows):
+    """Sources, gates and drains of every segment joined by vertical rails."""
+    def box(layer, x0, y0, x1, y1):
+        dsn.append(Rect(xy=[[x0, y0], [x1, y1]], layer=[layer, "drawing"], name=f"RAIL{len(dsn.rects)}"))
+
+    x_col = rows[0].anchors["x_col"]
+    x_source, x_drain = x_col[0], x_col[1]
+    # The gate rail clears the drain's via2 landing by met2.2 when the last column is a drain.
+    x_gate = x_col[-1] + r.VIA2 // 2 + r.M2_ENC_VIA2_END + r.M2_SP + RAIL_W // 2 + r.GRID
+    hv, hr, h2 = r.VIA // 2, RAIL_W // 2, r.VIA2 // 2
+    via_mid = [y + row.anchors["y_via"] + hv for y, row in zip(y_rows, rows)]
+    gate_mid = [y + row.anchors["y_gate"] for y, row in zip(y_rows, rows)]
+
+    # source rail: via1 on each first contact column
+    for y in via_mid:
+        box("via", x_source - hv, y - hv, x_source + hv, y + hv)
+    box("met2", x_source - hr, via_mid[0] - hv - r.M2_ENC_VIA, x_source + hr, via_mid[-1] + hv + r.M2_ENC_VIA)
+
+    # gate rail: each gate strap stretched right to a via1
+    for y, row in zip(y_rows, rows):
+        (x0, y0, x1, y1) = row.anchors["gate_strap"]
+        box("met1", x1 - r.GRID, y + y0, x_gate + hv + r.M1_ENC_VIA, y + y1)
+    for y in gate_mid:
+        box("via", x_gate - hv, y - hv, x_gate + hv, y + hv)
+    box("met2", x_gate - hr, gate_mid[0] - hv - r.M2_ENC_VIA, x_gate + hr, gate_mid[-1] + hv + r.M2_ENC_VIA)
+
+    # drain rail: a met2 landing and via2 on each drain strap, met3 over them
+    land = h2 + r.M2_ENC_VIA2
+    for y in via_mid:
+        box("met2", x_drain - h2 - r.M2_ENC_VIA2_END, y - land, x_drain + h2 + r.M2_ENC_VIA2_END, y + land)
+        box("via2", x_drain - h2, y - h2, x_drain + h2, y + h2)
+    h3 = RAIL_M3_W // 2
+    box("met3", x_drain - h3, via_mid[0] - h2 - r.M3_ENC_VIA2, x_drain + h3, via_mid[-1] + h2 + r.M3_ENC_VIA2)

@@ -1,13 +1,4 @@
-"""Device templates drawn by the project: diffusion, poly, contacts, implants, wells and markers.
-
-No kit cell or PCell is used. Every template is a laygo2 UserDefinedTemplate whose generate()
-returns a VirtualInstance of Rect, Pin and Text objects in nm; the origin is the lower-left
-corner of the device's diffusion (MOS) or of the tap's diffusion (taps).
-
-MOS layout, bottom to top: source strap (met1), diffusion with nf gates between nf+1 contact
-columns (sources on even columns, drains on odd), gate bar (poly) with its contact strap (met1).
-Drains join on a met2 strap across the diffusion, so no wire crosses another on one layer.
-"""
+"""SKY130 device templates"""
 import numpy as np
 from laygo2.object.physical import Pin, Rect, Text, VirtualInstance
 from laygo2.object.template import UserDefinedTemplate
@@ -28,16 +19,23 @@ def snap(v):
     return int(v // r.GRID * r.GRID)
 
 
+def on_grid(*values):
+    return all(float(v) == int(v) and int(v) % r.GRID == 0 for v in values)
+
+
 class Drawing:
     """Shapes of one template, collected as laygo2 objects."""
 
     def __init__(self):
         self.elements = {}
         self.pins = {}
+        self.anchors = {}
 
     def rect(self, layer, x0, y0, x1, y1, purpose="drawing"):
         if x1 <= x0 or y1 <= y0:
             raise ValueError(f"empty {layer} rectangle ({x0}, {y0}, {x1}, {y1})")
+        if not on_grid(x0, y0, x1, y1):
+            raise ValueError(f"{layer} rectangle ({x0}, {y0}, {x1}, {y1}) is off the {r.GRID} nm grid")
         name = f"{layer}_{purpose}_{len(self.elements)}"
         self.elements[name] = Rect(xy=[[x0, y0], [x1, y1]], layer=[layer, purpose])
         return (x0, y0, x1, y1)
@@ -79,19 +77,28 @@ def column_pitch(l_nm):
     return l_nm + 2 * r.LICON_GATE_SP + r.LICON
 
 
-def draw_mos(device, w, l, nf=1):
-    """All shapes of one multi-finger transistor without its body tap."""
+def draw_mos(device, w, l, nf=1, ports=True):
+    """All shapes of one multi-finger transistor without its body tap.
+
+    Bottom to top: source strap (met1), diffusion with nf gates between nf + 1 contact columns
+    (sources even, drains odd), gate bar (poly) with its contact strap (met1). Drains join on
+    a met2 strap across the diffusion, so no wire crosses another on one layer. Without ports
+    the straps carry no pin or label. d.anchors gives the contact columns' x, the drain via's
+    bottom y and the gate strap's middle y.
+    """
     p = check_mos(device, w, l, nf)
     W, L, nf = p["w_nm"], p["l_nm"], p["nf"]
     dev = DEVICES[device]
     d = Drawing()
+
+    # place the diffusion, contact columns and gates
     P = column_pitch(L)
     x_col = [r.DIFF_ENC_LICON_END + r.LICON // 2 + j * P for j in range(nf + 1)]
     x_gate = [xc + r.LICON // 2 + r.LICON_GATE_SP for xc in x_col[:-1]]
     diff_r = x_col[-1] + r.LICON // 2 + r.DIFF_ENC_LICON_END
     d.rect("diff", 0, 0, diff_r, W)
 
-    # contact columns: licon, li, mcon, met1; drains also via to the met2 strap
+    # stack each contact column: licon, li, mcon, met1; a via on each drain
     n_ct, y_ct = contact_stack(W, r.LICON, r.LICON_SP, r.DIFF_ENC_LICON_END)
     stack = n_ct * (r.LICON + r.LICON_SP) - r.LICON_SP
     n_mc, y_mc = contact_stack(stack, r.MCON, r.MCON_SP, 0)
@@ -113,19 +120,24 @@ def draw_mos(device, w, l, nf=1):
         d.rect("met1", xc - COL_M1_W // 2, strap_bot if source else col_bot, xc + COL_M1_W // 2, col_top)
         if not source:
             d.rect("via", xc - r.VIA // 2, y_via, xc + r.VIA // 2, y_via + r.VIA)
+
+    # join the sources on met1 and the drains on met2
     src, drn = x_col[0::2], x_col[1::2]
     s_box = d.rect("met1", src[0] - COL_M1_W // 2, strap_bot, src[-1] + COL_M1_W // 2, SOURCE_STRAP_TOP)
     e = r.VIA // 2 + r.M2_ENC_VIA
     d_box = d.rect("met2", drn[0] - e, y_via - r.M2_ENC_VIA, drn[-1] + e, y_via + r.VIA + r.M2_ENC_VIA)
 
-    # gates, the gate bar above the diffusion, its contacts and strap
+    # draw the gates and the gate bar above the diffusion
     bar_bot = W + GATE_BAR_GAP
     bar_top = bar_bot + GATE_BAR_H
     for xg in x_gate:
         d.rect("poly", xg, -r.POLY_EXT_DIFF, xg + L, bar_bot)
     d.rect("poly", x_gate[0], bar_bot, x_gate[-1] + L, bar_top)
+
+    # Contact each gate at the grid point at or left of its middle: for L an odd multiple of
+    # 5 nm the middle itself is off the 5 nm grid.
     yb = bar_bot + GATE_BAR_H // 2
-    xgc = [xg + L // 2 for xg in x_gate]
+    xgc = [xg + snap(L / 2) for xg in x_gate]
     for xc in xgc:
         d.rect("licon1", xc - h, yb - h, xc + h, yb + h)
         d.rect("mcon", xc - h, yb - h, xc + h, yb + h)
@@ -136,7 +148,7 @@ def draw_mos(device, w, l, nf=1):
     g_box = d.rect("met1", xgc[0] - h - g_ext, yb - h - r.M1_ENC_MCON_END,
                    xgc[-1] + h + g_ext, yb + h + r.M1_ENC_MCON_END)
 
-    # implants and markers around the gates and the diffusion
+    # wrap implants and markers round the gates and the diffusion
     sdm = "nsdm" if dev["polarity"] == "n" else "psdm"
     e = r.SDM_ENC_DIFF
     d.rect(sdm, -e, -e, diff_r + e, W + e)
@@ -148,12 +160,16 @@ def draw_mos(device, w, l, nf=1):
         e = r.LVID_ENC_GATE
         for xg in x_gate:
             d.rect("areaid_lvid", xg - e, -e, xg + L + e, W + e)
-    for net, layer, box in (("D", "met2", d_box), ("G", "met1", g_box), ("S", "met1", s_box)):
-        d.pin(net, layer, box)
+
+    # label the ports
+    if ports:
+        for net, layer, box in (("D", "met2", d_box), ("G", "met1", g_box), ("S", "met1", s_box)):
+            d.pin(net, layer, box)
+    d.anchors = dict(x_col=x_col, y_via=y_via, y_gate=yb, gate_strap=g_box)
     return d
 
 
-def draw_tap(kind, length, thick_oxide=False, net="B"):
+def draw_tap(kind, length, thick_oxide=False, net="B", ports=True):
     """A contacted tap strip of a given diffusion length: kind 'p' (substrate) or 'n' (n-well)."""
     if kind not in ("p", "n"):
         raise ValueError(f"tap kind {kind!r}: 'p' or 'n'")
@@ -161,6 +177,8 @@ def draw_tap(kind, length, thick_oxide=False, net="B"):
     d = Drawing()
     height = r.LICON + 2 * r.DIFF_ENC_LICON_END
     d.rect("tap", 0, 0, length, height)
+
+    # contact the strip: licon, li, mcon, met1
     n, x0 = contact_stack(length, r.LICON, r.LICON_SP, r.TAP_ENC_LICON_END)
     h = r.LICON // 2
     yc = height // 2
@@ -174,6 +192,8 @@ def draw_tap(kind, length, thick_oxide=False, net="B"):
         d.rect("mcon", x, yc - h, x + r.MCON, yc + h)
     e = max(r.M1_ENC_MCON_END, 65)
     box = d.rect("met1", xs[0] - h - e, yc - h - r.M1_ENC_MCON_END, xs[-1] + h + e, yc + h + r.M1_ENC_MCON_END)
+
+    # wrap the implant, the well and the marker
     e = r.SDM_ENC_DIFF
     d.rect("psdm" if kind == "p" else "nsdm", -e, -e, length + e, height + e)
     if kind == "n":
@@ -183,14 +203,15 @@ def draw_tap(kind, length, thick_oxide=False, net="B"):
     if thick_oxide:
         e = r.HVI_MARGIN
         d.rect("hvi", -e, -e, length + e, height + e)
-    d.pin(net, "met1", box)
+    if ports:
+        d.pin(net, "met1", box)
     return d
 
 
 def mos_template(device):
-    """laygo2 template of one transistor kind; params: w, l (um), nf."""
+    """laygo2 template of one transistor kind; params: w, l (um), nf, ports."""
     def shapes(params):
-        return draw_mos(device, params["w"], params["l"], params.get("nf", 1))
+        return draw_mos(device, params["w"], params["l"], params.get("nf", 1), params.get("ports", True))
 
     def generate(name=None, shape=None, pitch=None, transform="R0", params=None):
         return shapes(params).instance(device, params, name=name, transform=transform)
@@ -200,9 +221,10 @@ def mos_template(device):
 
 
 def tap_template(kind):
-    """laygo2 template of a tap strip; params: length (nm), thick_oxide, net."""
+    """laygo2 template of a tap strip; params: length (nm), thick_oxide, net, ports."""
     def shapes(params):
-        return draw_tap(kind, params["length"], params.get("thick_oxide", False), params.get("net", "B"))
+        return draw_tap(kind, params["length"], params.get("thick_oxide", False), params.get("net", "B"),
+                        params.get("ports", True))
 
     def generate(name=None, shape=None, pitch=None, transform="R0", params=None):
         return shapes(params).instance(f"{kind}tap", params, name=name, transform=transform)

@@ -1,0 +1,43 @@
+"""Transistor rows and taps: where a finger is split, by hand"""
+import pytest
+
+from noalay.primitives.mos import SEGMENT_W_MAX, mos, segments, tap_row_height, tapped_below_only
+
+
+def tap_rows(dsn):
+    return sorted(int(i.xy[1]) for i in dsn.virtual_instances.values() if i.cellname.endswith("tap"))
+
+
+def test_one_tap_row_reaches_by_hand():
+    # the tap's top edge sits 1045 - 290 = 755 nm under the diffusion; 15 um reach less 1 um spare
+    assert tap_row_height() == 1045
+    assert tapped_below_only(13245) and not tapped_below_only(13250)
+
+
+@pytest.mark.parametrize("w_nm, widths", [
+    (13245, [13245]),
+    (13250, [13250]),            # one row, tapped above too
+    (25000, [25000]),
+    (25005, [12505, 12500]),     # just past one segment
+    (58070, [19360, 19355, 19355]),
+])
+def test_segment_widths(w_nm, widths):
+    assert segments(w_nm) == widths
+
+
+@pytest.mark.parametrize("w_nm", [13250, 25005, 58070, 123455, 1010000])
+def test_segments_sum_to_the_finger(w_nm):
+    rows = segments(w_nm)
+    assert sum(rows) == w_nm and max(rows) <= SEGMENT_W_MAX and max(rows) - min(rows) <= 5
+
+
+@pytest.mark.parametrize("w, taps", [(13.245, 1), (13.25, 2), (25.005, 3)])
+def test_tap_rows_below_and_above(w, taps):
+    assert len(tap_rows(mos("c", "nfet_01v8_lvt", w, 0.5, 2))) == taps
+
+
+def test_only_the_bottom_row_carries_ports():
+    dsn = mos("c", "pfet_01v8_lvt", 58.07, 1.405, 2)
+    labels = sorted(e.text for i in dsn.virtual_instances.values() for e in i.native_elements.values()
+                    if hasattr(e, "text") and e.text)
+    assert labels == ["B", "D", "G", "S"]

@@ -17,21 +17,36 @@ all that failed stands in `signoff/pending`, which `make test` prints; nothing t
 
 ## What is built (release 0.1, part 1)
 
-| cells | template | sizes |
+| cells | template | fingers x W/L (um) |
 |---|---|---|
-| `nfet_01v8_lvt_{s,m,l}` | n lvt transistor with its p-tap | 1 x 0.42/0.35, 4 x 1/0.5, 10 x 2/2 (fingers x W/L, um) |
+| `nfet_01v8_lvt_{s,m,l}` | n lvt transistor with its p-tap | 1 x 0.42/0.35, 4 x 1/0.5, 10 x 2/2 |
+| `nfet_01v8_lvt_odd` | as above, L an odd multiple of 5 nm | 6 x 3.66/1.835 |
 | `pfet_01v8_lvt_{s,m,l}` | p lvt transistor in its n-well with its n-tap | as the n device |
+| `pfet_01v8_lvt_odd` | as above, L an odd multiple of 5 nm | 5 x 0.65/3.655 |
+| `nfet_01v8_lvt_wide` | n lvt, tap rows below and above | 10 x 21.9/0.475 |
+| `pfet_01v8_lvt_wide` | p lvt, each finger split into three rows between tap rows | 2 x 58.07/1.405 |
 | `nfet_03v3_nvt_{s,m,l}` | native transistor and its p-tap in one thick-oxide marker | 1 x 0.42/0.5, 4 x 1/0.6, 16 x 0.42/0.8 |
-| `ptap_{s,m,l}`, `ntap_{s,m,l}` | contacted tap strips (the n-tap in its own n-well) | 1, 4 and 16 contacts |
 
 `build/gds/CELL.gds` is written from the laygo2 layout; `build/spice/CELL.spice` is written from
 the cell's parameters by a jinja2 template, apart from the layout. Ports are labelled on metal in
-the top cell: D (met2), G, S, B (met1) on the transistors; VSUB or VNW on the taps.
+the top cell: D (met2), G, S, B (met1).
+
+Every size that the kit models draws on the 5 nm grid; the template refuses a shape off it. Each
+diffusion stays within 15 um of a tap of the other type (the kit's latch-up rules LU.2 and LU.3).
+A finger up to 13.245 um wide has one tap row below it; a wider one also gets a tap row above,
+and past 25 um it is split into rows of equal width with a tap row between every two, joined by
+rails (sources and gates on met2, drains on met3). The SPICE keeps one line a device, and LVS
+merges the rows. To try sizes of your own, `python -m noalay.random_cells --seed N` builds random transistor cells
+and writes a configuration for `signoff run ... --only drc,lvs`.
+
+The tap strip generator (`noalay/primitives/tap.py`) draws a p-tap or an n-tap in its own
+n-well. A strip holds no device, so the sign-off LVS cannot judge it alone: place it in a cell
+with the transistors whose body it is, as every transistor cell here does.
 
 Code: `noalay/tech/sky130/` (layer map read from the kit's Magic technology file, device-size
 rules read from the kit's model files, drawing rules, laygo2 grids, device templates),
 `noalay/export/` (GDS and SPICE writers), `noalay/primitives/` (one generator per primitive),
-`noalay/build.py` (the cell list), `noalay/checks/` (the project's own checks).
+`noalay/build.py` (the cell list).
 
 ## What stands in for what
 
@@ -41,8 +56,6 @@ rules read from the kit's model files, drawing rules, laygo2 grids, device templ
   (boolean shapes, rings, MIM), klayout.db draws.
 - laygo2 imports PyYAML and matplotlib when it is imported but does not declare them; the
   project lists both.
-- The sign-off LVS fails a cell whose schematic holds no device, which a tap strip is by design;
-  `noalay/checks/connectivity.py` stands in for the tap cells (see signoff/pending).
 
 Docs: `doc/design.md` (choices and findings), `doc/design_review.md` (the review table),
 `doc/ci_budget.md` (CI wall times).

@@ -39,25 +39,39 @@ the pitch on the 10 nm grid).
 - The netlist writes a device of nf fingers as `W = per-finger width, m = nf`, never nf
   (finding 2).
 
-Measured: `signoff run signoff/primitives.toml` on commit 9640734 (2026-12-23): drc (KLayout
-sky130A_mr.drc and Magic's full rules) and pex pass on all 15 cells; lvs passes on the nine
-transistor cells, sizes within 1 %. The tap cells' lvs is open (finding 3). Gate area
-(poly AND diff read back from the GDS) equals W x L x fingers in every transistor cell,
-`tests/test_gds_devices.py`.
+Every coordinate the template draws lies on the 5 nm manufacturing grid, and `Drawing.rect`
+refuses one that does not. A gate's contact sits at the grid point at or left of the gate's
+middle, which is off the grid when L is an odd multiple of 5 nm (finding 4).
 
-| cell | fingers x W/L (um) | area um2 (run above) |
-|---|---|---|
-| nfet_01v8_lvt_s | 1 x 0.42/0.35 | 2.584 |
-| nfet_01v8_lvt_m | 4 x 1/0.5 | 10.249 |
-| nfet_01v8_lvt_l | 10 x 2/2 | 88.369 |
-| pfet_01v8_lvt_s | 1 x 0.42/0.35 | 3.019 |
-| pfet_01v8_lvt_m | 4 x 1/0.5 | 11.125 |
-| pfet_01v8_lvt_l | 10 x 2/2 | 92.316 |
-| nfet_03v3_nvt_s | 1 x 0.42/0.5 | 6.468 |
-| nfet_03v3_nvt_m | 4 x 1/0.6 | 18.003 |
-| nfet_03v3_nvt_l | 16 x 0.42/0.8 | 58.998 |
-| ptap_s, _m, _l | 1, 4, 16 contacts | 0.356, 0.907, 3.110 |
-| ntap_s, _m, _l | 1, 4, 16 contacts, own n-well | 0.706, 1.504, 4.931 |
+Each diffusion stays within 15 um of a tap of the other type (LU.2, LU.3). A finger up to
+13.245 um wide has one tap row below it. A wider finger also has a tap row 0.825 um above its
+gate strap, and a finger over 25 um is split into rows of equal width (within 5 nm), with a tap
+row between every two (finding 5). The rows are joined by three rails: sources on met2 over the
+first contact column, gates on met2 0.49 um right of the last column, drains on met3 over the
+first drain column, each row's drain strap widened under its via2 so that via2.4a holds. Only
+the bottom row and the bottom tap carry labels, so that a broken rail shows in LVS instead of
+being joined by a repeated label. The SPICE keeps one line a device; LVS merges the rows.
+
+Measured: `signoff run signoff/primitives.toml` on the working tree of this change
+(2026-12-23): drc (KLayout sky130A_mr.drc and Magic's full rules), lvs and pex pass on all 13
+cells. Gate area (poly AND diff read back from the GDS) equals W x L x fingers in every cell
+(`tests/test_gds_devices.py`), and every vertex of every cell lies on the 5 nm grid.
+
+| cell | fingers x W/L (um) | rows a finger | area um2 (run above) |
+|---|---|---|---|
+| nfet_01v8_lvt_s | 1 x 0.42/0.35 | 1 | 2.584 |
+| nfet_01v8_lvt_m | 4 x 1/0.5 | 1 | 10.249 |
+| nfet_01v8_lvt_l | 10 x 2/2 | 1 | 88.369 |
+| nfet_01v8_lvt_odd | 6 x 3.66/1.835 | 1 | 72.165 |
+| nfet_01v8_lvt_wide | 10 x 21.9/0.475 | 1, tapped above too | 199.1 |
+| pfet_01v8_lvt_s | 1 x 0.42/0.35 | 1 | 3.019 |
+| pfet_01v8_lvt_m | 4 x 1/0.5 | 1 | 11.125 |
+| pfet_01v8_lvt_l | 10 x 2/2 | 1 | 92.316 |
+| pfet_01v8_lvt_odd | 5 x 0.65/3.655 | 1 | 52.364 |
+| pfet_01v8_lvt_wide | 2 x 58.07/1.405 | 3 | 281.63 |
+| nfet_03v3_nvt_s | 1 x 0.42/0.5 | 1 | 6.468 |
+| nfet_03v3_nvt_m | 4 x 1/0.6 | 1 | 18.003 |
+| nfet_03v3_nvt_l | 16 x 0.42/0.8 | 1 | 58.998 |
 
 ### Findings
 
@@ -76,14 +90,38 @@ transistor cells, sizes within 1 %. The tap cells' lvs is open (finding 3). Gate
    runs, and `check_mos` judges W a finger. Runs: one ngspice `.op` per size, continuous and
    discrete libraries, 2026-12-23 (decks not kept; the case is the rule in `devices.py` and
    its tests).
-3. **The sign-off LVS cannot judge a tap strip.** It reports "the schematic holds no device"
-   for the six tap cells, which hold no device by design. The rows stand in signoff/pending
-   with a 'tool:' reason; the project's own `noalay/checks/connectivity.py` stands in: each
-   port label lands on metal and reaches every tap shape of the cell through licon1, li1, mcon
-   and met1, with no second label on that net (`tests/test_connectivity.py`, which also plants
-   a removed mcon layer, a second label and a label off metal, each of which must fail). It
-   does not follow the n-well, so for an n-tap it shows the port reaches the tap diffusion,
-   not the well itself.
+3. **Tap strips are signed off inside cells with devices.** The sign-off LVS reports "the
+   schematic holds no device" for a bare tap strip, which is a wire by design. Release 0.1
+   part 1 listed six bare strips (ptap and ntap at three sizes) with 'tool:' rows and an own
+   connectivity check in their place. They are no longer cells of the library: a strip is
+   signed off where it is used, as the body tap of every transistor cell now and inside the
+   guard-ring cells of release 0.1 part 3, each of which encloses a transistor, so LVS proves
+   the strip is that device's body net. The strip generator (`noalay/primitives/tap.py`)
+   stays for your own layouts. The connectivity check and its tests were removed, because
+   with no bare strip left they would be a second LVS. What no cell signs off yet: an n-tap
+   strip in a well of its own, away from a p device (the ring cells will).
+4. **Gate contacts off the grid at odd L.** With L an odd multiple of 5 nm, the gate's middle
+   is off the 5 nm grid, and the template centred each gate contact there. KLayout reported
+   x.1b OFFGRID on npc, licon, li, mcon and m1 for 10 of 36 random sizes (issue report, on
+   01f1781). The six sizes of that report, built as cells and run through
+   `signoff run CONFIG --only drc,lvs` on a configuration listing only them, failed with
+   01f1781's template and pass with the fix. The first n and p sizes are listed cells
+   (`*_odd`).
+5. **One tap row below reaches only 14.2 um of finger.** A random draw over the whole
+   accepted range (`python -m noalay.random_cells --seed 20261223`, 36 sizes, W log-uniform
+   0.42 to 1010 um) passed LVS on all 36 after finding 4's fix, but 11 cells failed Magic's
+   LU.2 or LU.3 (diffusion more than 15 um from a tap), all with a finger wider than 14.2 um,
+   and three very wide p cells also failed nwell.4. With the tap rows and split fingers above,
+   the same 36 pass drc and lvs. Two of them are listed cells (`*_wide`).
+
+Random draws at this review, `signoff run build/random_SEED.toml --only drc,lvs` after
+`python -m noalay.random_cells --seed SEED --count 36` (a score, not a gate):
+
+| seed | drawn on | drc | lvs |
+|---|---|---|---|
+| 20261223 | finding 4's fix only | 25 of 36 cells (11 fail LU.2 or LU.3, 3 of them nwell.4 too) | 36 of 36 |
+| 20261223 | findings 4 and 5 fixed | 36 of 36 | 36 of 36 |
+| 31 | findings 4 and 5 fixed, a seed not tried before | 36 of 36 | 36 of 36 |
 
 Native bins run (finding 1), `PDK_ROOT=/opt/pdk tests/cases/models/native_bins.sh`,
 2026-12-23:
