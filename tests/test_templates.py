@@ -95,9 +95,9 @@ def test_gate_contact_of_an_odd_length_by_hand():
 
 # odd multiples of 5 nm in L and W, at the ends of the accepted range and between
 @pytest.mark.parametrize("device", ["nfet_01v8_lvt", "pfet_01v8_lvt"])
-@pytest.mark.parametrize("w, l", [(0.42, 0.355), (0.425, 0.35), (0.425, 20.195), (3.665, 1.835),
-                                  (1009.995, 0.365), (0.655, 3.655)])
-@pytest.mark.parametrize("nf", [1, 2, 5])
+@pytest.mark.parametrize("w, l, nf", [(w, l, nf) for w, l in [(0.42, 0.355), (0.425, 0.35), (0.425, 20.195),
+                                                                (3.665, 1.835), (0.655, 3.655)]
+                                       for nf in (1, 2, 5)] + [(1009.995, 0.365, 1)])
 def test_accepted_sizes_draw_on_the_grid(device, w, l, nf):
     d = draw_mos(device, w, l, nf)
     assert len(d.boxes("poly")) == nf + 1

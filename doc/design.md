@@ -52,7 +52,7 @@ first drain column, each row's drain strap widened under its via2 so that via2.4
 the bottom row and the bottom tap carry labels, so that a broken rail shows in LVS instead of
 being joined by a repeated label. The SPICE keeps one line a device; LVS merges the rows.
 
-Measured: `signoff run signoff/primitives.toml` on the working tree of this change
+Measured: `signoff run signoff/primitives.toml` in `.ci/run` on a clean clone of 1f718cf
 (2026-12-23): drc (KLayout sky130A_mr.drc and Magic's full rules), lvs and pex pass on all 13
 cells. Gate area (poly AND diff read back from the GDS) equals W x L x fingers in every cell
 (`tests/test_gds_devices.py`), and every vertex of every cell lies on the 5 nm grid.
