@@ -41,3 +41,16 @@ def test_only_the_bottom_row_carries_ports():
     labels = sorted(e.text for i in dsn.virtual_instances.values() for e in i.native_elements.values()
                     if hasattr(e, "text") and e.text)
     assert labels == ["B", "D", "G", "S"]
+
+
+def test_every_tap_row_lands_on_the_body_rail():
+    dsn = mos("c", "pfet_01v8_lvt", 58.07, 1.405, 2)
+    rects = [tuple(int(v) for v in e.xy.flatten()) + (e.layer[0],) for e in dsn.rects.values()]
+    (rail,) = [b for b in rects if b[4] == "met2" and b[2] < 0]
+    vias = [b for b in rects if b[4] == "via" and b[2] <= rail[2] and b[0] >= rail[0]]
+    taps = tap_rows(dsn)
+    assert len(taps) == 4 and len(vias) == 4
+    # each via sits inside its tap row's 290 nm strap, and the rail spans them all
+    for y_tap, via in zip(taps, sorted(vias, key=lambda b: b[1])):
+        assert y_tap <= via[1] and via[3] <= y_tap + 290
+    assert rail[1] < min(v[1] for v in vias) and rail[3] > max(v[3] for v in vias)

@@ -5,8 +5,8 @@ from laygo2.object.physical import Rect
 from noalay.tech.sky130 import rules as r
 from noalay.tech.sky130.devices import DEVICES, check_mos
 from noalay.tech.sky130.grids import placement_grid
-from noalay.tech.sky130.templates import GATE_BAR_GAP, GATE_BAR_H, STRAP_H, SOURCE_STRAP_TOP, TEMPLATES, \
-    column_pitch, draw_mos
+from noalay.tech.sky130.templates import GATE_BAR_GAP, GATE_BAR_H, STRAP_H, SOURCE_STRAP_TOP, column_pitch, \
+    draw_mos, draw_tap
 
 TAP_STRAP_SP = 265  # tap met1 below the source strap, and above the gate strap: m1.2 asks 140
 TAP_H = r.LICON + 2 * r.DIFF_ENC_LICON_END
@@ -48,7 +48,8 @@ def mos(cell, device, w, l, nf=1):
 
     A wide finger is drawn as rows of segments in parallel, a tap row between every two, and
     joined by rails: sources on met2 over the first contact column, gates on met2 right of the
-    diffusion, drains on met3 over the first drain column. Ports sit on the bottom row.
+    diffusion, drains on met3 over the first drain column. Every tap row is tied to the body
+    rail on met2 left of the diffusion. Ports sit on the bottom row.
     """
     dev = DEVICES[device]
     size = check_mos(device, w, l, nf)
@@ -62,9 +63,8 @@ def mos(cell, device, w, l, nf=1):
              for i, (row, wi) in enumerate(zip(rows, widths))]
     diff_r = int(rows[0].boxes("diff")[0][2])
     tap_kind = "p" if dev["polarity"] == "n" else "n"
-    taps = [TEMPLATES[f"{tap_kind}tap"].generate(name=f"MTAP{i}", params={"length": diff_r, "net": "B",
-                                                                           "ports": i == 0})
-            for i in range(len(widths) + tapped_above)]
+    strips = [draw_tap(tap_kind, diff_r, ports=(i == 0)) for i in range(len(widths) + tapped_above)]
+    taps = [strip.instance(f"{tap_kind}tap", {"length": diff_r}, name=f"MTAP{i}") for i, strip in enumerate(strips)]
 
     # stack tap, segment, tap, segment, ... on the placement grid
     heights = []
@@ -80,9 +80,11 @@ def mos(cell, device, w, l, nf=1):
     y_rows = [int(pg[0, 2 * i + 1][1]) for i in range(len(widths))]
     top = int(pg[0, 2 * len(widths)][1]) + TAP_H if tapped_above else y_rows[-1] + widths[-1]
 
-    # join the segments
+    # join the segments and the tap rows
     if len(widths) > 1:
         rails(dsn, rows, y_rows)
+    if len(strips) > 1:
+        body_rail(dsn, strips, [int(pg[0, 2 * i][1]) for i in range(len(strips))], rows[0].anchors["x_col"][0])
 
     # wrap a p device and its n-taps in one n-well (diff/tap.8, .10)
     if dev["polarity"] == "p":
@@ -98,11 +100,25 @@ def mos(cell, device, w, l, nf=1):
     return dsn
 
 
+def box(dsn, layer, x0, y0, x1, y1):
+    dsn.append(Rect(xy=[[x0, y0], [x1, y1]], layer=[layer, "drawing"], name=f"RAIL{len(dsn.rects)}"))
+
+
+def body_rail(dsn, strips, y_taps, x_source):
+    """Every tap row's strap stretched left to a via1 on one met2 rail, clear of the source rail."""
+    hv, hr = r.VIA // 2, RAIL_W // 2
+    x_body = x_source - 2 * hr - 200
+    mids = []
+    for strip, y in zip(strips, y_taps):
+        (x0, y0, x1, y1) = strip.anchors["strap"]
+        box(dsn, "met1", x_body - hv - r.M1_ENC_VIA, y + y0, x0 + r.GRID, y + y1)
+        mids.append(y + (y0 + y1) // 2)
+        box(dsn, "via", x_body - hv, mids[-1] - hv, x_body + hv, mids[-1] + hv)
+    box(dsn, "met2", x_body - hr, mids[0] - hv - r.M2_ENC_VIA, x_body + hr, mids[-1] + hv + r.M2_ENC_VIA)
+
+
 def rails(dsn, rows, y_rows):
     """Sources, gates and drains of every segment joined by vertical rails."""
-    def box(layer, x0, y0, x1, y1):
-        dsn.append(Rect(xy=[[x0, y0], [x1, y1]], layer=[layer, "drawing"], name=f"RAIL{len(dsn.rects)}"))
-
     x_col = rows[0].anchors["x_col"]
     x_source, x_drain = x_col[0], x_col[1]
     # The gate rail clears the drain's via2 landing by met2.2 when the last column is a drain.
@@ -113,21 +129,21 @@ def rails(dsn, rows, y_rows):
 
     # source rail: via1 on each first contact column
     for y in via_mid:
-        box("via", x_source - hv, y - hv, x_source + hv, y + hv)
-    box("met2", x_source - hr, via_mid[0] - hv - r.M2_ENC_VIA, x_source + hr, via_mid[-1] + hv + r.M2_ENC_VIA)
+        box(dsn, "via", x_source - hv, y - hv, x_source + hv, y + hv)
+    box(dsn, "met2", x_source - hr, via_mid[0] - hv - r.M2_ENC_VIA, x_source + hr, via_mid[-1] + hv + r.M2_ENC_VIA)
 
     # gate rail: each gate strap stretched right to a via1
     for y, row in zip(y_rows, rows):
         (x0, y0, x1, y1) = row.anchors["gate_strap"]
-        box("met1", x1 - r.GRID, y + y0, x_gate + hv + r.M1_ENC_VIA, y + y1)
+        box(dsn, "met1", x1 - r.GRID, y + y0, x_gate + hv + r.M1_ENC_VIA, y + y1)
     for y in gate_mid:
-        box("via", x_gate - hv, y - hv, x_gate + hv, y + hv)
-    box("met2", x_gate - hr, gate_mid[0] - hv - r.M2_ENC_VIA, x_gate + hr, gate_mid[-1] + hv + r.M2_ENC_VIA)
+        box(dsn, "via", x_gate - hv, y - hv, x_gate + hv, y + hv)
+    box(dsn, "met2", x_gate - hr, gate_mid[0] - hv - r.M2_ENC_VIA, x_gate + hr, gate_mid[-1] + hv + r.M2_ENC_VIA)
 
     # drain rail: a met2 landing and via2 on each drain strap, met3 over them
     land = h2 + r.M2_ENC_VIA2
     for y in via_mid:
-        box("met2", x_drain - h2 - r.M2_ENC_VIA2_END, y - land, x_drain + h2 + r.M2_ENC_VIA2_END, y + land)
-        box("via2", x_drain - h2, y - h2, x_drain + h2, y + h2)
+        box(dsn, "met2", x_drain - h2 - r.M2_ENC_VIA2_END, y - land, x_drain + h2 + r.M2_ENC_VIA2_END, y + land)
+        box(dsn, "via2", x_drain - h2, y - h2, x_drain + h2, y + h2)
     h3 = RAIL_M3_W // 2
-    box("met3", x_drain - h3, via_mid[0] - h2 - r.M3_ENC_VIA2, x_drain + h3, via_mid[-1] + h2 + r.M3_ENC_VIA2)
+    box(dsn, "met3", x_drain - h3, via_mid[0] - h2 - r.M3_ENC_VIA2, x_drain + h3, via_mid[-1] + h2 + r.M3_ENC_VIA2)

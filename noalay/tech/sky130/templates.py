@@ -205,6 +205,7 @@ def draw_tap(kind, length, thick_oxide=False, net="B", ports=True):
         d.rect("hvi", -e, -e, length + e, height + e)
     if ports:
         d.pin(net, "met1", box)
+    d.anchors = dict(strap=box)
     return d
 
 

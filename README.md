@@ -35,7 +35,7 @@ Every size that the kit models draws on the 5 nm grid; the template refuses a sh
 diffusion stays within 15 um of a tap of the other type (the kit's latch-up rules LU.2 and LU.3).
 A finger up to 13.245 um wide has one tap row below it; a wider one also gets a tap row above,
 and past 25 um it is split into rows of equal width with a tap row between every two, joined by
-rails (sources and gates on met2, drains on met3). The SPICE keeps one line a device, and LVS
+rails (sources, gates and every tap row on met2, drains on met3). The SPICE keeps one line a device, and LVS
 merges the rows. To try sizes of your own, `python -m noalay.random_cells --seed N` builds random transistor cells
 and writes a configuration for `signoff run ... --only drc,lvs`.
 

@@ -48,12 +48,14 @@ Each diffusion stays within 15 um of a tap of the other type (LU.2, LU.3). A fin
 gate strap, and a finger over 25 um is split into rows of equal width (within 5 nm), with a tap
 row between every two (finding 5). The rows are joined by three rails: sources on met2 over the
 first contact column, gates on met2 0.49 um right of the last column, drains on met3 over the
-first drain column, each row's drain strap widened under its via2 so that via2.4a holds. Only
-the bottom row and the bottom tap carry labels, so that a broken rail shows in LVS instead of
-being joined by a repeated label. The SPICE keeps one line a device; LVS merges the rows.
+first drain column, each row's drain strap widened under its via2 so that via2.4a holds. Every
+tap row's strap runs left to a body rail on met2, so that each tap reaches B through metal and
+not only through the well or substrate, which LVS would also accept. Only the bottom row and
+the bottom tap carry labels, so that a broken rail shows in LVS instead of being joined by a
+repeated label. The SPICE keeps one line a device; LVS merges the rows.
 
-Measured: `signoff run signoff/primitives.toml` in `.ci/run` on a clean clone of 1f718cf
-(2026-12-23): drc (KLayout sky130A_mr.drc and Magic's full rules), lvs and pex pass on all 13
+Measured: `signoff run signoff/primitives.toml` in `.ci/run` on a clean clone of the commit
+that adds the body rail (2026-12-23, the closing note names it): drc (KLayout sky130A_mr.drc and Magic's full rules), lvs and pex pass on all 13
 cells. Gate area (poly AND diff read back from the GDS) equals W x L x fingers in every cell
 (`tests/test_gds_devices.py`), and every vertex of every cell lies on the 5 nm grid.
 
@@ -63,12 +65,12 @@ cells. Gate area (poly AND diff read back from the GDS) equals W x L x fingers i
 | nfet_01v8_lvt_m | 4 x 1/0.5 | 1 | 10.249 |
 | nfet_01v8_lvt_l | 10 x 2/2 | 1 | 88.369 |
 | nfet_01v8_lvt_odd | 6 x 3.66/1.835 | 1 | 72.165 |
-| nfet_01v8_lvt_wide | 10 x 21.9/0.475 | 1, tapped above too | 199.1 |
+| nfet_01v8_lvt_wide | 10 x 21.9/0.475 | 1, tapped above too | 209.07 |
 | pfet_01v8_lvt_s | 1 x 0.42/0.35 | 1 | 3.019 |
 | pfet_01v8_lvt_m | 4 x 1/0.5 | 1 | 11.125 |
 | pfet_01v8_lvt_l | 10 x 2/2 | 1 | 92.316 |
 | pfet_01v8_lvt_odd | 5 x 0.65/3.655 | 1 | 52.364 |
-| pfet_01v8_lvt_wide | 2 x 58.07/1.405 | 3 | 281.63 |
+| pfet_01v8_lvt_wide | 2 x 58.07/1.405 | 3 | 304.53 |
 | nfet_03v3_nvt_s | 1 x 0.42/0.5 | 1 | 6.468 |
 | nfet_03v3_nvt_m | 4 x 1/0.6 | 1 | 18.003 |
 | nfet_03v3_nvt_l | 16 x 0.42/0.8 | 1 | 58.998 |
@@ -120,8 +122,8 @@ Random draws at this review, `signoff run build/random_SEED.toml --only drc,lvs`
 | seed | drawn on | drc | lvs |
 |---|---|---|---|
 | 20261223 | finding 4's fix only | 25 of 36 cells (11 fail LU.2 or LU.3, 3 of them nwell.4 too) | 36 of 36 |
-| 20261223 | findings 4 and 5 fixed | 36 of 36 | 36 of 36 |
-| 31 | findings 4 and 5 fixed, a seed not tried before | 36 of 36 | 36 of 36 |
+| 20261223 | findings 4 and 5 fixed, tap rows on the body rail | 36 of 36 | 36 of 36 |
+| 31 | as above, a seed not drawn before | 36 of 36 | 36 of 36 |
 
 Native bins run (finding 1), `PDK_ROOT=/opt/pdk tests/cases/models/native_bins.sh`,
 2026-12-23:
