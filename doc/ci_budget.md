@@ -11,9 +11,12 @@ signoff/pending) on a clean clone of main with a copy of the shared folder besid
 | 2026-12-23 | f8b10f9 | `taskset -c 0,1 bash .ci/run` | 2 | 46.5 s | as above |
 | 2026-12-23 | f8b10f9 | `bash .ci/run` | 8 | 40.9 s | as above |
 | 2026-12-23 | 1f718cf | `taskset -c 0,1 bash .ci/run` | 2 | 69 s | 13 cells (taps inside them, two odd-L and two wide cells); 160 pytest cases; drc, lvs, pex of 13 cells; no bench yet |
+| 2026-12-23 | 613cfd5 | `taskset -c 0,1 bash .ci/run` | 2 | 51.6 s | as 1f718cf, with the huge test finger drawn at one finger count only; 156 pytest cases |
+| 2026-12-23 | ef30e7f | `taskset -c 0,1 bash .ci/run` | 2 | 40.7 s | as above, wide cells with their body rail; 157 pytest cases |
 
-On 1f718cf pytest took 22 s, of which the drawing of odd and very wide test sizes took most,
-and the sign-off checks printed drc 8 s, lvs 7 s and pex 7 s. Of the 46.5 s on f8b10f9, pytest took 6 s and the sign-off checks printed drc 8 s, pex 7 s and
+On 1f718cf pytest took 22 s, most of it drawing a 1010 um test finger at three finger counts;
+from 613cfd5 it is drawn at one, and pytest took 6 s. On ef30e7f pytest took 4 s and the
+sign-off checks printed drc 7 s, lvs 6 s and pex 6 s. Of the 46.5 s on f8b10f9, pytest took 6 s and the sign-off checks printed drc 8 s, pex 7 s and
 lvs 4 s (they run side by side); the rest is the install into the new .venv and the build. No ngspice bench runs yet, so the
 plan's estimate for the benches (section 7 of "Noalay architecture") is not measured by these
 figures; the next timing is due with the first bench (benches/mirror.sp).

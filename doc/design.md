@@ -54,8 +54,8 @@ not only through the well or substrate, which LVS would also accept. Only the bo
 the bottom tap carry labels, so that a broken rail shows in LVS instead of being joined by a
 repeated label. The SPICE keeps one line a device; LVS merges the rows.
 
-Measured: `signoff run signoff/primitives.toml` in `.ci/run` on a clean clone of the commit
-that adds the body rail (2026-12-23, the closing note names it): drc (KLayout sky130A_mr.drc and Magic's full rules), lvs and pex pass on all 13
+Measured: `signoff run signoff/primitives.toml` in `.ci/run` on a clean clone of ef30e7f
+(2026-12-23): drc (KLayout sky130A_mr.drc and Magic's full rules), lvs and pex pass on all 13
 cells. Gate area (poly AND diff read back from the GDS) equals W x L x fingers in every cell
 (`tests/test_gds_devices.py`), and every vertex of every cell lies on the 5 nm grid.
 
