@@ -7,10 +7,9 @@ import sys
 from pathlib import Path
 
 from noalay.build import build
-from noalay.tech.sky130.devices import DeviceRuleError, check_mos, lvt_bins, native_bins
+from noalay.tech.sky130.devices import SIGNAL_L_MIN_NM, DeviceRuleError, check_mos, lvt_bins, native_bins
 
 LVT = ("nfet_01v8_lvt", "pfet_01v8_lvt")
-SIGNAL_L_MIN_UM = 0.35
 
 
 def log_uniform(rng, low, high):
@@ -30,7 +29,7 @@ def draw(rng, max_fingers):
     l_max = max(b[1] for b in bins) / 1000
     w_min = min(b[2] for b in bins) / 1000
     while True:
-        w, l = log_uniform(rng, w_min, w_max), log_uniform(rng, SIGNAL_L_MIN_UM, l_max)
+        w, l = log_uniform(rng, w_min, w_max), log_uniform(rng, SIGNAL_L_MIN_NM / 1000, l_max)
         try:
             check_mos(device, w, l, nf)
             return device, w, l, nf

@@ -1,11 +1,16 @@
 """Transistor rows and taps: where a finger is split, by hand"""
 import pytest
 
-from noalay.primitives.mos import SEGMENT_W_MAX, mos, segments, tap_row_height, tapped_below_only
+from noalay.primitives.mos import RAIL_M3_W, RAIL_W, SEGMENT_W_MAX, mos, segments, tap_row_height, tapped_below_only
+from noalay.tech.sky130 import rules as r
 
 
 def tap_rows(dsn):
     return sorted(int(i.xy[1]) for i in dsn.virtual_instances.values() if i.cellname.endswith("tap"))
+
+
+def test_rails_meet_metal_width():
+    assert RAIL_W >= r.M2_W and RAIL_M3_W >= r.M3_W
 
 
 def test_one_tap_row_reaches_by_hand():

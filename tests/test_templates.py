@@ -87,7 +87,7 @@ def test_drawing_refuses_a_rectangle_off_the_grid():
 
 def test_gate_contact_of_an_odd_length_by_hand():
     d = draw_mos("nfet_01v8_lvt", 3.66, 1.835, 6)
-    # first gate at 60 + 85 + 85 + 60 = 290 nm; 1835 / 2 = 917.5 snaps down to 915: centre 1205
+    # The first gate starts at 290 nm and half of 1835 nm snaps down to 915 nm, so the contact is centred at 1205 nm.
     gate_contacts = sorted(b for b in d.boxes("licon1") if b[1] > 3660)
     assert gate_contacts[0][:1] + gate_contacts[0][2:3] == (1205 - 85, 1205 + 85)
     assert len(gate_contacts) == 6

@@ -57,13 +57,11 @@ M2_ENC_VIA = 85       # m2.4 asks 55 and m2.5 85 on two adjacent sides: 85 all r
 M2_W = 140            # m2.1
 M2_SP = 140           # m2.2
 M2_AREA = 67600       # m2.6, nm2
-M1_ENC_VIA_SIDE = 55  # via.4a, on the two sides that do not take via.5a's 85
 VIA2 = 200            # via2.1a
 M2_ENC_VIA2 = 40      # via2.4
 M2_ENC_VIA2_END = 85  # via2.4a, on two opposite sides
 M3_ENC_VIA2 = 65      # met3.4
 M3_W = 300            # met3.1
-M3_SP = 300           # met3.2
 
 # latch-up
 TAP_REACH = 15000     # LU.2, LU.3: every diffusion within 15 um of a tap of the other type

@@ -98,7 +98,7 @@ def draw_mos(device, w, l, nf=1, ports=True):
     diff_r = x_col[-1] + r.LICON // 2 + r.DIFF_ENC_LICON_END
     d.rect("diff", 0, 0, diff_r, W)
 
-    # stack each contact column: licon, li, mcon, met1; a via on each drain
+    # stack the contact columns
     n_ct, y_ct = contact_stack(W, r.LICON, r.LICON_SP, r.DIFF_ENC_LICON_END)
     stack = n_ct * (r.LICON + r.LICON_SP) - r.LICON_SP
     n_mc, y_mc = contact_stack(stack, r.MCON, r.MCON_SP, 0)
