@@ -3,8 +3,13 @@ import argparse
 import sys
 from pathlib import Path
 
-from noalay.export import gds, spice
-from noalay.primitives.mos import mos
+from noalay.export import gds
+from noalay.primitives import mos
+
+# generator name: function(cell, **params) -> (laygo2 Design, SPICE text, summary)
+GENERATORS = {
+    "mos": mos.cell,
+}
 
 # Sizes s, m, l: one finger at minimum width, a few fingers, many fingers at long L (for the
 # native, its longest bin). The odd cells have L an odd multiple of 5 nm, whose gate middle is
@@ -30,13 +35,13 @@ def cells():
 
 def build(cell, kind, params, out):
     """Write one cell's GDS and SPICE; returns its summary line."""
-    if kind != "mos":
+    if kind not in GENERATORS:
         raise ValueError(f"{cell}: no generator {kind!r}")
-    dsn = mos(cell, **params)
-    about = f"{params['device']} W={params['w']} L={params['l']} fingers={params['nf']}, body tap inside"
-    spice.write("mos.spice.j2", out / "spice" / f"{cell}.spice", cell=cell, about=about,
-                device=params["device"], w=params["w"], l=params["l"], nf=params["nf"])
-    path = gds.write(dsn, out / "gds" / f"{cell}.gds", cellname=cell)
+    dsn, netlist, about = GENERATORS[kind](cell, **params)
+    spice_path = Path(out) / "spice" / f"{cell}.spice"
+    spice_path.parent.mkdir(parents=True, exist_ok=True)
+    spice_path.write_text(netlist)
+    path = gds.write(dsn, Path(out) / "gds" / f"{cell}.gds", cellname=cell)
     bb = dsn.bbox
     return f"{cell:20s} {about}; {path} {(bb[1][0] - bb[0][0]) / 1000:.2f} x {(bb[1][1] - bb[0][1]) / 1000:.2f} um"
 

@@ -2,6 +2,7 @@
 from laygo2.object.database import Design
 from laygo2.object.physical import Rect
 
+from noalay.export import spice
 from noalay.tech.sky130 import rules as r
 from noalay.tech.sky130.devices import DEVICES, check_mos
 from noalay.tech.sky130.grids import placement_grid
@@ -98,6 +99,14 @@ def mos(cell, device, w, l, nf=1):
         dsn.append(Rect(xy=[[bb[0][0] - e, bb[0][1] - e], [bb[1][0] + e, bb[1][1] + e]],
                         layer=["hvi", "drawing"], name="HVI"))
     return dsn
+
+
+def cell(name, device, w, l, nf=1):
+    """One transistor cell: (Design, SPICE text, summary)."""
+    dsn = mos(name, device, w, l, nf)
+    about = f"{device} W={w} L={l} fingers={nf}, body tap inside"
+    netlist = spice.render("mos.spice.j2", cell=name, about=about, device=device, w=w, l=l, nf=nf)
+    return dsn, netlist, about
 
 
 def box(dsn, layer, x0, y0, x1, y1):
