@@ -5,7 +5,7 @@ PY := $(VENV)/bin/python
 export PDK_ROOT ?= /opt/pdk
 export OMP_NUM_THREADS := 1
 
-.PHONY: all install build lock primitives fdccii views test signoff datasheet random-sizes clean
+.PHONY: all install build lock primitives geometry fdccii views test signoff datasheet random-sizes clean
 
 all: install build
 
@@ -20,13 +20,19 @@ install: $(VENV)/.installed
 build primitives: install
 	$(PY) -m noalay.build --out build
 
+# Centroids and dummy counts of every matched cell, read from its GDS and SPICE
+geometry: build
+	cells=$$($(PY) -m noalay.build --list mirror ccpair) || exit 1; \
+	$(PY) -m noalay.checks.geometry --gds build/gds --spice build/spice $$cells
+
 # The specification's locked tables, copied unchanged; CI never runs this (signoff compares the lock).
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
-# pytest, then every sign-off configuration, then the open items; fails when pytest or signoff fails.
+# pytest, the geometry checks, then every sign-off configuration, then the open items; fails when any fails.
 test: build
 	$(PY) -m pytest -q
+	$(MAKE) --no-print-directory geometry
 	@status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 

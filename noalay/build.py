@@ -4,11 +4,14 @@ import sys
 from pathlib import Path
 
 from noalay.export import gds
-from noalay.primitives import mos
+from noalay.primitives import ccpair, mirror, mos, res
 
 # generator name: function(cell, **params) -> (laygo2 Design, SPICE text, summary)
 GENERATORS = {
     "mos": mos.cell,
+    "mirror": mirror.cell,
+    "ccpair": ccpair.cell,
+    "res": res.cell,
 }
 
 # Sizes s, m, l: one finger at minimum width, a few fingers, many fingers at long L (for the
@@ -23,6 +26,21 @@ MOS_SIZES = {
     "nfet_03v3_nvt": {"s": (0.42, 0.5, 1), "m": (1.0, 0.6, 4), "l": (0.42, 0.8, 16)},
 }
 
+# 1:4 mirrors and pairs: units of two fingers; s and l are n devices, m is a p device.
+MIRROR_SIZES = {
+    "mirror_1to4_s": dict(device="nfet_01v8_lvt", w=1.0, l=0.5, units_in=1, ratio=4, rows=1),
+    "mirror_1to4_m": dict(device="pfet_01v8_lvt", w=2.0, l=1.0, units_in=1, ratio=4, rows=1),
+    "mirror_1to4_l": dict(device="nfet_01v8_lvt", w=2.0, l=4.0, units_in=1, ratio=4, rows=2),
+}
+PAIR_SIZES = {
+    "ccpair_s": dict(device="nfet_01v8_lvt", w=1.0, l=0.5, units_per_row=1),
+    "ccpair_m": dict(device="pfet_01v8_lvt", w=2.0, l=1.0, units_per_row=2),
+    "ccpair_l": dict(device="nfet_01v8_lvt", w=4.0, l=1.0, units_per_row=4),
+}
+
+# res_xhigh_po at three of the kit's widths, W and L in um: 5, 10 and 30 squares
+RES_SIZES = {"s": (0.35, 1.75), "m": (0.69, 6.9), "l": (1.41, 42.3)}
+
 
 def cells():
     """cell name: (generator, parameters)"""
@@ -30,6 +48,10 @@ def cells():
     for device, sizes in MOS_SIZES.items():
         for size, (w, l, nf) in sizes.items():
             table[f"{device}_{size}"] = ("mos", dict(device=device, w=w, l=l, nf=nf))
+    table.update({name: ("mirror", params) for name, params in MIRROR_SIZES.items()})
+    table.update({name: ("ccpair", params) for name, params in PAIR_SIZES.items()})
+    for size, (w, l) in RES_SIZES.items():
+        table[f"res_xhp_{size}"] = ("res", dict(w=w, l=l))
     return table
 
 
@@ -49,10 +71,20 @@ def build(cell, kind, params, out):
 def main(argv=None):
     ap = argparse.ArgumentParser(description="Build every cell of the library into OUT/gds and OUT/spice.")
     ap.add_argument("--out", default="build")
+    ap.add_argument("--list", nargs="+", metavar="GENERATOR", help="print the cells of these generators and stop")
     ap.add_argument("cells", nargs="*")
     args = ap.parse_args(argv)
     table = cells()
     names = args.cells or list(table)
+
+    # list cells by generator
+    if args.list:
+        unknown = sorted(set(args.list) - set(GENERATORS))
+        if unknown:
+            print(f"unknown generator(s): {' '.join(unknown)}", file=sys.stderr)
+            return 2
+        print(" ".join(name for name, (kind, _) in table.items() if kind in args.list))
+        return 0
 
     # refuse unknown names before building any
     unknown = [n for n in names if n not in table]

@@ -10,7 +10,8 @@ from noalay.primitives.mos import segments
 from noalay.tech.sky130.layers import gds_layer
 
 CASES = Path(__file__).parent / "cases" / "spice"
-CELLS = sorted(noalay.build.cells())
+# cells that hold transistors; a resistor cell has no gate
+CELLS = sorted(name for name, (kind, _) in noalay.build.cells().items() if kind != "res")
 MODEL = "sky130_fd_pr__"
 PARAM = re.compile(r"^([A-Za-z_]\w*)=(\S+)$")
 

@@ -24,6 +24,7 @@ CIF_NAMES = {
     ("met2", "drawing"): "MET2", ("met2", "label"): "MET2TXT", ("met2", "pin"): "MET2PIN",
     ("via2", "drawing"): "VIA2",
     ("met3", "drawing"): "MET3", ("met3", "label"): "MET3TXT", ("met3", "pin"): "MET3PIN",
+    ("poly", "res"): "POLYRES", ("urpm", "drawing"): "URPM",
 }
 
 

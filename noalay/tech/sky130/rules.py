@@ -76,3 +76,19 @@ HVI_W = 600           # thkox.1
 HVNTM_ENC_DIFF = 185  # hvntm.3 (as named in the kit's Magic rules)
 HVNTM_W = 700         # hvntm.1
 LVID_ENC_GATE = 100   # the native gate mark, as Magic's own device generator draws it
+
+# implant spacing
+SDM_SP = 380          # nsd.2, psd.2
+
+# res_xhigh_po: poly resistor, its contact heads (Magic's xpc) and markers
+POLY_RES_W = 350      # P+ poly.1a as the kit's Magic rules name it, the body's least width and length
+POLY_RES_DIFF_SP = 480   # poly.9, precision resistor to diffusion and tap
+POLY_RES_HEAD = 2160     # licon.1c + li.5: contacted head past the resistor body
+POLY_RES_CONTACT_W = 190  # licon.1b, resistor contact slot width
+POLY_RES_CONTACT_L = 2000  # licon.1c, resistor contact slot length
+POLY_RES_CONTACT_SP = 520  # licon.2b asks 350; 520 as the kit's Magic rules space the slots
+POLY_RES_ENC_CONTACT = 80  # poly and li round a slot, as the kit's Magic rules draw it
+URPM_ENC_POLY_RES = 200  # rpm.3, here for urpm
+URPM_W = 1270         # urpm.1a
+NPC_ENC_POLY_RES = 95   # npc round the resistor and its heads, as the kit's Magic rules grow it
+PSDM_ENC_POLY_RES = 110  # psdm round the resistor and its heads, as the kit's Magic rules grow it

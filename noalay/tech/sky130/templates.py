@@ -5,6 +5,7 @@ from laygo2.object.template import UserDefinedTemplate
 
 from . import rules as r
 from .devices import DEVICES, check_mos
+from .resistor import res_template
 
 GATE_BAR_GAP = 250     # diffusion top to gate bar: poly.4 asks 75; room for licon.14 and npc
 GATE_BAR_H = 2 * r.POLY_ENC_LICON + r.LICON
@@ -240,4 +241,5 @@ TEMPLATES = {
     "nfet_03v3_nvt": mos_template("nfet_03v3_nvt"),
     "ptap": tap_template("p"),
     "ntap": tap_template("n"),
+    "res_xhp": res_template(),
 }

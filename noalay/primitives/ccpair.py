@@ -1,0 +1,28 @@
+"""Common-centroid pair"""
+from noalay.export import spice
+from noalay.primitives.rows import Unit, matched_cell
+
+
+def pair_rows(units_per_row):
+    """Two rows A B B A ... and B A A B ...: each device's centroid on the middle of the two."""
+    if units_per_row < 1:
+        raise ValueError(f"{units_per_row} units of each device a row: at least 1")
+    first = ["AB", "BA"]
+    row = [first[(k // 2) % 2][k % 2] for k in range(2 * units_per_row)]
+    swap = {"A": "B", "B": "A"}
+    return [row, [swap[u] for u in row]]
+
+
+def cell(name, device, w, l, units_per_row=1):
+    """A source-coupled pair A, B: (Design, SPICE text, summary); ports DA DB GA GB S B."""
+    rows = pair_rows(units_per_row)
+    units = {"A": Unit("DA", "GA"), "B": Unit("DB", "GB")}
+    ports = ["DA", "DB", "GA", "GB", "S"]
+    dsn = matched_cell(name, device, w, l, rows, units, ["DA", "DB"], ["GA", "GB"], ports)
+    m = 2 * 2 * units_per_row
+    devices = [("A", "DA", "GA", "S", m), ("B", "DB", "GB", "S", m), ("DUM", "S", "S", "S", 4)]
+    about = (f"pair of {device} W={w} L={l}, units of two fingers, rows {''.join(rows[0])} over "
+             f"{''.join(rows[1])}, a dummy gate at each row end")
+    netlist = spice.render("matched.spice.j2", cell=name, about=about, ports=ports + ["B"],
+                           device=device, w=w, l=l, devices=devices)
+    return dsn, netlist, about

@@ -1,0 +1,236 @@
+"""Matched rows of unit transistors"""
+from laygo2.object.database import Design
+from laygo2.object.physical import Rect
+
+from noalay.primitives.mos import TAP_H, TAP_STRAP_SP, body_rail, tap_row_height
+from noalay.tech.sky130 import rules as r
+from noalay.tech.sky130.devices import DEVICES, check_mos
+from noalay.tech.sky130.grids import placement_grid
+from noalay.tech.sky130.templates import COL_M1_W, GATE_BAR_GAP, GATE_BAR_H, LI_EXT, SOURCE_STRAP_TOP, STRAP_H, \
+    Drawing, column_pitch, contact_stack, draw_tap, snap
+
+TRACK_W = r.VIA + 2 * r.M2_ENC_VIA  # met2 track landing a via1 with 85 nm all round
+TRACK_PITCH = TRACK_W + r.M2_SP
+RAIL_W = r.VIA2 + 2 * r.M3_ENC_VIA2  # met3 rail over its via2
+RAIL_PITCH = 700                      # met3.1 and met3.2 ask 300 + 300
+RAIL_CLEAR = 500                      # diffusion end to the first rail's centre
+RAIL_MIN_H = 1000                     # keeps a one-row rail above met3's least area
+LAND_X = r.VIA2 // 2 + r.M2_ENC_VIA2_END  # half the met2 landing under a via2, along the track
+
+
+class Unit:
+    """One unit of two fingers that share a drain: its drain and gate nets.
+
+    A diode unit's drain column rises to its own gate strap.
+    """
+
+    def __init__(self, drain, gate, diode=False):
+        self.drain, self.gate, self.diode = drain, gate, diode
+
+
+def row_columns(sequence):
+    """Net role of each contact column: 'end', 'source' or the unit index of a drain.
+
+    A dummy gate sits between each end column and the first or last source column.
+    """
+    roles = ["end", "source"]
+    for k in range(len(sequence)):
+        roles += [k, "source"]
+    return roles + ["end"]
+
+
+def draw_row(device, w, l, sequence, units, drain_nets, gate_nets, rail_x, source="S"):
+    """All shapes of one row: dummy, units of two fingers in the given order, dummy.
+
+    sequence lists unit names; units maps a name to its Unit. Drains meet on met2 tracks inside
+    the diffusion, one per net of drain_nets; gates meet on met2 tracks over the gate straps, one
+    per net of gate_nets; sources meet on the met1 strap below. Each track and the source strap
+    run right to their net's met3 rail at rail_x[net] and land a via2 there. Dummies tie to the
+    source through the end columns.
+    """
+    n_gates = 2 * len(sequence) + 2
+    p = check_mos(device, w, l, n_gates)
+    W, L = p["w_nm"], p["l_nm"]
+    dev = DEVICES[device]
+    d = Drawing()
+    h, hv, hw = r.LICON // 2, r.VIA // 2, TRACK_W // 2
+
+    # place the diffusion, contact columns and gates
+    P = column_pitch(L)
+    roles = row_columns(sequence)
+    x_col = [r.DIFF_ENC_LICON_END + h + j * P for j in range(len(roles))]
+    x_gate = [xc + h + r.LICON_GATE_SP for xc in x_col[:-1]]
+    diff_r = x_col[-1] + h + r.DIFF_ENC_LICON_END
+    d.rect("diff", 0, 0, diff_r, W)
+
+    # stack the drain tracks inside the diffusion
+    span = len(drain_nets) * TRACK_PITCH - r.M2_SP
+    if span > W:
+        raise ValueError(f"W = {W} nm has no room for {len(drain_nets)} drain tracks ({span} nm)")
+    y_drain = {net: snap((W - span) / 2) + i * TRACK_PITCH + hw for i, net in enumerate(drain_nets)}
+
+    # place the gate bars and the gate tracks above them
+    bar_bot = W + GATE_BAR_GAP
+    yb = bar_bot + GATE_BAR_H // 2
+    pad_top = yb + h + r.M1_ENC_MCON_END
+    y_gate = {net: yb + i * TRACK_PITCH for i, net in enumerate(gate_nets)}
+
+    # contact the columns
+    n_ct, y_ct = contact_stack(W, r.LICON, r.LICON_SP, r.DIFF_ENC_LICON_END)
+    stack = n_ct * (r.LICON + r.LICON_SP) - r.LICON_SP
+    n_mc, y_mc = contact_stack(stack, r.MCON, r.MCON_SP, 0)
+    mstack = n_mc * (r.MCON + r.MCON_SP) - r.MCON_SP
+    strap_bot = SOURCE_STRAP_TOP - STRAP_H
+    col_bot = y_ct + y_mc - r.M1_ENC_MCON_END
+    col_top = y_ct + y_mc + mstack + r.M1_ENC_MCON_END
+    vias = {}
+    for xc, role in zip(x_col, roles):
+        for k in range(n_ct):
+            y = y_ct + k * (r.LICON + r.LICON_SP)
+            d.rect("licon1", xc - h, y, xc + h, y + r.LICON)
+        d.rect("li1", xc - h, y_ct - LI_EXT, xc + h, y_ct + stack + LI_EXT)
+        for k in range(n_mc):
+            y = y_ct + y_mc + k * (r.MCON + r.MCON_SP)
+            d.rect("mcon", xc - h, y, xc + h, y + r.MCON)
+        bot, top = col_bot, col_top
+        if role == "end":
+            bot, top = strap_bot, pad_top
+        elif role == "source":
+            bot = strap_bot
+        else:
+            unit = units[sequence[role]]
+            if unit.diode:
+                top = yb
+            if unit.drain in y_drain:
+                yv = y_drain[unit.drain]
+                bot, top = min(bot, yv - hv - r.M1_ENC_VIA), max(top, yv + hv + r.M1_ENC_VIA)
+                vias.setdefault(unit.drain, []).append((xc, yv))
+            elif not unit.diode:
+                raise ValueError(f"drain net {unit.drain!r} has no track")
+        d.rect("met1", xc - COL_M1_W // 2, bot, xc + COL_M1_W // 2, top)
+    s_box = d.rect("met1", x_col[0] - COL_M1_W // 2, strap_bot, x_col[-1] + COL_M1_W // 2, SOURCE_STRAP_TOP)
+
+    # draw the gates: the first and last are dummies, then two a unit
+    for xg in x_gate:
+        d.rect("poly", xg, -r.POLY_EXT_DIFF, xg + L, bar_bot)
+    bars = [(0, 0, None)] + [(1 + 2 * k, 2 + 2 * k, units[s]) for k, s in enumerate(sequence)]
+    bars += [(n_gates - 1, n_gates - 1, None)]
+    g_ext = max(r.M1_ENC_MCON_END, 65)  # 65: a one-gate strap still meets m1.6's area
+    for first, last, unit in bars:
+        d.rect("poly", x_gate[first], bar_bot, x_gate[last] + L, bar_bot + GATE_BAR_H)
+        xgc = [x_gate[g] + snap(L / 2) for g in (first, last)]
+        for xc in sorted(set(xgc)):
+            d.rect("licon1", xc - h, yb - h, xc + h, yb + h)
+            d.rect("mcon", xc - h, yb - h, xc + h, yb + h)
+        d.rect("li1", xgc[0] - h - LI_EXT, yb - h, xgc[1] + h + LI_EXT, yb + h)
+        x0, x1 = xgc[0] - h - g_ext, xgc[1] + h + g_ext
+        if unit is None:
+            # stretch a dummy's strap over its end column
+            x0 = min(x0, x_col[0] - COL_M1_W // 2) if first == 0 else x0
+            x1 = max(x1, x_col[-1] + COL_M1_W // 2) if first == n_gates - 1 else x1
+        d.rect("met1", x0, yb - h - r.M1_ENC_MCON_END, x1, pad_top)
+        if unit is not None:
+            xu = x_col[first + 1]
+            yg = y_gate[unit.gate]
+            if yg > yb:
+                d.rect("met1", xu - COL_M1_W // 2, yb, xu + COL_M1_W // 2, yg + hv + r.M1_ENC_VIA)
+            vias.setdefault(unit.gate, []).append((xu, yg))
+    xgc_all = (x_gate[0] + snap(L / 2), x_gate[-1] + snap(L / 2))
+    d.rect("npc", xgc_all[0] - h - r.NPC_ENC_LICON, yb - h - r.NPC_ENC_LICON,
+           xgc_all[1] + h + r.NPC_ENC_LICON, yb + h + r.NPC_ENC_LICON)
+
+    # land the via1s and run each track to its rail
+    for net, points in vias.items():
+        for xv, yv in points:
+            d.rect("via", xv - hv, yv - hv, xv + hv, yv + hv)
+        yv = points[0][1]
+        x0 = min(x for x, _ in points) - hw
+        d.rect("met2", x0, yv - hw, rail_x[net] + LAND_X, yv + hw)
+        d.rect("via2", rail_x[net] - r.VIA2 // 2, yv - r.VIA2 // 2, rail_x[net] + r.VIA2 // 2, yv + r.VIA2 // 2)
+
+    # run the source strap to its rail: via1 and via2 stacked
+    xs, ys = rail_x[source], (strap_bot + SOURCE_STRAP_TOP) // 2
+    land1 = hv + r.M1_ENC_VIA
+    d.rect("met1", s_box[2] - r.GRID, strap_bot, xs + land1, SOURCE_STRAP_TOP)
+    d.rect("met1", xs - land1, ys - land1, xs + land1, ys + land1)
+    d.rect("via", xs - hv, ys - hv, xs + hv, ys + hv)
+    d.rect("met2", xs - LAND_X, ys - LAND_X, xs + LAND_X, ys + LAND_X)
+    d.rect("via2", xs - r.VIA2 // 2, ys - r.VIA2 // 2, xs + r.VIA2 // 2, ys + r.VIA2 // 2)
+
+    # wrap implants and markers round the gates and the diffusion
+    e = r.SDM_ENC_DIFF
+    d.rect("nsdm" if dev["polarity"] == "n" else "psdm", -e, -e, diff_r + e, W + e)
+    e = r.LVTN_ENC_GATE
+    d.rect("lvtn", x_gate[0] - e, -e, x_gate[-1] + L + e, W + e)
+    if dev["thick_oxide"]:
+        raise ValueError(f"{device}: matched rows draw lvt devices only")
+
+    top = max([pad_top] + [y + hv + r.M1_ENC_VIA for y in y_gate.values()])
+    d.anchors = dict(x_col=x_col, diff_r=diff_r, top=top, y_rail={net: pts[0][1] for net, pts in vias.items()},
+                     y_source=ys)
+    return d
+
+
+def row_length(l_nm, n_units):
+    """Diffusion length of a row: two end columns, a dummy gate at each end, two gates a unit."""
+    return 2 * (r.DIFF_ENC_LICON_END + r.LICON // 2) + (2 * n_units + 2) * column_pitch(l_nm)
+
+
+def rail_positions(diff_r, nets):
+    return {net: snap(diff_r + RAIL_CLEAR + k * RAIL_PITCH) for k, net in enumerate(nets)}
+
+
+def matched_cell(cell, device, w, l, rows, units, drain_nets, gate_nets, ports, source="S", body="B"):
+    """A laygo2 Design of rows of units between tap rows, joined on met3 rails at the right.
+
+    rows lists each row's unit sequence, bottom first. Every row is tapped below and above, and
+    every tap row is tied to the body rail on met2 at the left. Ports are labelled on the rails.
+    """
+    dev = DEVICES[device]
+    dsn = Design(name=cell, libname="noalay")
+    size = check_mos(device, w, l)
+    rail_nets = drain_nets + gate_nets + [source]
+    rail_x = rail_positions(row_length(size["l_nm"], len(rows[0])), rail_nets)
+    drawn = [draw_row(device, w, l, seq, units, drain_nets, gate_nets, rail_x, source) for seq in rows]
+    if len({row.anchors["diff_r"] for row in drawn}) != 1:
+        raise ValueError(f"{cell}: rows of unequal length")
+    diff_r = drawn[0].anchors["diff_r"]
+    tap_kind = "p" if dev["polarity"] == "n" else "n"
+    strips = [draw_tap(tap_kind, diff_r, ports=(i == 0), net=body) for i in range(len(rows) + 1)]
+
+    # stack tap, row, tap, row, ..., tap on the placement grid
+    heights = []
+    for row in drawn:
+        heights += [tap_row_height(), row.anchors["top"] + TAP_STRAP_SP]
+    heights += [TAP_H]
+    pg = placement_grid(column_pitch(size["l_nm"]), heights, name=f"{cell}_rows")
+    for i, row in enumerate(drawn):
+        dsn.place(inst=strips[i].instance(f"{tap_kind}tap", {"length": diff_r}, name=f"MTAP{i}"), grid=pg, mn=[0, 2 * i])
+        dsn.place(inst=row.instance(device, {"w": w, "l": l}, name=f"MROW{i}"), grid=pg, mn=[0, 2 * i + 1])
+    dsn.place(inst=strips[-1].instance(f"{tap_kind}tap", {"length": diff_r}, name=f"MTAP{len(rows)}"),
+              grid=pg, mn=[0, 2 * len(rows)])
+    y_rows = [int(pg[0, 2 * i + 1][1]) for i in range(len(rows))]
+    y_taps = [int(pg[0, 2 * i][1]) for i in range(len(strips))]
+    body_rail(dsn, strips, y_taps, drawn[0].anchors["x_col"][0])
+
+    # draw the met3 rails and label the ports on them
+    labels = Drawing()
+    for net in rail_nets:
+        ys = [y + (row.anchors["y_source"] if net == source else row.anchors["y_rail"][net])
+              for y, row in zip(y_rows, drawn) if net == source or net in row.anchors["y_rail"]]
+        y0, y1 = min(ys) - r.VIA2 // 2 - r.M3_ENC_VIA2, max(ys) + r.VIA2 // 2 + r.M3_ENC_VIA2
+        if y1 - y0 < RAIL_MIN_H:
+            y0, y1 = snap((y0 + y1) / 2 - RAIL_MIN_H / 2), snap((y0 + y1) / 2 + RAIL_MIN_H / 2)
+        x = rail_x[net]
+        rail = labels.rect("met3", x - RAIL_W // 2, y0, x + RAIL_W // 2, y1)
+        if net in ports:
+            labels.pin(net, "met3", rail)
+    dsn.place(inst=labels.instance("rails", {}, name="MRAILS"), grid=placement_grid(1, [1], name=f"{cell}_o"),
+              mn=[0, 0])
+
+    # wrap p devices and their n-taps in one n-well
+    if dev["polarity"] == "p":
+        e = r.NWELL_ENC_PDIFF
+        top = y_taps[-1] + TAP_H
+        dsn.append(Rect(xy=[[-e, -e], [diff_r + e, top + e]], layer=["nwell", "drawing"], name="NWELL"))
+    return dsn

@@ -1,0 +1,61 @@
+"""Planted faults: each patch changes the layout and a check catches it"""
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from noalay.checks.geometry import check_cell
+from noalay.tech.sky130.layers import gds_layer
+
+ROOT = Path(__file__).resolve().parents[1]
+FAULTS = ROOT / "tests" / "faults"
+
+
+def gate_count(gds_path):
+    layout = db.Layout()
+    layout.read(str(gds_path))
+    top = layout.top_cells()[0]
+
+    def region(name):
+        return db.Region(top.begin_shapes_rec(layout.layer(*gds_layer(name))))
+
+    return (region("poly") & region("diff")).merged().count()
+
+
+def build_copy(tmp_path, patch, cell):
+    """Build one cell from a copy of the package, with the patch applied when given."""
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "noalay", copy / "noalay", ignore=shutil.ignore_patterns("__pycache__"))
+    if patch:
+        print(f"applying {patch.name}")
+        subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=copy, check=True)
+    subprocess.run([sys.executable, "-m", "noalay.build", "--out", "out", cell], cwd=copy, check=True,
+                   capture_output=True)
+    return copy / "out"
+
+
+@pytest.mark.parametrize("cell", ["mirror_1to4_s", "mirror_1to4_l"])
+def test_drop_dummy_loses_a_gate_and_fails_dummy_count(tmp_path, cell):
+    clean = build_copy(tmp_path / "clean", None, cell)
+    broken = build_copy(tmp_path / "broken", FAULTS / "drop_dummy.patch", cell)
+
+    # one gate fewer in each row of the GDS, the SPICE unchanged
+    rows = 2 if cell.endswith("_l") else 1
+    assert gate_count(broken / "gds" / f"{cell}.gds") == gate_count(clean / "gds" / f"{cell}.gds") - rows
+    assert (broken / "spice" / f"{cell}.spice").read_text() == (clean / "spice" / f"{cell}.spice").read_text()
+
+    # run the check on both
+    results = {r.name: r for r in check_cell(clean / "gds" / f"{cell}.gds", clean / "spice" / f"{cell}.spice", cell)}
+    assert all(r.passed for r in results.values())
+    results = {r.name: r for r in check_cell(broken / "gds" / f"{cell}.gds", broken / "spice" / f"{cell}.spice", cell)}
+    assert not results["dummies"].passed
+    assert "dummies FAIL dummy count wrong" in results["dummies"].line()
+    assert f"the rule asks {2 * rows}" in results["dummies"].text
+
+
+def test_patch_says_it_is_deliberate():
+    for patch in FAULTS.glob("*.patch"):
+        assert "deliberate test bug" in patch.read_text().splitlines()[0].lower(), patch.name

@@ -8,14 +8,16 @@ architecture page; the specification is the pair of locked tables in `signoff/*.
 ## Set-up
 
     make        # creates .venv, installs the package and its dependencies, builds every cell into build/, one line per cell
-    make test   # pytest, then `signoff run` on each configuration, then prints signoff/pending
+    make test   # pytest, make geometry, then `signoff run` on each configuration, then prints signoff/pending
 
 Needs, on PATH: `signoff` (the project's sign-off command), ngspice, Magic, Netgen and KLayout,
 and the sky130A kit under `$PDK_ROOT` (default /opt/pdk). `signoff` judges what the project built;
 its last line is the verdict, and **only `SIGNOFF PASS` is signed off**. `SIGNOFF OPEN` means that
 all that failed stands in `signoff/pending`, which `make test` prints; nothing there is signed off.
 
-## What is built (release 0.1, part 1)
+## What is built
+
+### Transistors (release 0.1, part 1)
 
 | cells | template | fingers x W/L (um) |
 |---|---|---|
@@ -39,6 +41,25 @@ rails (sources, gates and every tap row on met2, drains on met3). The SPICE keep
 merges the rows. To try sizes of your own, `python -m noalay.random_cells --seed N` builds random transistor cells
 and writes a configuration for `signoff run ... --only drc,lvs`.
 
+### Resistors, mirrors and pairs (release 0.1, part 2)
+
+| cells | generator | size | ports |
+|---|---|---|---|
+| `res_xhp_{s,m,l}` | res_xhigh_po between two contact heads, over its p-tap | W x L 0.35 x 1.75, 0.69 x 6.9, 1.41 x 42.3 um (5, 10, 30 squares) | P, M (met1), B |
+| `mirror_1to4_{s,m,l}` | 1:4 mirror, units of two fingers in the order OOIOO, a dummy gate at each row end | n 1/0.5, p 2/1, n 2/4 (two rows) um | IN, OUT, S (met3), B (met2) |
+| `ccpair_{s,m,l}` | source-coupled pair in two rows, ABBA... over BAAB..., dummies at the row ends | n 1/0.5, p 2/1, n 4/1 um; 1, 2, 4 units a device a row | DA, DB, GA, GB, S (met3), B (met2) |
+
+The resistor's SPICE is the kit's width-named subcircuit with the drawn L; its resistance at tt
+is 2000 ohm a square plus the heads (12.7, 21.8 and 62.5 kohm). The mirror and the pair draw
+their rows with one row generator (`noalay/primitives/rows.py`): drains on met2 tracks inside
+the diffusion, gates on met2 tracks over the gate straps, sources on a met1 strap, each net on
+a met3 rail at the right, a tap row below and above every row.
+
+`make geometry` reads each mirror's and pair's GDS and SPICE and prints, per cell, whether the
+centroids of its matched transistors lie within one gate pitch and whether each row ends in
+exactly one dummy gate at each end. `benches/mirror.sp` gives the 1:4 mirrors' ratio error
+(10 uA in, output at half the supply), which `signoff run` prints at tt, ss and ff.
+
 The tap strip generator (`noalay/primitives/tap.py`) draws a p-tap or an n-tap in its own
 n-well. A strip holds no device, so the sign-off LVS cannot judge it alone: place it in a cell
 with the transistors whose body it is, as every transistor cell here does.
@@ -46,7 +67,7 @@ with the transistors whose body it is, as every transistor cell here does.
 Code: `noalay/tech/sky130/` (layer map read from the kit's Magic technology file, device-size
 rules read from the kit's model files, drawing rules, laygo2 grids, device templates),
 `noalay/export/` (GDS and SPICE writers), `noalay/primitives/` (one generator per primitive),
-`noalay/build.py` (the cell list).
+`noalay/build.py` (the cell list), `noalay/checks/` (the geometry check), `benches/` (ngspice decks).
 
 ## What stands in for what
 

@@ -125,6 +125,71 @@ Random draws at this review, `signoff run build/random_SEED.toml --only drc,lvs`
 | 20261223 | findings 4 and 5 fixed, tap rows on the body rail | 36 of 36 | 36 of 36 |
 | 31 | as above, a seed not drawn before | 36 of 36 | 36 of 36 |
 
+## Release 0.1, part 2: matched primitives
+
+### Matched rows
+
+The mirror and the pair share one row drawing (`noalay/primitives/rows.py`). A row holds units
+of two fingers that share a drain column (source, gate, drain, gate, source), so neighbouring
+units share a source column and every drain belongs to one unit. A dummy gate at each end sits
+between the outer source column and an end column. The end column's met1 runs from the source
+strap up to the dummy's gate strap, so each dummy has its drain, gate and source on S.
+
+- Drains meet on met2 tracks inside the diffusion, one track a drain net, 460 nm apart. A
+  row with two drain nets therefore needs W >= 0.78 um, and the generator refuses less.
+- Gate bars are split by unit. Gates meet on met2 tracks over the gate straps, one a gate net.
+  The mirror's input units are diodes: their drain columns rise to their own gate strap.
+- Sources meet on the met1 strap below the diffusion.
+- Every track and the source strap run right to one met3 rail a net, 0.7 um apart, which
+  joins the rows and carries the port label. Every row has a tap row below and above, and
+  every tap row is tied to B on a met2 rail at the left.
+
+The mirror puts its units in an order that reads the same from either end (`OOIOO` for 1:4),
+so the input and output centroids both lie on the row's middle; a size where both unit counts
+are odd has no such order and is refused. The pair draws two rows, `ABBA...` over `BAAB...`,
+so both centroids lie on the middle of the two rows.
+
+| cell | device | W/L a finger (um) | rows | order | ports |
+|---|---|---|---|---|---|
+| mirror_1to4_s | nfet_01v8_lvt | 1/0.5 | 1 | OOIOO | IN OUT S B |
+| mirror_1to4_m | pfet_01v8_lvt | 2/1 | 1 | OOIOO | IN OUT S B |
+| mirror_1to4_l | nfet_01v8_lvt | 2/4 | 2 | OOIOO | IN OUT S B |
+| ccpair_s | nfet_01v8_lvt | 1/0.5 | 2 | AB / BA | DA DB GA GB S B |
+| ccpair_m | pfet_01v8_lvt | 2/1 | 2 | ABBA / BAAB | DA DB GA GB S B |
+| ccpair_l | nfet_01v8_lvt | 4/1 | 2 | ABBAABBA / BAABBAAB | DA DB GA GB S B |
+
+The 1:1 (`OIIO`) and 1:2 (`OIO`) mirrors are built in `tests/test_matched.py`. A scratch
+configuration listing an n 1:1, a p 1:2 and an n 1:2 mirror (W/L 1/0.5) passed
+`signoff run --only drc,lvs,pex` on 2026-12-23.
+
+### Geometry checks
+
+`make geometry` runs `noalay/checks/geometry.py` on every mirror and pair cell. It reads the
+written GDS and the cell's SPICE only. Gates are poly AND diff, and their nets come from a
+connectivity extraction of the GDS (klayout.db, labels on li1 to met3). Each gate is matched
+to the SPICE transistor with its gate and source/drain nets. A matched group is two or more
+non-dummy transistors of one model, W and L. The check prints one line per check per cell:
+
+| check | passes when |
+|---|---|
+| read | the GDS has one top cell of the cell's name, the SPICE one subckt, and every gate is a rectangle with diffusion on both sides |
+| devices | every gate matches a transistor, no two non-dummy transistors share terminals, and each has m gates |
+| centroid | the centroids of every group lie within one gate pitch of each other (the least centre distance of two neighbouring gates, read from the GDS) |
+| dummies | every row with a gate of a group ends in a dummy gate at both ends and holds exactly two (the count the rule asks is twice the rows counted in the GDS) |
+
+Only a failing dummies line says "dummy count", which the drop_dummy fault looks for.
+
+### Findings
+
+6. **A mirror's ratio error is set by the drain voltage difference.** At 10 uA in and the
+   output at 0.75 V, the input sits at its VGS, and the error grows as VGS falls below the
+   output's VDS. The first mirror_1to4_l (W/L 4/2, 2 rows) gave 2.63 % at tt
+   (`signoff sim signoff/primitives.toml mirror --corner tt`, 2026-12-23), above the 2 %
+   stretch row, although its L was four times that of the s cell (1.21 %). One ngspice `.op`
+   per size of a schematic 1:4 mirror (input m = 2, tt) showed the trend: at W = 4 um, L = 0.5,
+   1, 2 and 4 um gave VGS = 0.554, 0.558, 0.585 and 0.634 V and errors of 4.6, 3.6, 1.6 and
+   0.66 %, and at W = 1 um, L = 2 um, VGS = 0.753 V gave -0.02 %. The l cell is now W/L 2/4.
+
 Native bins run (finding 1), `PDK_ROOT=/opt/pdk tests/cases/models/native_bins.sh`,
 2026-12-23:
 
