@@ -13,10 +13,12 @@ signoff/pending) on a clean clone of main with a copy of the shared folder besid
 | 2026-12-23 | 1f718cf | `taskset -c 0,1 bash .ci/run` | 2 | 69 s | 13 cells (taps inside them, two odd-L and two wide cells); 160 pytest cases; drc, lvs, pex of 13 cells; no bench yet |
 | 2026-12-23 | 613cfd5 | `taskset -c 0,1 bash .ci/run` | 2 | 51.6 s | as 1f718cf, with the huge test finger drawn at one finger count only; 156 pytest cases |
 | 2026-12-23 | ef30e7f | `taskset -c 0,1 bash .ci/run` | 2 | 40.7 s | as above, wide cells with their body rail; 157 pytest cases |
+| 2026-12-23 | ad8866c | `taskset -c 0,1 bash .ci/run` | 2 | 63.6 s | 22 cells (resistors, mirrors, pairs added); 292 pytest cases; `make geometry` on 6 cells; drc, lvs, pex of 22 cells; benches/mirror.sp at tt, ss, ff; the drop_dummy fault |
 
 On 1f718cf pytest took 22 s, most of it drawing a 1010 um test finger at three finger counts;
 from 613cfd5 it is drawn at one, and pytest took 6 s. On ef30e7f pytest took 4 s and the
 sign-off checks printed drc 7 s, lvs 6 s and pex 6 s. Of the 46.5 s on f8b10f9, pytest took 6 s and the sign-off checks printed drc 8 s, pex 7 s and
-lvs 4 s (they run side by side); the rest is the install into the new .venv and the build. No ngspice bench runs yet, so the
-plan's estimate for the benches (section 7 of "Noalay architecture") is not measured by these
-figures; the next timing is due with the first bench (benches/mirror.sp).
+lvs 4 s (they run side by side); the rest is the install into the new .venv and the build. On ad8866c pytest took 13 s and the sign-off checks printed spec 6 s, drc 7 s, lvs 8 s, pex 8 s
+and faults 13 s (the fault rebuilds a copy of the project and runs `make geometry` in it). The
+first bench, benches/mirror.sp, is one `.op` a corner, so the plan's estimate for the
+conveyor's transient benches (section 7 of "Noalay architecture") is still not measured.

@@ -125,7 +125,53 @@ Random draws at this review, `signoff run build/random_SEED.toml --only drc,lvs`
 | 20261223 | findings 4 and 5 fixed, tap rows on the body rail | 36 of 36 | 36 of 36 |
 | 31 | as above, a seed not drawn before | 36 of 36 | 36 of 36 |
 
+Native bins run (finding 1), `PDK_ROOT=/opt/pdk tests/cases/models/native_bins.sh`,
+2026-12-23:
+
+| W (um) | L (um) | continuous (libs.tech/combined) | discrete (libs.tech/ngspice) |
+|---|---|---|---|
+| 0.42 | 0.5 | runs | runs |
+| 0.43 | 0.5 | runs | no model |
+| 0.42 | 0.55 | runs | no model |
+| 1 | 0.6 | runs | runs |
+| 1 | 0.7 | runs | no model |
+| 2 | 0.5 | runs | no model |
+| 10 | 0.5 | runs | runs |
+| 10 | 0.6 | runs | no model |
+| 0.42 | 0.8 | runs | runs |
+| 4 | 0.8 | runs | no model |
+
+'no model' is ngspice's 'could not find a valid modelname'.
+
 ## Release 0.1, part 2: matched primitives
+
+### The resistor
+
+`noalay/tech/sky130/resistor.py` draws res_xhigh_po at the kit's widths (0.35, 0.69, 1.41, 2.85
+and 5.73 um, read from the kit's model file): a poly body of width W under the poly resistor
+marker between two contact heads of the kit's contact length (2 um), with psdm, npc and urpm
+over the whole. The cell puts a p-tap strip, labelled B, 0.615 um below the poly, which keeps
+poly.9 (0.48 um) and the psdm spacing (psd.2). The SPICE line is the kit's width-named
+subcircuit with the drawn L, for instance `XR1 P M B sky130_fd_pr__res_xhigh_po_0p35 L=1.75`.
+The shortest L is 0.51 um: at 0.50 um Magic's DRC flags P+ poly.1a, because it measures the
+body without the marker's 80 nm reach into each head.
+
+The sign-off LVS compares the resistor's width (by its subcircuit name) and L within 1 %. A
+scratch run with L = 40 in the schematic against 42.3 drawn failed LVS, and so did the 0p69
+subcircuit against a 0.35 um drawing. `tests/test_res.py` also holds the marker read back from
+the GDS to the SPICE W and L to the nm.
+
+| cell | W x L (um) | squares | by hand, tt (ohm) | ngspice .op, tt (ohm) |
+|---|---|---|---|---|
+| res_xhp_s | 0.35 x 1.75 | 5 | 12695 | 12695 |
+| res_xhp_m | 0.69 x 6.9 | 10 | 21764 | 21764 |
+| res_xhp_l | 1.41 x 42.3 | 30 | 62530 | 62530 |
+
+The hand figure takes the tt model's own terms: 2000 ohm a square over an effective width
+W - 0.056 um (less 0.0672 x (0.69 - W) below 0.69 um) and a body length L - 0.0592 um, plus
+two heads of 188.2 / (W_eff + 1.41) ohm each. The plain 2000 L / W is 27 % low for the s cell.
+The simulated figure is one `ngspice -b` run at tt with 1 uA into each cell; `tests/test_res.py`
+repeats it for one size and allows 2 %.
 
 ### Matched rows
 
@@ -179,6 +225,31 @@ non-dummy transistors of one model, W and L. The check prints one line per check
 
 Only a failing dummies line says "dummy count", which the drop_dummy fault looks for.
 
+### Measured
+
+`signoff run signoff/primitives.toml` in `.ci/run` on a clean clone of ad8866c (2026-12-23):
+drc, lvs and pex pass on all 22 cells, the drop_dummy fault is caught, and the geometry check
+passes its 24 lines. The mirror ratio error is the bench's figure on the extracted netlists.
+
+| cell | area um2 | cell | area um2 | cell | area um2 |
+|---|---|---|---|---|---|
+| mirror_1to4_s | 42.436 | ccpair_s | 65.431 | res_xhp_s | 11.61 |
+| mirror_1to4_m | 86.893 | ccpair_m | 164.01 | res_xhp_m | 23.035 |
+| mirror_1to4_l | 451.98 | ccpair_l | 364.22 | res_xhp_l | 123.71 |
+
+| mirror | ratio error at tt | ss | ff |
+|---|---|---|---|
+| mirror_1to4_s | 1.213 % | 0.768 % | 1.680 % |
+| mirror_1to4_m | 0.113 % | 0.732 % | 1.072 % |
+| mirror_1to4_l | 0.652 % | 0.504 % | 0.802 % |
+
+The stretch row asks at most 2 %, and the worst is 1.680 % (mirror_1to4_s at ff).
+
+A second simulation of the s mirror's figure, the W = 1, L = 0.5 line of
+`tests/cases/models/mirror_sizes.sh` (a schematic deck written apart from the bench), gave
+1.2128 % against the bench's 1.2128 % on the extracted cell at tt, so the wiring adds no
+measurable error at this current.
+
 ### Findings
 
 6. **A mirror's ratio error is set by the drain voltage difference.** At 10 uA in and the
@@ -186,24 +257,13 @@ Only a failing dummies line says "dummy count", which the drop_dummy fault looks
    output's VDS. The first mirror_1to4_l (W/L 4/2, 2 rows) gave 2.63 % at tt
    (`signoff sim signoff/primitives.toml mirror --corner tt`, 2026-12-23), above the 2 %
    stretch row, although its L was four times that of the s cell (1.21 %). One ngspice `.op`
-   per size of a schematic 1:4 mirror (input m = 2, tt) showed the trend: at W = 4 um, L = 0.5,
+   per size of a schematic 1:4 mirror (input m = 2, tt; `PDK_ROOT=/opt/pdk
+   tests/cases/models/mirror_sizes.sh`, 2026-12-23) showed the trend: at W = 4 um, L = 0.5,
    1, 2 and 4 um gave VGS = 0.554, 0.558, 0.585 and 0.634 V and errors of 4.6, 3.6, 1.6 and
    0.66 %, and at W = 1 um, L = 2 um, VGS = 0.753 V gave -0.02 %. The l cell is now W/L 2/4.
-
-Native bins run (finding 1), `PDK_ROOT=/opt/pdk tests/cases/models/native_bins.sh`,
-2026-12-23:
-
-| W (um) | L (um) | continuous (libs.tech/combined) | discrete (libs.tech/ngspice) |
-|---|---|---|---|
-| 0.42 | 0.5 | runs | runs |
-| 0.43 | 0.5 | runs | no model |
-| 0.42 | 0.55 | runs | no model |
-| 1 | 0.6 | runs | runs |
-| 1 | 0.7 | runs | no model |
-| 2 | 0.5 | runs | no model |
-| 10 | 0.5 | runs | runs |
-| 10 | 0.6 | runs | no model |
-| 0.42 | 0.8 | runs | runs |
-| 4 | 0.8 | runs | no model |
-
-'no model' is ngspice's 'could not find a valid modelname'.
+7. **The primitives specification has no binding row.** Its one row, mirror_ratio_error, is
+   stretch, and the sign-off spec check fails with "no binding row is measured by a bench"
+   even though benches/mirror.sp runs and the row is met. The item stays in signoff/pending
+   as a 'tool:' row, with the bench's figures, and the project adds no binding row of its own.
+   The release bar of release 0.1 (`signoff run signoff/primitives.toml --release`, nothing
+   open) cannot pass while this holds.
