@@ -1,69 +1,22 @@
 """GDS against SPICE: gate area and gate count read back from the files"""
-import re
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 import noalay.build
+from noalay.checks.spice_netlist import SpiceError, read_subckt, transistors
 from noalay.primitives.mos import segments
 from noalay.tech.sky130.layers import gds_layer
 
 CASES = Path(__file__).parent / "cases" / "spice"
 # cells that hold transistors; a resistor cell has no gate
 CELLS = sorted(name for name, (kind, _) in noalay.build.cells().items() if kind != "res")
-MODEL = "sky130_fd_pr__"
-PARAM = re.compile(r"^([A-Za-z_]\w*)=(\S+)$")
-
-
-class SpiceReadError(ValueError):
-    """A SPICE line the reader cannot read."""
 
 
 def spice_devices(path):
-    """[(W, L, m)] of the X lines that call a sky130_fd_pr model; raises on any line it cannot read."""
-    logical = []
-    for number, raw in enumerate(Path(path).read_text().splitlines(), 1):
-        if raw.startswith("+"):
-            if not logical:
-                raise SpiceReadError(f"{path}:{number}: continuation with no line before it")
-            logical[-1] = (logical[-1][0], logical[-1][1] + " " + raw[1:])
-        else:
-            logical.append((number, raw))
-    devices, subckt, seen = [], None, 0
-    for number, line in logical:
-        where = f"{path}:{number}: {line.strip()!r}"
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        head = words[0].lower()
-        if head == ".subckt" and subckt is None and len(words) >= 2:
-            subckt, seen = words[1], seen + 1
-        elif head == ".ends" and subckt is not None and words[1:] in ([], [subckt]):
-            subckt = None
-        elif head.startswith("x") and subckt is not None:
-            params = [PARAM.match(w) for w in words[1:] if "=" in w]
-            positional = [w for w in words[1:] if "=" not in w]
-            # nodes then the model, then only key=value words
-            if None in params or len(positional) < 2 or any("=" in w for w in words[1:len(positional) + 1]):
-                raise SpiceReadError(f"{where}: not an instance line")
-            if not positional[-1].startswith(MODEL):
-                continue
-            values = {m.group(1).lower(): m.group(2) for m in params}
-            if not re.fullmatch(r"[1-9]\d*", values.get("m", "")):
-                raise SpiceReadError(f"{where}: a {MODEL} device with no readable m")
-            for key in ("w", "l"):
-                try:
-                    if not float(values[key]) > 0:
-                        raise ValueError
-                except (KeyError, ValueError):
-                    raise SpiceReadError(f"{where}: a {MODEL} device with no readable {key.upper()}") from None
-            devices.append((float(values["w"]), float(values["l"]), int(values["m"])))
-        else:
-            raise SpiceReadError(f"{where}: cannot be read")
-    if subckt is not None or seen != 1:
-        raise SpiceReadError(f"{path}: needs exactly one closed .subckt, found {seen}")
-    return devices
+    """[(W, L, m)] of the cell's transistors, read by the product's SPICE reader."""
+    return [(t.w, t.l, t.m) for t in transistors(read_subckt(path), path)]
 
 
 def gates(gds_path, cell):
@@ -136,7 +89,7 @@ def test_every_vertex_on_the_manufacturing_grid(built, cell):
 
 @pytest.mark.parametrize("case", ["mos_no_m.spice", "mos_cut_line.spice"])
 def test_garbled_spice_fails(case):
-    with pytest.raises(SpiceReadError):
+    with pytest.raises(SpiceError):
         spice_devices(CASES / case)
 
 
@@ -153,7 +106,7 @@ def test_garbled_spice_fails(case):
 def test_spice_just_past_a_limit_fails(tmp_path, body):
     path = tmp_path / "c.spice"
     path.write_text(body)
-    with pytest.raises(SpiceReadError):
+    with pytest.raises(SpiceError):
         spice_devices(path)
 
 

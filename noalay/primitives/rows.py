@@ -7,7 +7,7 @@ from noalay.tech.sky130 import rules as r
 from noalay.tech.sky130.devices import DEVICES, check_mos
 from noalay.tech.sky130.grids import placement_grid
 from noalay.tech.sky130.templates import COL_M1_W, GATE_BAR_GAP, GATE_BAR_H, LI_EXT, SOURCE_STRAP_TOP, STRAP_H, \
-    Drawing, column_pitch, contact_stack, draw_tap, snap
+    Drawing, column_pitch, contact_column, draw_tap, snap
 
 TRACK_W = r.VIA + 2 * r.M2_ENC_VIA  # met2 track landing a via1 with 85 nm all round
 TRACK_PITCH = TRACK_W + r.M2_SP
@@ -76,23 +76,10 @@ def draw_row(device, w, l, sequence, units, drain_nets, gate_nets, rail_x, sourc
     y_gate = {net: yb + i * TRACK_PITCH for i, net in enumerate(gate_nets)}
 
     # contact the columns
-    n_ct, y_ct = contact_stack(W, r.LICON, r.LICON_SP, r.DIFF_ENC_LICON_END)
-    stack = n_ct * (r.LICON + r.LICON_SP) - r.LICON_SP
-    n_mc, y_mc = contact_stack(stack, r.MCON, r.MCON_SP, 0)
-    mstack = n_mc * (r.MCON + r.MCON_SP) - r.MCON_SP
     strap_bot = SOURCE_STRAP_TOP - STRAP_H
-    col_bot = y_ct + y_mc - r.M1_ENC_MCON_END
-    col_top = y_ct + y_mc + mstack + r.M1_ENC_MCON_END
     vias = {}
     for xc, role in zip(x_col, roles):
-        for k in range(n_ct):
-            y = y_ct + k * (r.LICON + r.LICON_SP)
-            d.rect("licon1", xc - h, y, xc + h, y + r.LICON)
-        d.rect("li1", xc - h, y_ct - LI_EXT, xc + h, y_ct + stack + LI_EXT)
-        for k in range(n_mc):
-            y = y_ct + y_mc + k * (r.MCON + r.MCON_SP)
-            d.rect("mcon", xc - h, y, xc + h, y + r.MCON)
-        bot, top = col_bot, col_top
+        bot, top = contact_column(d, xc, W)
         if role == "end":
             bot, top = strap_bot, pad_top
         elif role == "source":

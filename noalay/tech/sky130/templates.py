@@ -73,6 +73,26 @@ def contact_stack(length, cut, space, enclosure):
     return count, snap((length - span) / 2)
 
 
+def contact_column(d, xc, w_nm):
+    """licon, li and mcon stacks of one contact column of a diffusion w_nm high, centred on xc.
+
+    Returns the bottom and top of met1 that covers the mcons with m1.5's end enclosure.
+    """
+    h = r.LICON // 2
+    n_ct, y_ct = contact_stack(w_nm, r.LICON, r.LICON_SP, r.DIFF_ENC_LICON_END)
+    stack = n_ct * (r.LICON + r.LICON_SP) - r.LICON_SP
+    n_mc, y_mc = contact_stack(stack, r.MCON, r.MCON_SP, 0)
+    mstack = n_mc * (r.MCON + r.MCON_SP) - r.MCON_SP
+    for k in range(n_ct):
+        y = y_ct + k * (r.LICON + r.LICON_SP)
+        d.rect("licon1", xc - h, y, xc + h, y + r.LICON)
+    d.rect("li1", xc - h, y_ct - LI_EXT, xc + h, y_ct + stack + LI_EXT)
+    for k in range(n_mc):
+        y = y_ct + y_mc + k * (r.MCON + r.MCON_SP)
+        d.rect("mcon", xc - h, y, xc + h, y + r.MCON)
+    return y_ct + y_mc - r.M1_ENC_MCON_END, y_ct + y_mc + mstack + r.M1_ENC_MCON_END
+
+
 def column_pitch(l_nm):
     """Gate pitch of a row: gate, two contact-to-gate spaces (licon.11) and a contact."""
     return l_nm + 2 * r.LICON_GATE_SP + r.LICON
@@ -100,23 +120,12 @@ def draw_mos(device, w, l, nf=1, ports=True):
     d.rect("diff", 0, 0, diff_r, W)
 
     # stack the contact columns
-    n_ct, y_ct = contact_stack(W, r.LICON, r.LICON_SP, r.DIFF_ENC_LICON_END)
-    stack = n_ct * (r.LICON + r.LICON_SP) - r.LICON_SP
-    n_mc, y_mc = contact_stack(stack, r.MCON, r.MCON_SP, 0)
-    mstack = n_mc * (r.MCON + r.MCON_SP) - r.MCON_SP
     h = r.LICON // 2
     y_via = snap(W / 2) - r.VIA // 2
-    col_bot = min(y_ct + y_mc - r.M1_ENC_MCON_END, y_via - r.M1_ENC_VIA)
-    col_top = max(y_ct + y_mc + mstack + r.M1_ENC_MCON_END, y_via + r.VIA + r.M1_ENC_VIA)
     strap_bot = SOURCE_STRAP_TOP - STRAP_H
     for j, xc in enumerate(x_col):
-        for k in range(n_ct):
-            y = y_ct + k * (r.LICON + r.LICON_SP)
-            d.rect("licon1", xc - h, y, xc + h, y + r.LICON)
-        d.rect("li1", xc - h, y_ct - LI_EXT, xc + h, y_ct + stack + LI_EXT)
-        for k in range(n_mc):
-            y = y_ct + y_mc + k * (r.MCON + r.MCON_SP)
-            d.rect("mcon", xc - h, y, xc + h, y + r.MCON)
+        col_bot, col_top = contact_column(d, xc, W)
+        col_bot, col_top = min(col_bot, y_via - r.M1_ENC_VIA), max(col_top, y_via + r.VIA + r.M1_ENC_VIA)
         source = j % 2 == 0
         d.rect("met1", xc - COL_M1_W // 2, strap_bot if source else col_bot, xc + COL_M1_W // 2, col_top)
         if not source:
