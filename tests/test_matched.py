@@ -71,3 +71,16 @@ def test_one_to_one_and_one_to_two_pass_the_geometry_check(tmp_path, name, devic
     build(name, "mirror", dict(device=device, w=1.0, l=0.5, units_in=units_in, ratio=ratio, rows=1), tmp_path)
     results = check_cell(tmp_path / "gds" / f"{name}.gds", tmp_path / "spice" / f"{name}.spice", name)
     assert [r.name for r in results if not r.passed] == [], [r.line() for r in results]
+
+
+# Tap rows sit 0.755 um under the diffusion and 0.84 um (one gate track) or 1.3 um (two) over
+# it; the middle must stay within 14 um of both: W <= 28 - 0.755 - 0.84 = 26.405 um for the
+# mirror and 28 - 0.755 - 1.3 = 25.945 um for the pair.
+@pytest.mark.parametrize("make, w_max", [
+    (lambda w: mirror.cell("c", "nfet_01v8_lvt", w, 0.5), 26.405),
+    (lambda w: ccpair.cell("c", "pfet_01v8_lvt", w, 0.5), 25.945),
+])
+def test_row_width_within_tap_reach(make, w_max):
+    make(w_max)
+    with pytest.raises(ValueError, match="from its tap rows"):
+        make(w_max + 0.005)

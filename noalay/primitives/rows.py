@@ -152,7 +152,12 @@ def draw_row(device, w, l, sequence, units, drain_nets, gate_nets, rail_x, sourc
     if dev["thick_oxide"]:
         raise ValueError(f"{device}: matched rows draw lvt devices only")
 
+    # keep the row's middle within reach of the tap rows below and above, with 1 um to spare
     top = max([pad_top] + [y + hv + r.M1_ENC_VIA for y in y_gate.values()])
+    span = (tap_row_height() - TAP_H) + top + TAP_STRAP_SP
+    if span > 2 * (r.TAP_REACH - 1000):
+        raise ValueError(f"W = {W} nm puts the row's middle {span / 2000:.3f} um from its tap rows; "
+                         f"at most {(r.TAP_REACH - 1000) / 1000:.0f} um: draw more rows of narrower units")
     d.anchors = dict(x_col=x_col, diff_r=diff_r, top=top, y_rail={net: pts[0][1] for net, pts in vias.items()},
                      y_source=ys)
     return d

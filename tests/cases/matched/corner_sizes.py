@@ -1,0 +1,40 @@
+"""Mirror and pair sizes at the generators' corners"""
+import json
+import sys
+from pathlib import Path
+
+from noalay.build import build
+
+SIZES = [
+    ("corner_mirror_odd_l", "mirror", dict(device="nfet_01v8_lvt", w=3.66, l=1.835, units_in=1, ratio=4, rows=1)),
+    ("corner_mirror_narrow", "mirror", dict(device="pfet_01v8_lvt", w=0.42, l=0.35, units_in=1, ratio=2, rows=3)),
+    ("corner_mirror_1to3", "mirror", dict(device="nfet_01v8_lvt", w=13.0, l=0.355, units_in=2, ratio=3, rows=1)),
+    ("corner_mirror_wide_p", "mirror", dict(device="pfet_01v8_lvt", w=26.0, l=0.5, units_in=1, ratio=4, rows=1)),
+    ("corner_mirror_widest", "mirror", dict(device="nfet_01v8_lvt", w=26.405, l=0.5, units_in=1, ratio=2, rows=1)),
+    ("corner_pair_narrow", "ccpair", dict(device="pfet_01v8_lvt", w=0.78, l=3.655, units_per_row=3)),
+    ("corner_pair_odd_w", "ccpair", dict(device="nfet_01v8_lvt", w=7.07, l=0.505, units_per_row=2)),
+    ("corner_pair_widest", "ccpair", dict(device="pfet_01v8_lvt", w=25.945, l=1.0, units_per_row=1)),
+]
+
+
+def main(out):
+    """Build the cells into out, write out/corner_sizes.toml, print the commands that judge them.
+
+    Run from the project's root: .venv/bin/python tests/cases/matched/corner_sizes.py OUT
+    """
+    out = Path(out).resolve()
+    for name, kind, params in SIZES:
+        print(build(name, kind, params, out), flush=True)
+
+    # write the scratch configuration
+    names = [name for name, _, _ in SIZES]
+    (out / "corner_sizes.toml").write_text(
+        'include = "signoff/primitives.limits.toml"\nname = "corner_sizes"\n[library]\n'
+        f"cells = {json.dumps(names)}\nlayout = \"{out}/gds/{{cell}}.gds\"\n"
+        f"schematic = \"{out}/spice/{{cell}}.spice\"\nparasitics = \"c\"\n")
+    print(f"signoff run {out}/corner_sizes.toml --only drc,lvs")
+    print(f".venv/bin/python -m noalay.checks.geometry --gds {out}/gds --spice {out}/spice {' '.join(names)}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/corner_sizes")

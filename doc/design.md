@@ -267,3 +267,13 @@ measurable error at this current.
    as a 'tool:' row, with the bench's figures, and the project adds no binding row of its own.
    The release bar of release 0.1 (`signoff run signoff/primitives.toml --release`, nothing
    open) cannot pass while this holds.
+8. **A matched row is within tap reach only up to W = 26.4 um.** Its tap rows sit below and
+   above it and the fingers are not split, so a 1:2 mirror at W = 32 um failed Magic's LU.2 at
+   9 points near the row's middle (scratch run, 2026-12-23). The row generator now refuses a W
+   that puts the row's middle more than 14 um from its tap rows: above 26.405 um for a mirror
+   and 25.945 um for a pair, which has a second gate track. For wider devices, draw more rows.
+
+Sizes at the generators' corners (odd L, the narrowest W, three rows, a 1:3 mirror, odd W and
+the widest W of each generator): `.venv/bin/python tests/cases/matched/corner_sizes.py OUT`,
+then the two commands it prints, on ad0c346 with the refusal above (2026-12-23). drc and lvs
+passed 8 of 8 cells, and the geometry check passed its 32 lines.
