@@ -14,6 +14,7 @@ signoff/pending) on a clean clone of main with a copy of the shared folder besid
 | 2026-12-23 | 613cfd5 | `taskset -c 0,1 bash .ci/run` | 2 | 51.6 s | as 1f718cf, with the huge test finger drawn at one finger count only; 156 pytest cases |
 | 2026-12-23 | ef30e7f | `taskset -c 0,1 bash .ci/run` | 2 | 40.7 s | as above, wide cells with their body rail; 157 pytest cases |
 | 2026-12-23 | ad8866c | `taskset -c 0,1 bash .ci/run` | 2 | 63.6 s | 22 cells (resistors, mirrors, pairs added); 292 pytest cases; `make geometry` on 6 cells; drc, lvs, pex of 22 cells; benches/mirror.sp at tt, ss, ff; the drop_dummy fault |
+| 2026-12-23 | ad0c346 | `taskset -c 0,1 bash .ci/run` | 2 | 53.4 s | as ad8866c, one contact-column drawing shared; 292 pytest cases |
 
 On 1f718cf pytest took 22 s, most of it drawing a 1010 um test finger at three finger counts;
 from 613cfd5 it is drawn at one, and pytest took 6 s. On ef30e7f pytest took 4 s and the

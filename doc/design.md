@@ -275,5 +275,5 @@ measurable error at this current.
 
 Sizes at the generators' corners (odd L, the narrowest W, three rows, a 1:3 mirror, odd W and
 the widest W of each generator): `.venv/bin/python tests/cases/matched/corner_sizes.py OUT`,
-then the two commands it prints, on ad0c346 with the refusal above (2026-12-23). drc and lvs
+then the two commands it prints, on a62cb6a (2026-12-23). drc and lvs
 passed 8 of 8 cells, and the geometry check passed its 32 lines.
