@@ -10,6 +10,7 @@ from noalay.primitives.mos import segments
 from noalay.tech.sky130.layers import gds_layer
 
 CASES = Path(__file__).parent / "cases" / "spice"
+ALL_CELLS = sorted(noalay.build.cells())
 # cells that hold transistors; a resistor cell has no gate
 CELLS = sorted(name for name, (kind, _) in noalay.build.cells().items() if kind != "res")
 
@@ -74,7 +75,7 @@ def test_spice_devices_equal_gds_gates(built, cell):
     assert region.area() * dbu * dbu == pytest.approx(spice_um2, rel=1e-6)
 
 
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell", ALL_CELLS)
 def test_every_vertex_on_the_manufacturing_grid(built, cell):
     layout = db.Layout()
     layout.read(str(built / "gds" / f"{cell}.gds"))

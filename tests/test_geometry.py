@@ -5,6 +5,7 @@ import sys
 import klayout.db as db
 import pytest
 
+from noalay.build import build
 from noalay.checks import geometry
 from noalay.checks.spice_netlist import SpiceError, read_subckt, transistors
 from noalay.tech.sky130.layers import gds_layer
@@ -199,12 +200,13 @@ def test_cli_passes_a_good_pair(tmp_path, capsys):
 
 
 def test_mirror_centroids_by_hand(tmp_path):
-    from noalay.build import build
+    """mirror_1to4_s by hand: L = 0.5 um, so the gate pitch is 0.5 + 2 x 0.06 + 0.17 = 0.79 um.
 
-    # mirror_1to4_s: L = 0.5 um, gate pitch 0.5 + 2 x 0.06 + 0.17 = 0.79 um; gate g centred at
-    # 0.145 + 0.145 + 0.25 + 0.79 g = 0.54 + 0.79 g um. Order D O O I O O D: the input owns gates
-    # 5 and 6, the outputs 1 to 4 and 7 to 10, so both centres lie at 0.54 + 0.79 x 5.5 = 4.885 um.
-    # y: tap row 1.045 um under the diffusion, W = 1 um, centre 1.545 um.
+    Gate g is centred at x = 0.145 + 0.145 + 0.25 + 0.79 g = 0.54 + 0.79 g um. In the order
+    D O O I O O D the input owns gates 5 and 6 and the outputs 1 to 4 and 7 to 10, so both
+    centres lie at x = 0.54 + 0.79 x 5.5 = 4.885 um. The tap row puts the diffusion 1.045 um up
+    and W = 1 um, so both lie at y = 1.545 um.
+    """
     build("mirror_1to4_s", "mirror", dict(device="nfet_01v8_lvt", w=1.0, l=0.5, units_in=1, ratio=4, rows=1),
           tmp_path)
     layout, top = geometry.load(tmp_path / "gds" / "mirror_1to4_s.gds", "mirror_1to4_s")

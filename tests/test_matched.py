@@ -1,8 +1,10 @@
 """Mirror and pair generators: unit orders and refused sizes"""
 import pytest
 
+from noalay.build import build
+from noalay.checks.geometry import check_cell
 from noalay.primitives import ccpair, mirror
-from noalay.primitives.rows import RAIL_W, TRACK_W, row_length
+from noalay.primitives.rows import TRACK_PITCH, row_length
 from noalay.tech.sky130 import rules as r
 
 
@@ -55,8 +57,9 @@ def test_row_length_by_hand():
     assert row_length(500, 5) == 9770
 
 
-def test_tracks_and_rails_meet_metal_width():
-    assert TRACK_W >= r.M2_W and RAIL_W >= r.M3_W
+def test_tracks_keep_met2_spacing():
+    # 320 nm tracks at 460 nm leave 140 nm, m2.2's spacing
+    assert TRACK_PITCH == 460 and TRACK_PITCH - 320 >= r.M2_SP
 
 
 @pytest.mark.parametrize("name, device, units_in, ratio", [
@@ -64,23 +67,23 @@ def test_tracks_and_rails_meet_metal_width():
     ("mirror_1to2", "pfet_01v8_lvt", 1, 2),
 ])
 def test_one_to_one_and_one_to_two_pass_the_geometry_check(tmp_path, name, device, units_in, ratio):
-    from noalay.build import build
-    from noalay.checks.geometry import check_cell
-
     print(f"building {name}")
     build(name, "mirror", dict(device=device, w=1.0, l=0.5, units_in=units_in, ratio=ratio, rows=1), tmp_path)
     results = check_cell(tmp_path / "gds" / f"{name}.gds", tmp_path / "spice" / f"{name}.spice", name)
     assert [r.name for r in results if not r.passed] == [], [r.line() for r in results]
 
 
-# Tap rows sit 0.755 um under the diffusion and 0.84 um (one gate track) or 1.3 um (two) over
-# it; the middle must stay within 14 um of both: W <= 28 - 0.755 - 0.84 = 26.405 um for the
-# mirror and 28 - 0.755 - 1.3 = 25.945 um for the pair.
 @pytest.mark.parametrize("make, w_max", [
     (lambda w: mirror.cell("c", "nfet_01v8_lvt", w, 0.5), 26.405),
     (lambda w: ccpair.cell("c", "pfet_01v8_lvt", w, 0.5), 25.945),
 ])
 def test_row_width_within_tap_reach(make, w_max):
+    """Widest W by hand: the middle stays within 14 um of both tap rows.
+
+    The tap rows sit 0.755 um under the diffusion and 0.84 um (one gate track) or 1.3 um (two)
+    over it, so W <= 28 - 0.755 - 0.84 = 26.405 um for the mirror and 28 - 0.755 - 1.3 =
+    25.945 um for the pair.
+    """
     make(w_max)
     with pytest.raises(ValueError, match="from its tap rows"):
         make(w_max + 0.005)

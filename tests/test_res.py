@@ -4,20 +4,20 @@ import os
 import re
 import shutil
 import subprocess
-from pathlib import Path
 
 import gdstk
 import klayout.db as db
 import pytest
 
 import noalay.build
+from noalay.checks.spice_netlist import SpiceError, read_subckt
 from noalay.primitives.res import cell
 from noalay.tech.sky130.devices import DeviceRuleError
 from noalay.tech.sky130.layers import KitError, gds_layer, kit_file
 from noalay.tech.sky130.resistor import check_res, draw_res, fixed_widths, kit_widths
 
 CELLS = sorted(name for name, (kind, _) in noalay.build.cells().items() if kind == "res")
-RES_LINE = re.compile(r"X\w+ (\S+) (\S+) (\S+) sky130_fd_pr__res_xhigh_po_(\d+)p(\d+) L=(\d+(?:\.\d+)?)", re.I)
+RES_MODEL = re.compile(r"sky130_fd_pr__res_xhigh_po_(\d+)p(\d+)$", re.I)
 
 
 class ReadError(ValueError):
@@ -25,23 +25,18 @@ class ReadError(ValueError):
 
 
 def spice_resistor(path):
-    """(W, L) in um of the one res_xhigh_po line in a cell's netlist; raises on any line it cannot read."""
-    found, opened, closed = [], 0, 0
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt":
-            opened += 1
-        elif words[0].lower() == ".ends":
-            closed += 1
-        elif match := RES_LINE.fullmatch(line.strip()):
-            found.append((float(f"{match.group(4)}.{match.group(5)}"), float(match.group(6))))
-        else:
-            raise ReadError(f"{path}:{number}: {line.strip()!r} cannot be read")
-    if (opened, closed, len(found)) != (1, 1, 1):
-        raise ReadError(f"{path}: needs one .subckt, one .ends and one resistor; found {opened}, {closed}, {len(found)}")
-    return found[0]
+    """(W, L) in um of the one res_xhigh_po of a cell's netlist, read by the product's SPICE reader."""
+    try:
+        found = read_subckt(path).instances
+    except SpiceError as error:
+        raise ReadError(str(error)) from None
+    if len(found) != 1:
+        raise ReadError(f"{path}: {len(found)} instances, not one resistor")
+    (inst,) = found
+    width = RES_MODEL.match(inst.model)
+    if not width or len(inst.nodes) != 3 or set(inst.params) != {"l"}:
+        raise ReadError(f"{path}:{inst.line}: not a width-named res_xhigh_po with L alone")
+    return float(f"{width.group(1)}.{width.group(2)}"), float(inst.params["l"])
 
 
 def drawn_body(gds_path, cell_name):
@@ -96,14 +91,6 @@ def test_drawn_body_equals_spice_l_and_w(built, cell_name):
     length, width = drawn_body(built / "gds" / f"{cell_name}.gds", cell_name)
     print(f"{cell_name}: SPICE W/L {w}/{l} um, drawn {width}/{length} nm")
     assert (length, width) == (round(l * 1000), round(w * 1000))
-
-
-@pytest.mark.parametrize("cell_name", CELLS)
-def test_every_vertex_on_the_manufacturing_grid(built, cell_name):
-    lib = gdstk.read_gds(str(built / "gds" / f"{cell_name}.gds"))
-    points = [tuple(p) for shape in lib.top_level()[0].polygons for p in shape.points]
-    off = [p for p in points if any(abs(v * 1000 / 5 - round(v * 1000 / 5)) > 1e-6 for v in p)]
-    assert points and not off, f"{cell_name}: {len(off)} vertices off the 5 nm grid, first {off[:3]}"
 
 
 # readers: garbled or missing input fails

@@ -2,12 +2,12 @@
 from laygo2.object.database import Design
 
 from noalay.export import spice
+from noalay.primitives.mos import TAP_H
 from noalay.tech.sky130 import rules as r
 from noalay.tech.sky130.grids import placement_grid
-from noalay.tech.sky130.resistor import check_res
+from noalay.tech.sky130.resistor import HEAD_OUT, check_res
 from noalay.tech.sky130.templates import TEMPLATES
 
-TAP_H = r.LICON + 2 * r.DIFF_ENC_LICON_END
 # Tap below the poly: clear of the resistor by poly.9, and its psdm clear of the resistor's by psd.2.
 TAP_GAP = max(r.POLY_RES_DIFF_SP, r.PSDM_ENC_POLY_RES + r.SDM_SP + r.SDM_ENC_DIFF)
 
@@ -19,7 +19,7 @@ def res(cell, w, l):
 
     # draw the resistor and a tap as long as its poly
     body = TEMPLATES["res_xhp"].generate(name="XR1", params={"w": w, "l": l})
-    length = size["l_nm"] + 2 * (r.POLY_RES_CONTACT_L + r.POLY_RES_ENC_CONTACT)
+    length = size["l_nm"] + 2 * HEAD_OUT
     tap = TEMPLATES["ptap"].generate(name="MTAP", params={"length": length, "net": "B"})
 
     # stack tap and resistor

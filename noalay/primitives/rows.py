@@ -2,16 +2,14 @@
 from laygo2.object.database import Design
 from laygo2.object.physical import Rect
 
-from noalay.primitives.mos import TAP_H, TAP_STRAP_SP, body_rail, tap_row_height
+from noalay.primitives.mos import RAIL_M3_W, RAIL_W, TAP_H, TAP_STRAP_SP, body_rail, tap_row_height
 from noalay.tech.sky130 import rules as r
 from noalay.tech.sky130.devices import DEVICES, check_mos
 from noalay.tech.sky130.grids import placement_grid
 from noalay.tech.sky130.templates import COL_M1_W, GATE_BAR_GAP, GATE_BAR_H, LI_EXT, SOURCE_STRAP_TOP, STRAP_H, \
     Drawing, column_pitch, contact_column, draw_tap, snap
 
-TRACK_W = r.VIA + 2 * r.M2_ENC_VIA  # met2 track landing a via1 with 85 nm all round
-TRACK_PITCH = TRACK_W + r.M2_SP
-RAIL_W = r.VIA2 + 2 * r.M3_ENC_VIA2  # met3 rail over its via2
+TRACK_PITCH = RAIL_W + r.M2_SP  # met2 tracks as wide as the transistor's met2 rails
 RAIL_PITCH = 700                      # met3.1 and met3.2 ask 300 + 300
 RAIL_CLEAR = 500                      # diffusion end to the first rail's centre
 RAIL_MIN_H = 1000                     # keeps a one-row rail above met3's least area
@@ -52,8 +50,10 @@ def draw_row(device, w, l, sequence, units, drain_nets, gate_nets, rail_x, sourc
     p = check_mos(device, w, l, n_gates)
     W, L = p["w_nm"], p["l_nm"]
     dev = DEVICES[device]
+    if dev["thick_oxide"]:
+        raise ValueError(f"{device}: matched rows draw lvt devices only")
     d = Drawing()
-    h, hv, hw = r.LICON // 2, r.VIA // 2, TRACK_W // 2
+    h, hv, hw = r.LICON // 2, r.VIA // 2, RAIL_W // 2
 
     # place the diffusion, contact columns and gates
     P = column_pitch(L)
@@ -149,9 +149,6 @@ def draw_row(device, w, l, sequence, units, drain_nets, gate_nets, rail_x, sourc
     d.rect("nsdm" if dev["polarity"] == "n" else "psdm", -e, -e, diff_r + e, W + e)
     e = r.LVTN_ENC_GATE
     d.rect("lvtn", x_gate[0] - e, -e, x_gate[-1] + L + e, W + e)
-    if dev["thick_oxide"]:
-        raise ValueError(f"{device}: matched rows draw lvt devices only")
-
     # keep the row's middle within reach of the tap rows below and above, with 1 um to spare
     top = max([pad_top] + [y + hv + r.M1_ENC_VIA for y in y_gate.values()])
     span = (tap_row_height() - TAP_H) + top + TAP_STRAP_SP
@@ -214,11 +211,10 @@ def matched_cell(cell, device, w, l, rows, units, drain_nets, gate_nets, ports, 
         if y1 - y0 < RAIL_MIN_H:
             y0, y1 = snap((y0 + y1) / 2 - RAIL_MIN_H / 2), snap((y0 + y1) / 2 + RAIL_MIN_H / 2)
         x = rail_x[net]
-        rail = labels.rect("met3", x - RAIL_W // 2, y0, x + RAIL_W // 2, y1)
+        rail = labels.rect("met3", x - RAIL_M3_W // 2, y0, x + RAIL_M3_W // 2, y1)
         if net in ports:
             labels.pin(net, "met3", rail)
-    dsn.place(inst=labels.instance("rails", {}, name="MRAILS"), grid=placement_grid(1, [1], name=f"{cell}_o"),
-              mn=[0, 0])
+    dsn.append(labels.instance("rails", {}, name="MRAILS"))
 
     # wrap p devices and their n-taps in one n-well
     if dev["polarity"] == "p":

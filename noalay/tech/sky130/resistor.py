@@ -6,6 +6,7 @@ from laygo2.object.template import UserDefinedTemplate
 
 from . import rules as r
 from .devices import DeviceRuleError, read_text, size_nm, um
+from .drawing import Drawing, contact_stack
 from .layers import KitError, kit_file
 
 MODEL_FILE = ("sky130A", "libs.tech", "combined", "rescap", "sky130_fd_pr__model__res.model.spice")
@@ -81,9 +82,6 @@ def draw_res(w, l, ports=True):
     reaches into each head up to the contact slot, so its length is the SPICE L, as Magic reports
     it. The origin is the poly's lower left corner. d.anchors gives the poly, marker and head met1 boxes.
     """
-    # templates.py lists this template, so its drawing helpers are imported late
-    from .templates import Drawing, contact_stack
-
     p = check_res(w, l)
     W, L = p["w_nm"], p["l_nm"]
     d = Drawing()
