@@ -20,10 +20,11 @@ install: $(VENV)/.installed
 build primitives: install
 	$(PY) -m noalay.build --out build
 
-# Centroids and dummy counts of every matched cell, read from its GDS and SPICE
+# Centroids and dummy counts of every matched cell, closure of every guard ring, read from GDS and SPICE
 geometry: build
-	cells=$$($(PY) -m noalay.build --list mirror ccpair) || exit 1; \
-	$(PY) -m noalay.checks.geometry --gds build/gds --spice build/spice $$cells
+	matched=$$($(PY) -m noalay.build --list mirror ccpair quad array) || exit 1; \
+	rings=$$($(PY) -m noalay.build --list ring) || exit 1; \
+	$(PY) -m noalay.checks.geometry --gds build/gds --spice build/spice $$matched --ring $$rings
 
 # The specification's locked tables, copied unchanged; CI never runs this (signoff compares the lock).
 lock:

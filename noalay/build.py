@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from noalay.export import gds
-from noalay.primitives import ccpair, mirror, mos, res
+from noalay.primitives import array, ccpair, mirror, mos, quad, res, ring
 
 # generator name: function(cell, **params) -> (laygo2 Design, SPICE text, summary)
 GENERATORS = {
@@ -12,6 +12,9 @@ GENERATORS = {
     "mirror": mirror.cell,
     "ccpair": ccpair.cell,
     "res": res.cell,
+    "quad": quad.cell,
+    "array": array.cell,
+    "ring": ring.cell,
 }
 
 # Sizes s, m, l: one finger at minimum width, a few fingers, many fingers at long L (for the
@@ -38,6 +41,33 @@ PAIR_SIZES = {
     "ccpair_l": dict(device="nfet_01v8_lvt", w=4.0, l=1.0, units_per_row=4),
 }
 
+# Cross-coupled quads A B over B A: units of two fingers, each device split in two halves
+QUAD_SIZES = {
+    "quad_s": dict(device="nfet_03v3_nvt", w=1.0, l=0.5, units=1),
+    "quad_m": dict(device="pfet_01v8_lvt", w=2.0, l=1.0, units=2),
+    "quad_l": dict(device="nfet_03v3_nvt", w=4.0, l=0.5, units=3),
+}
+
+# Unit arrays: equal units in named groups, each group's centroid on the array's middle
+# (a 4-bit array in s, the trim DAC's groups in m, plus a dump group X in l). A group's name is its drain port.
+ARRAY_SIZES = {
+    "array_s": dict(device="nfet_01v8_lvt", w=2.0, l=0.5, groups=[["D1", 1], ["D2", 2], ["D4", 4], ["D8", 8]], rows=3),
+    "array_m": dict(device="pfet_01v8_lvt", w=3.0, l=1.0,
+                    groups=[["B0", 1], ["B1", 2], ["B2", 4], ["B3", 8], ["B4", 16], ["F", 16]], rows=1),
+    "array_l": dict(device="pfet_01v8_lvt", w=4.0, l=2.0,
+                    groups=[["B0", 1], ["B1", 2], ["B2", 4], ["B3", 8], ["B4", 16], ["F", 16], ["X", 2]], rows=7),
+}
+
+# Guard rings round one transistor that has no other tap: kind 'p' (p-tap), 'n' (n-tap in an n-well)
+RING_SIZES = {
+    "ptap_ring_s": dict(kind="p", device="nfet_01v8_lvt", w=1.0, l=0.5, nf=2),
+    "ptap_ring_m": dict(kind="p", device="nfet_03v3_nvt", w=1.0, l=0.5, nf=4),
+    "ptap_ring_l": dict(kind="p", device="nfet_01v8_lvt", w=4.0, l=1.0, nf=8),
+    "nwell_ring_s": dict(kind="n", device="pfet_01v8_lvt", w=1.0, l=0.5, nf=2),
+    "nwell_ring_m": dict(kind="n", device="pfet_01v8_lvt", w=2.0, l=1.0, nf=4),
+    "nwell_ring_l": dict(kind="n", device="pfet_01v8_lvt", w=4.0, l=2.0, nf=8),
+}
+
 # res_xhigh_po at three of the kit's widths, W and L in um: 5, 10 and 30 squares
 RES_SIZES = {"s": (0.35, 1.75), "m": (0.69, 6.9), "l": (1.41, 42.3)}
 
@@ -52,6 +82,9 @@ def cells():
     table.update({name: ("ccpair", params) for name, params in PAIR_SIZES.items()})
     for size, (w, l) in RES_SIZES.items():
         table[f"res_xhp_{size}"] = ("res", dict(w=w, l=l))
+    table.update({name: ("quad", params) for name, params in QUAD_SIZES.items()})
+    table.update({name: ("array", params) for name, params in ARRAY_SIZES.items()})
+    table.update({name: ("ring", params) for name, params in RING_SIZES.items()})
     return table
 
 
@@ -64,8 +97,8 @@ def build(cell, kind, params, out):
     spice_path.parent.mkdir(parents=True, exist_ok=True)
     spice_path.write_text(netlist)
     path = gds.write(dsn, Path(out) / "gds" / f"{cell}.gds", cellname=cell)
-    bb = dsn.bbox
-    return f"{cell:20s} {about}; {path} {(bb[1][0] - bb[0][0]) / 1000:.2f} x {(bb[1][1] - bb[0][1]) / 1000:.2f} um"
+    x0, y0, x1, y1 = gds.extent(dsn)
+    return f"{cell:20s} {about}; {path} {(x1 - x0) / 1000:.3f} x {(y1 - y0) / 1000:.3f} um"
 
 
 def main(argv=None):

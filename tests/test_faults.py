@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from noalay.checks.geometry import check_cell
+from noalay.checks.geometry import check_cell, check_ring
 from noalay.tech.sky130.layers import gds_layer
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -54,6 +54,40 @@ def test_drop_dummy_loses_a_gate_and_fails_dummy_count(tmp_path, cell):
     assert not results["dummies"].passed
     assert "dummies FAIL dummy count wrong" in results["dummies"].line()
     assert f"the rule asks {2 * rows}" in results["dummies"].text
+
+
+def tap_loops(gds_path):
+    """Hole counts of the merged tap polygons, and the area of licon on neither tap, diffusion nor poly."""
+    layout = db.Layout()
+    layout.read(str(gds_path))
+    top = layout.top_cells()[0]
+
+    def region(name):
+        return db.Region(top.begin_shapes_rec(layout.layer(*gds_layer(name)))).merged()
+
+    taps = region("tap")
+    stray = region("licon1") - taps - region("diff") - region("poly")
+    return [polygon.holes() for polygon in taps.each()], stray.area()
+
+
+@pytest.mark.parametrize("cell", ["ptap_ring_s", "nwell_ring_s"])
+def test_open_ring_leaves_no_tap_loop_and_fails_ring_check(tmp_path, cell):
+    clean = build_copy(tmp_path / "clean", None, cell)
+    broken = build_copy(tmp_path / "broken", FAULTS / "open_ring.patch", cell)
+
+    # a loop with one hole in the clean tap, none in the broken one, every contact still landed
+    assert tap_loops(clean / "gds" / f"{cell}.gds") == ([1], 0)
+    assert tap_loops(broken / "gds" / f"{cell}.gds") == ([0], 0)
+    assert (broken / "spice" / f"{cell}.spice").read_text() == (clean / "spice" / f"{cell}.spice").read_text()
+
+    # run the check on both
+    results = check_ring(clean / "gds" / f"{cell}.gds", cell)
+    print("\n".join(r.line() for r in results))
+    assert all(r.passed for r in results)
+    results = {r.name: r for r in check_ring(broken / "gds" / f"{cell}.gds", cell)}
+    print(results["ring"].line())
+    assert not results["ring"].passed
+    assert "ring FAIL ring open" in results["ring"].line()
 
 
 def test_patch_says_it_is_deliberate():

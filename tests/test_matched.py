@@ -1,11 +1,14 @@
 """Mirror and pair generators: unit orders and refused sizes"""
+import klayout.db as db
 import pytest
 
 from noalay.build import build
+from noalay.checks import geometry
 from noalay.checks.geometry import check_cell
 from noalay.primitives import ccpair, mirror
 from noalay.primitives.rows import TRACK_PITCH, row_length
 from noalay.tech.sky130 import rules as r
+from noalay.tech.sky130.layers import gds_layer
 
 
 @pytest.mark.parametrize("units_in, ratio, order", [
@@ -40,11 +43,6 @@ def test_pair_needs_room_for_two_drain_tracks():
     with pytest.raises(ValueError, match="no room for 2 drain tracks"):
         ccpair.cell("c", "nfet_01v8_lvt", 0.775, 0.5)
     ccpair.cell("c", "nfet_01v8_lvt", 0.78, 0.5)
-
-
-def test_mirror_refuses_a_native_device():
-    with pytest.raises(ValueError, match="lvt devices only"):
-        mirror.cell("c", "nfet_03v3_nvt", 1.0, 0.5)
 
 
 def test_mirror_refuses_a_kit_that_is_not_here():
@@ -87,3 +85,42 @@ def test_row_width_within_tap_reach(make, w_max):
     make(w_max)
     with pytest.raises(ValueError, match="from its tap rows"):
         make(w_max + 0.005)
+
+
+def thick_oxide_layers(path, cell):
+    """Merged regions of the layers a native row needs, read from a built GDS."""
+    layout, top = geometry.load(path, cell)
+    return {name: db.Region(top.begin_shapes_rec(layout.layer(*gds_layer(name)))).merged()
+            for name in ("diff", "tap", "poly", "hvi", "hvntm", "areaid_lvid")}
+
+
+@pytest.mark.parametrize("name, kind, params", [
+    ("mirror_nat", "mirror", dict(device="nfet_03v3_nvt", w=0.42, l=0.8, units_in=1, ratio=4, rows=2)),
+    ("quad_nat", "quad", dict(device="nfet_03v3_nvt", w=1.0, l=0.6, units=2)),
+])
+def test_native_rows_carry_the_thick_oxide_layers(tmp_path, name, kind, params):
+    print(build(name, kind, params, tmp_path))
+    found = thick_oxide_layers(tmp_path / "gds" / f"{name}.gds", name)
+
+    # mark every diffusion, tap and gate
+    assert (found["diff"] - found["hvi"]).is_empty() and (found["tap"] - found["hvi"]).is_empty()
+    assert (found["diff"].sized(185) - found["hvntm"]).is_empty()
+    assert ((found["poly"] & found["diff"]) - found["areaid_lvid"]).is_empty()
+
+    # keep n-diffusion 370 nm from the p-taps (diff/tap.15b), which sit within 1.2 um
+    assert found["diff"].separation_check(found["tap"], 370).is_empty()
+    assert not found["diff"].separation_check(found["tap"], 1200).is_empty()
+
+    results = check_cell(tmp_path / "gds" / f"{name}.gds", tmp_path / "spice" / f"{name}.spice", name)
+    print("\n".join(r.line() for r in results))
+    assert all(r.passed for r in results)
+
+
+@pytest.mark.parametrize("name, kind, params", [
+    ("mirror_1to4_m", "mirror", dict(device="pfet_01v8_lvt", w=2.0, l=1.0, units_in=1, ratio=4, rows=1)),
+    ("ccpair_s", "ccpair", dict(device="nfet_01v8_lvt", w=1.0, l=0.5, units_per_row=1)),
+])
+def test_lvt_rows_carry_no_thick_oxide_layer(tmp_path, name, kind, params):
+    print(build(name, kind, params, tmp_path))
+    found = thick_oxide_layers(tmp_path / "gds" / f"{name}.gds", name)
+    assert [layer for layer in ("hvi", "hvntm", "areaid_lvid") if not found[layer].is_empty()] == []

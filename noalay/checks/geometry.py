@@ -1,4 +1,4 @@
-"""Geometry checks of matched primitives"""
+"""Geometry checks of matched primitives and guard rings"""
 import argparse
 import itertools
 import math
@@ -13,6 +13,7 @@ from noalay.checks.spice_netlist import SpiceError, read_subckt, transistors
 from noalay.tech.sky130.layers import KitError, gds_layer
 
 CHECKS = ("read", "devices", "centroid", "dummies")
+RING_CHECKS = ("read", "ring")
 METALS = ("li1", "met1", "met2", "met3")
 
 # lower layer, cut, upper layer
@@ -288,17 +289,73 @@ def check_cell(gds_path, spice_path, cell):
     return results + [check_centroid(cell, matched, gates, dbu), check_dummies(cell, matched, gates, dbu)]
 
 
+def read_ring(layout, top):
+    """Merged tap polygons and gates (poly AND diff) of the cell."""
+    def region(name):
+        return db.Region(top.begin_shapes_rec(layout.layer(*gds_layer(name)))).merged()
+
+    return region("tap"), (region("poly") & region("diff")).merged()
+
+
+def check_closure(cell, taps, gates):
+    """One tap polygon with holes, exactly one hole, and every gate inside that hole."""
+    loops = [polygon for polygon in taps.each() if polygon.holes()]
+
+    # Only an open ring's text says "ring open", which the fault entry looks for.
+    if not loops:
+        return Result(cell, "ring", False, 0, f"ring open: no tap polygon closes round the devices, "
+                                              f"{counted(taps.count(), 'tap polygon')}")
+    if len(loops) > 1:
+        return Result(cell, "ring", False, len(loops), f"{len(loops)} closed tap loops, exactly one asked")
+    (loop,) = loops
+    if loop.holes() != 1:
+        return Result(cell, "ring", False, 1, f"the tap loop has {loop.holes()} holes, exactly one asked")
+    if gates.is_empty():
+        return Result(cell, "ring", False, 1, "no gate (poly over diffusion) for the tap loop to enclose")
+
+    # test every gate against the hole
+    hole = db.Region(db.Polygon(list(loop.each_point_hole(0))))
+    outside = gates.not_inside(hole).count()
+    if outside:
+        return Result(cell, "ring", False, 1, f"{outside} of {counted(gates.count(), 'gate')} not inside "
+                                              f"the tap loop's hole")
+    return Result(cell, "ring", True, 1, f"one tap loop with one hole, all {counted(gates.count(), 'gate')} inside")
+
+
+def check_ring(gds_path, cell):
+    """Results of the read and ring checks of one guard-ring cell."""
+    try:
+        layout, top = load(gds_path, cell)
+        taps, gates = read_ring(layout, top)
+    except (GdsError, KitError) as error:
+        return [Result(cell, "read", False, math.nan, str(error)),
+                Result(cell, "ring", False, math.nan, "not run: the GDS cannot be read")]
+    read = Result(cell, "read", True, gates.count(),
+                  f"{counted(taps.count(), 'tap polygon')}, {counted(gates.count(), 'gate')}")
+    return [read, check_closure(cell, taps, gates)]
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Centroid and dummy checks of matched primitives, read from GDS and SPICE.")
+    parser = argparse.ArgumentParser(description="Centroid and dummy checks of matched primitives, read from GDS "
+                                                 "and SPICE, and closure checks of guard rings, read from GDS.")
     parser.add_argument("--gds", required=True, help="folder of CELL.gds")
-    parser.add_argument("--spice", required=True, help="folder of CELL.spice")
-    parser.add_argument("cells", nargs="+", metavar="CELL")
+    parser.add_argument("--spice", help="folder of CELL.spice, for matched cells")
+    parser.add_argument("--ring", nargs="+", default=[], metavar="CELL", help="guard-ring cells")
+    parser.add_argument("cells", nargs="*", metavar="CELL", help="matched cells")
     args = parser.parse_args(argv)
+    if not args.cells and not args.ring:
+        parser.error("no cell given")
+    if args.cells and not args.spice:
+        parser.error("matched cells need --spice")
+
+    # run the matched cells, then the rings, printing each as it ends
+    matched = (check_cell(Path(args.gds) / f"{cell}.gds", Path(args.spice) / f"{cell}.spice", cell)
+               for cell in args.cells)
+    rings = (check_ring(Path(args.gds) / f"{cell}.gds", cell) for cell in args.ring)
     failed = 0
-    for cell in args.cells:
-        for result in check_cell(Path(args.gds) / f"{cell}.gds", Path(args.spice) / f"{cell}.spice", cell):
-            print(result.line(), flush=True)
-            failed += not result.passed
+    for result in itertools.chain.from_iterable(itertools.chain(matched, rings)):
+        print(result.line(), flush=True)
+        failed += not result.passed
     return 1 if failed else 0
 
 

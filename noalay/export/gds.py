@@ -1,8 +1,6 @@
-"""laygo2 Design -> GDS through gdstk (laygo2's own exporter needs gdspy; the project uses gdstk).
-
-The cell is written flat: every VirtualInstance's shapes are moved into the top cell, so the
-GDS that sign-off reads holds exactly the shapes the templates drew.
-"""
+"""GDS writer through gdstk"""
+# laygo2's own exporter needs gdspy, which is not installed. The cell is written flat, so the GDS
+# that sign-off reads holds exactly the shapes the templates drew.
 from pathlib import Path
 
 import gdstk
@@ -49,6 +47,19 @@ def _shapes(elements, origin=(0, 0), transform="R0"):
 def design_elements(dsn):
     return list(dsn.rects.values()) + list(dsn.pins.values()) + list(dsn.texts.values()) + \
         list(dsn.virtual_instances.values())
+
+
+def extent(dsn):
+    """(x0, y0, x1, y1) nm of every shape of a design, as write() places them.
+
+    laygo2's Design.bbox counts instances only, by origin and size, so it misses plain Rects
+    such as an n-well and shapes that lie below an instance's origin.
+    """
+    boxes = np.array([box for kind, _, box in _shapes(design_elements(dsn)) if kind == "rect"])
+    if not len(boxes):
+        raise ValueError(f"{dsn.name}: no shape drawn")
+    return tuple(int(v) for v in (boxes[:, 0, 0].min(), boxes[:, 0, 1].min(), boxes[:, 1, 0].max(),
+                                  boxes[:, 1, 1].max()))
 
 
 def write(dsn, path, cellname=None):

@@ -50,8 +50,6 @@ def draw_row(device, w, l, sequence, units, drain_nets, gate_nets, rail_x, sourc
     p = check_mos(device, w, l, n_gates)
     W, L = p["w_nm"], p["l_nm"]
     dev = DEVICES[device]
-    if dev["thick_oxide"]:
-        raise ValueError(f"{device}: matched rows draw lvt devices only")
     d = Drawing()
     h, hv, hw = r.LICON // 2, r.VIA // 2, RAIL_W // 2
 
@@ -64,7 +62,7 @@ def draw_row(device, w, l, sequence, units, drain_nets, gate_nets, rail_x, sourc
     d.rect("diff", 0, 0, diff_r, W)
 
     # stack the drain tracks inside the diffusion
-    span = len(drain_nets) * TRACK_PITCH - r.M2_SP
+    span = track_span(len(drain_nets))
     if span > W:
         raise ValueError(f"W = {W} nm has no room for {len(drain_nets)} drain tracks ({span} nm)")
     y_drain = {net: snap((W - span) / 2) + i * TRACK_PITCH + hw for i, net in enumerate(drain_nets)}
@@ -149,6 +147,13 @@ def draw_row(device, w, l, sequence, units, drain_nets, gate_nets, rail_x, sourc
     d.rect("nsdm" if dev["polarity"] == "n" else "psdm", -e, -e, diff_r + e, W + e)
     e = r.LVTN_ENC_GATE
     d.rect("lvtn", x_gate[0] - e, -e, x_gate[-1] + L + e, W + e)
+    if dev["thick_oxide"]:
+        e = r.HVNTM_ENC_DIFF
+        d.rect("hvntm", -e, -e, diff_r + e, W + e)
+        e = r.LVID_ENC_GATE
+        for xg in x_gate:
+            d.rect("areaid_lvid", xg - e, -e, xg + L + e, W + e)
+
     # keep the row's middle within reach of the tap rows below and above, with 1 um to spare
     top = max([pad_top] + [y + hv + r.M1_ENC_VIA for y in y_gate.values()])
     span = (tap_row_height() - TAP_H) + top + TAP_STRAP_SP
@@ -158,6 +163,11 @@ def draw_row(device, w, l, sequence, units, drain_nets, gate_nets, rail_x, sourc
     d.anchors = dict(x_col=x_col, diff_r=diff_r, top=top, y_rail={net: pts[0][1] for net, pts in vias.items()},
                      y_source=ys)
     return d
+
+
+def track_span(count):
+    """Height of count met2 tracks stacked at the track pitch."""
+    return count * TRACK_PITCH - r.M2_SP
 
 
 def row_length(l_nm, n_units):
@@ -174,10 +184,11 @@ def matched_cell(cell, device, w, l, rows, units, drain_nets, gate_nets, ports, 
 
     rows lists each row's unit sequence, bottom first. Every row is tapped below and above, and
     every tap row is tied to the body rail on met2 at the left. Ports are labelled on the rails.
+    A native device's rows, tap rows and rails lie in one thick-oxide marker.
     """
+    size = check_mos(device, w, l)
     dev = DEVICES[device]
     dsn = Design(name=cell, libname="noalay")
-    size = check_mos(device, w, l)
     rail_nets = drain_nets + gate_nets + [source]
     rail_x = rail_positions(row_length(size["l_nm"], len(rows[0])), rail_nets)
     drawn = [draw_row(device, w, l, seq, units, drain_nets, gate_nets, rail_x, source) for seq in rows]
@@ -221,4 +232,11 @@ def matched_cell(cell, device, w, l, rows, units, drain_nets, gate_nets, ports, 
         e = r.NWELL_ENC_PDIFF
         top = y_taps[-1] + TAP_H
         dsn.append(Rect(xy=[[-e, -e], [diff_r + e, top + e]], layer=["nwell", "drawing"], name="NWELL"))
+
+    # wrap native rows, their tap rows and rails in one thick-oxide marker
+    if dev["thick_oxide"]:
+        e = r.HVI_MARGIN
+        bb = dsn.bbox
+        dsn.append(Rect(xy=[[bb[0][0] - e, bb[0][1] - e], [bb[1][0] + e, bb[1][1] + e]],
+                        layer=["hvi", "drawing"], name="HVI"))
     return dsn

@@ -1,0 +1,108 @@
+"""Cross-coupled quad: rows, built cells and refused sizes"""
+import dataclasses
+import subprocess
+import sys
+
+import pytest
+
+from noalay.build import QUAD_SIZES
+from noalay.checks import geometry
+from noalay.checks.spice_netlist import read_subckt, transistors
+from noalay.primitives import quad
+
+CELLS = list(QUAD_SIZES)
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    """The three listed quads, built by the build command into one folder."""
+    out = tmp_path_factory.mktemp("quad")
+    print(f"building {' '.join(CELLS)} into {out}")
+    done = subprocess.run([sys.executable, "-m", "noalay.build", "--out", str(out)] + CELLS,
+                          capture_output=True, text=True)
+    print(done.stdout, done.stderr)
+    assert done.returncode == 0
+    return out
+
+
+def gates_of(out, cell):
+    """Gates of a built cell tied to their transistors, the matched groups and the layout's dbu."""
+    layout, top = geometry.load(out / "gds" / f"{cell}.gds", cell)
+    gates, faults = geometry.read_gates(layout, top)
+    devices = transistors(read_subckt(out / "spice" / f"{cell}.spice", cell))
+    assert not faults and not geometry.assign(gates, devices)
+    return gates, geometry.groups(devices), layout.dbu
+
+
+@pytest.mark.parametrize("units, bottom, top", [(1, "AB", "BA"), (2, "AABB", "BBAA"), (3, "AAABBB", "BBBAAA")])
+def test_halves_on_the_diagonals(units, bottom, top):
+    rows = quad.quad_rows(units)
+    assert ["".join(row) for row in rows] == [bottom, top]
+    # each device keeps one half low left and one high right, or the mirror of that
+    assert rows[0][:units] == rows[1][units:] == ["A"] * units
+    assert rows[0][units:] == rows[1][:units] == ["B"] * units
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_listed_quads_pass_the_geometry_check(built, cell):
+    results = geometry.check_cell(built / "gds" / f"{cell}.gds", built / "spice" / f"{cell}.spice", cell)
+    for result in results:
+        print(result.line())
+    assert [r.name for r in results] == list(geometry.CHECKS)
+    assert all(r.passed for r in results)
+
+
+def test_spice_of_a_quad():
+    _, netlist, _ = quad.cell("q", "nfet_03v3_nvt", 1.0, 0.5, units=2)
+    lines = [line for line in netlist.splitlines() if line.startswith("X")]
+    assert lines == ["XA DA GA S B sky130_fd_pr__nfet_03v3_nvt W=1.0 L=0.5 m=8",
+                     "XB DB GB S B sky130_fd_pr__nfet_03v3_nvt W=1.0 L=0.5 m=8",
+                     "XDUM S S S B sky130_fd_pr__nfet_03v3_nvt W=1.0 L=0.5 m=4"]
+    assert ".subckt q DA DB GA GB S B" in netlist
+
+
+# Lifting A's top-row gates by 2 d moves A's centroid by d, since they carry half its gate area.
+@pytest.mark.parametrize("cell", ["quad_s", "quad_m"])
+@pytest.mark.parametrize("steps, passed", [(-1, True), (0, True), (1, False)])
+def test_centroid_one_grid_step_past_one_pitch_fails(built, cell, steps, passed):
+    gates, matched, dbu = gates_of(built, cell)
+    step = geometry.pitch(gates)
+    offset = step + 5 * steps
+    top_row = max(g.row for g in gates)
+    moved = [dataclasses.replace(g, y=g.y + 2 * offset) if g.device == "XA" and g.row == top_row else g
+             for g in gates]
+    result = geometry.check_centroid(cell, matched, moved, dbu)
+    print(result.line())
+    assert result.figure == pytest.approx(float(offset) * dbu)
+    assert result.passed == passed
+
+
+def test_unmoved_quad_has_no_offset(built):
+    gates, matched, dbu = gates_of(built, "quad_l")
+    (group,) = matched
+    centres = geometry.centroids(group, gates)
+    assert centres["XA"] == centres["XB"]
+
+
+@pytest.mark.parametrize("units", [0, -1, 1.5, True, "2", None])
+def test_units_refused(units):
+    with pytest.raises(ValueError, match="units"):
+        quad.cell("q", "nfet_03v3_nvt", 1.0, 0.5, units=units)
+
+
+@pytest.mark.parametrize("device, w, l, words", [
+    ("nokit_nfet", 1.0, 0.5, "is not one of"),
+    ("nfet_03v3_nvt", 2.0, 0.5, "characterised bins"),
+    ("nfet_03v3_nvt", 0.7, 0.5, "no room for 2 drain tracks"),
+    ("pfet_01v8_lvt", 0.775, 0.5, "no room for 2 drain tracks"),
+    ("pfet_01v8_lvt", None, 0.5, "W is missing"),
+    ("pfet_01v8_lvt", 1.0, "0.5", "not a number"),
+], ids=["unknown device", "native off bin", "native too narrow", "lvt one step too narrow", "no W", "L text"])
+def test_sizes_refused(device, w, l, words):
+    with pytest.raises(ValueError, match=words):
+        quad.cell("q", device, w, l)
+
+
+def test_narrowest_lvt_quad_draws():
+    # two met2 tracks of 320 nm at 140 nm spacing need 780 nm of diffusion
+    quad.cell("q", "pfet_01v8_lvt", 0.78, 0.5)

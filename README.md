@@ -60,6 +60,22 @@ centroids of its matched transistors lie within one gate pitch and whether each 
 exactly one dummy gate at each end. `benches/mirror.sp` gives the 1:4 mirrors' ratio error
 (10 uA in, output at half the supply), which `signoff run` prints at tt, ss and ff.
 
+### Quads, unit arrays and guard rings (release 0.1, part 3)
+
+| cells | generator | size | ports |
+|---|---|---|---|
+| `quad_{s,m,l}` | cross-coupled quad, A's half then B's below and B's then A's above | native 1/0.5, p 2/1, native 4/0.5 um; 1, 2, 3 units a half | DA, DB, GA, GB, S (met3), B (met2) |
+| `array_{s,m,l}` | equal units in named groups, common centroid | n 2/0.5 groups 1, 2, 4, 8 in 3 rows; p 3/1 the trim DAC's groups 1, 2, 4, 8, 16 and a fixed 16 in one row; p 4/2 the same and a dump group of 2 in 7 rows | a drain a group, G, S (met3), B (met2) |
+| `ptap_ring_{s,m,l}` | one n transistor whose only body tap is a p-tap ring round it | n lvt 2 x 1/0.5, native 4 x 1/0.5, n lvt 8 x 4/1 | D (met2), G, S, B (met1) |
+| `nwell_ring_{s,m,l}` | one p transistor in an n-well whose only tap is an n-tap ring | 2 x 1/0.5, 4 x 2/1, 8 x 4/2 | D (met2), G, S, B (met1) |
+
+The matched rows now also draw the native nfet_03v3_nvt, under one thick-oxide marker. The
+ring's tap is one closed loop, contacted all round and labelled B on its met1 loop; since it is
+the cell's only body contact, LVS shows that it is the transistor's body. `make geometry` also
+checks every quad and array for centroids and dummies, and every ring for closure (one tap
+polygon with one hole that holds every gate). The guide to every cell and generator, with
+examples and areas, is `doc/primitives.md`.
+
 The tap strip generator (`noalay/primitives/tap.py`) draws a p-tap or an n-tap in its own
 n-well. A strip holds no device, so the sign-off LVS cannot judge it alone: place it in a cell
 with the transistors whose body it is, as every transistor cell here does.
@@ -67,7 +83,8 @@ with the transistors whose body it is, as every transistor cell here does.
 Code: `noalay/tech/sky130/` (layer map read from the kit's Magic technology file, device-size
 rules read from the kit's model files, drawing rules, laygo2 grids, device templates),
 `noalay/export/` (GDS and SPICE writers), `noalay/primitives/` (one generator per primitive),
-`noalay/build.py` (the cell list), `noalay/checks/` (the geometry check), `benches/` (ngspice decks).
+`noalay/build.py` (the cell list), `noalay/checks/` (the geometry check), `noalay/celltable.py` (the
+cell table of doc/primitives.md), `benches/` (ngspice decks).
 
 ## What stands in for what
 
@@ -78,5 +95,5 @@ rules read from the kit's model files, drawing rules, laygo2 grids, device templ
 - laygo2 imports PyYAML and matplotlib when it is imported but does not declare them; the
   project lists both.
 
-Docs: `doc/design.md` (choices and findings), `doc/design_review.md` (the review table),
-`doc/ci_budget.md` (CI wall times).
+Docs: `doc/primitives.md` (every cell and generator, with examples), `doc/design.md` (choices
+and findings), `doc/design_review.md` (the review table), `doc/ci_budget.md` (CI wall times).
