@@ -210,3 +210,25 @@ def test_width_one_step_short_of_the_drain_tracks():
 def test_sizes_refused(device, w, l, words):
     with pytest.raises(ValueError, match=words):
         array.cell("a", device, w, l, GROUPS_S, rows=3)
+
+
+# The centroid rule alone passes a layout whose groups sit in blocks, as long as the blocks are
+# placed symmetrically; no check of the spread reads the GDS yet.
+@pytest.mark.xfail(strict=True, reason="listed miss: the geometry check passes groups placed in blocks")
+def test_groups_in_blocks_fail_the_geometry_check(tmp_path):
+    from noalay.export import gds, spice
+    from noalay.primitives.rows import Unit, matched_cell
+
+    # draw P P Q Q Q Q P P: both centroids on the middle, P in two blocks
+    sequence = ["P", "P", "Q", "Q", "Q", "Q", "P", "P"]
+    units = {"P": Unit("P", "G"), "Q": Unit("Q", "G")}
+    dsn = matched_cell("blocks", "nfet_01v8_lvt", 2.0, 0.5, [sequence], units, ["P", "Q"], ["G"], ["P", "Q", "G", "S"])
+    gds.write(dsn, tmp_path / "blocks.gds", cellname="blocks")
+    devices = [("P", "P", "G", "S", 8), ("Q", "Q", "G", "S", 8), ("DUM", "S", "S", "S", 2)]
+    (tmp_path / "blocks.spice").write_text(spice.render(
+        "matched.spice.j2", cell="blocks", about="groups in blocks", ports=["P", "Q", "G", "S", "B"],
+        device="nfet_01v8_lvt", w=2.0, l=0.5, devices=devices))
+    results = geometry.check_cell(tmp_path / "blocks.gds", tmp_path / "blocks.spice", "blocks")
+    for result in results:
+        print(result.line())
+    assert not all(r.passed for r in results)

@@ -1,4 +1,4 @@
-"""Mirror and pair sizes at the generators' corners"""
+"""Matched and ring sizes at the generators' corners"""
 import json
 import sys
 from pathlib import Path
@@ -14,6 +14,25 @@ SIZES = [
     ("corner_pair_narrow", "ccpair", dict(device="pfet_01v8_lvt", w=0.78, l=3.655, units_per_row=3)),
     ("corner_pair_odd_w", "ccpair", dict(device="nfet_01v8_lvt", w=7.07, l=0.505, units_per_row=2)),
     ("corner_pair_widest", "ccpair", dict(device="pfet_01v8_lvt", w=25.945, l=1.0, units_per_row=1)),
+    ("corner_quad_native_w10", "quad", dict(device="nfet_03v3_nvt", w=10.0, l=0.5, units=1)),
+    ("corner_quad_native_l06", "quad", dict(device="nfet_03v3_nvt", w=1.0, l=0.6, units=2)),
+    ("corner_mirror_native", "mirror", dict(device="nfet_03v3_nvt", w=0.42, l=0.8, units_in=1, ratio=4, rows=2)),
+    ("corner_pair_native", "ccpair", dict(device="nfet_03v3_nvt", w=1.0, l=0.5, units_per_row=2)),
+    ("corner_array_native", "array", dict(device="nfet_03v3_nvt", w=4.0, l=0.5, groups=[["P", 2], ["Q", 4], ["R", 6]],
+                                          rows=3)),
+    ("corner_array_column", "array", dict(device="nfet_01v8_lvt", w=1.0, l=0.5, groups=[["P", 1], ["Q", 2]], rows=3)),
+]
+
+# guard rings: the shortest and an odd L, wide and many-finger natives, and n and p at the reach limit
+RINGS = [
+    ("corner_ring_n_min", dict(kind="p", device="nfet_01v8_lvt", w=0.42, l=0.35, nf=1)),
+    ("corner_ring_n_odd", dict(kind="p", device="nfet_01v8_lvt", w=3.66, l=1.835, nf=6)),
+    ("corner_ring_native_wide", dict(kind="p", device="nfet_03v3_nvt", w=10.0, l=0.5, nf=1)),
+    ("corner_ring_native_many", dict(kind="p", device="nfet_03v3_nvt", w=0.42, l=0.8, nf=16)),
+    ("corner_ring_p_min", dict(kind="n", device="pfet_01v8_lvt", w=0.42, l=0.35, nf=1)),
+    ("corner_ring_p_odd", dict(kind="n", device="pfet_01v8_lvt", w=0.65, l=3.655, nf=5)),
+    ("corner_ring_n_reach", dict(kind="p", device="nfet_01v8_lvt", w=26.62, l=0.5, nf=35)),
+    ("corner_ring_p_reach", dict(kind="n", device="pfet_01v8_lvt", w=26.62, l=0.5, nf=35)),
 ]
 
 
@@ -25,15 +44,19 @@ def main(out):
     out = Path(out).resolve()
     for name, kind, params in SIZES:
         print(build(name, kind, params, out), flush=True)
+    for name, params in RINGS:
+        print(build(name, "ring", params, out), flush=True)
 
     # write the scratch configuration
     names = [name for name, _, _ in SIZES]
+    rings = [name for name, _ in RINGS]
     (out / "corner_sizes.toml").write_text(
         'include = "signoff/primitives.limits.toml"\nname = "corner_sizes"\n[library]\n'
-        f"cells = {json.dumps(names)}\nlayout = \"{out}/gds/{{cell}}.gds\"\n"
+        f"cells = {json.dumps(names + rings)}\nlayout = \"{out}/gds/{{cell}}.gds\"\n"
         f"schematic = \"{out}/spice/{{cell}}.spice\"\nparasitics = \"c\"\n")
-    print(f"signoff run {out}/corner_sizes.toml --only drc,lvs")
-    print(f".venv/bin/python -m noalay.checks.geometry --gds {out}/gds --spice {out}/spice {' '.join(names)}")
+    print(f"signoff run {out}/corner_sizes.toml --only drc,lvs,pex")
+    print(f".venv/bin/python -m noalay.checks.geometry --gds {out}/gds --spice {out}/spice {' '.join(names)} "
+          f"--ring {' '.join(rings)}")
 
 
 if __name__ == "__main__":

@@ -15,6 +15,7 @@ signoff/pending) on a clean clone of main with a copy of the shared folder besid
 | 2026-12-23 | ef30e7f | `taskset -c 0,1 bash .ci/run` | 2 | 40.7 s | as above, wide cells with their body rail; 157 pytest cases |
 | 2026-12-23 | ad8866c | `taskset -c 0,1 bash .ci/run` | 2 | 63.6 s | 22 cells (resistors, mirrors, pairs added); 292 pytest cases; `make geometry` on 6 cells; drc, lvs, pex of 22 cells; benches/mirror.sp at tt, ss, ff; the drop_dummy fault |
 | 2026-12-23 | ad0c346 | `taskset -c 0,1 bash .ci/run` | 2 | 53.4 s | as ad8866c, one contact-column drawing shared; 292 pytest cases |
+| 2026-12-23 | b4d47c6 | `taskset -c 0,1 bash .ci/run` | 2 | 154.5 s | 34 cells (quads, arrays, rings added); 457 pytest cases; `make geometry` on 18 cells; drc, lvs, pex of 34 cells; benches/mirror.sp at tt, ss, ff; the drop_dummy and open_ring faults |
 
 On 1f718cf pytest took 22 s, most of it drawing a 1010 um test finger at three finger counts;
 from 613cfd5 it is drawn at one, and pytest took 6 s. On ef30e7f pytest took 4 s and the
@@ -23,3 +24,6 @@ lvs 4 s (they run side by side); the rest is the install into the new .venv and 
 and faults 13 s (the fault rebuilds a copy of the project and runs `make geometry` in it). The
 first bench, benches/mirror.sp, is one `.op` a corner, so the plan's estimate for the
 conveyor's transient benches (section 7 of "Noalay architecture") is still not measured.
+On b4d47c6 pytest took 46.6 s for 457 cases, no single case above 6 s in `pytest --durations`,
+and the sign-off checks printed spec 14 s, drc 17 s, lvs 20 s,
+pex 20 s and faults 36 s (each fault rebuilds a copy of the project and runs `make geometry`).

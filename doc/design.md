@@ -277,3 +277,113 @@ Sizes at the generators' corners (odd L, the narrowest W, three rows, a 1:3 mirr
 the widest W of each generator): `.venv/bin/python tests/cases/matched/corner_sizes.py OUT`,
 then the two commands it prints, on a62cb6a (2026-12-23). drc and lvs
 passed 8 of 8 cells, and the geometry check passed its 32 lines.
+
+## Release 0.1, part 3: quads, unit arrays and guard rings
+
+### Native devices in matched rows
+
+The row drawing of part 2 now takes the native nfet_03v3_nvt as well. Each native row gets the
+same thick-oxide layers as the transistor template (hvntm 185 nm round the diffusion,
+areaid_lvid over every gate), and the whole cell, tap rows included, lies in one hvi marker
+300 nm past the cell's box. The tap rows sit where they sit for lvt rows, which already keeps
+the 370 nm of diff/tap.15b between n-diffusion and p-tap. The lvt cells of part 2 did not
+change: a klayout XOR of every layer of mirror_1to4_{s,m,l} and ccpair_{s,m,l}, built before and
+after the change, was empty, and their SPICE was byte-identical.
+
+### The cross-coupled quad
+
+`noalay/primitives/quad.py` splits each of the two devices into two halves of `units` units and
+puts them on the diagonals of two rows (`AAABBB` over `BBBAAA` for three units). Both centroids
+lie on the middle of the two rows. The ports are those of the pair. S is the terminal that the
+two devices share, which is the sources of a differential pair or the common drain of a pair of
+followers (the transistor is symmetric). The conveyor's bias pairs M9-M16 are natives, so two of
+the three listed sizes are native.
+
+| cell | device | W/L a finger (um) | units a half | rows |
+|---|---|---|---|---|
+| quad_s | nfet_03v3_nvt | 1/0.5 | 1 | AB / BA |
+| quad_m | pfet_01v8_lvt | 2/1 | 2 | AABB / BBAA |
+| quad_l | nfet_03v3_nvt | 4/0.5 | 3 | AAABBB / BBBAAA |
+
+### The unit array
+
+`noalay/primitives/array.py` places N equal units, each of two fingers sharing its drain, in
+named groups with a common gate G and source S. Each group's name is its drain port. Slot s of
+the array (row-major) is paired with slot N - 1 - s, its mirror through the middle, and the
+pairs are dealt to the groups in proportion to their counts (Tijdeman's chairman assignment), so
+every group's centroid lies exactly on the middle and no group sits in one block. A group with
+an odd count takes the middle slot. Only one group may be odd, and the array must then have an
+odd number of rows and of units a row. The trim DAC's groups (1, 2, 4, 8, 16 and a fixed 16)
+total 47 units, which is prime, so they fill one row. Adding a dump group of 2 makes 49, a
+square of 7 x 7.
+
+| cell | device | W/L (um) | groups | rows | slot map, bottom row first |
+|---|---|---|---|---|---|
+| array_s | nfet_01v8_lvt | 2/0.5 | D1 1, D2 2, D4 4, D8 8 | 3 | D8 D4 D8 D8 D2 / D4 D8 D1 D8 D4 / D2 D8 D8 D4 D8 |
+| array_m | pfet_01v8_lvt | 3/1 | B0 1, B1 2, B2 4, B3 8, B4 16, F 16 | 1 | B0 in the middle of 47 units |
+| array_l | pfet_01v8_lvt | 4/2 | as array_m, and X 2 | 7 | B0 in the middle of 7 x 7 units |
+
+Each row holds a met2 drain track for every group, even a group that has no unit in that row,
+so W must be at least 0.46 um a group less 0.14 um (1.7 um for four groups, 2.62 um for six).
+The generator refuses a narrower W and names the group count.
+
+### Guard rings
+
+`noalay/primitives/ring.py` draws a tap ring round an inner box: four tap sides that overlap at
+the corners, contacted all round, with an li1 loop and a met1 loop that carries the label B. A
+p-tap ring lies in psdm; an n-tap ring lies in nsdm in one n-well that also covers everything
+inside. `ring_round` puts a ring round a laygo2 design, 145 nm past its drawn shapes (245 nm
+with thick oxide, for diff/tap.15b). The ring cells hold one transistor drawn by the template
+without its own tap, so the ring is the only body contact and LVS proves that the ring is the
+device's body net. The generator refuses a device whose diffusion lies more than 14 um inside
+the ring, which keeps latch-up reach with 1 um to spare.
+
+### Ring closure check
+
+`make geometry` runs the ring check on every ring cell. It merges the cell's tap shapes from the
+GDS and passes when exactly one merged polygon has holes, that polygon has exactly one hole, and
+every gate (poly AND diff) lies inside the hole. Only an opened ring's line says "ring open",
+which the open_ring fault looks for. `tests/faults/open_ring.patch` stops the right side of the
+tap 100 nm short of the top side. `tests/test_faults.py` builds ptap_ring_s and nwell_ring_s
+with and without it and shows that the patched tap has no polygon with a hole, the SPICE is
+unchanged, and the check fails. `tests/test_ring.py` writes rings by hand: a gap of one grid
+step fails, the same ring closed passes, a ring round no device fails, two loops fail, and a
+loop with two holes fails.
+
+### Measured
+
+`.ci/run` on a clean clone of b4d47c6, pinned to 2 cores (2026-12-23): pytest 457 passed;
+`make geometry` printed 60 PASS lines and no FAIL; `signoff run signoff/primitives.toml` passed
+drc, lvs and pex on all 34 cells and caught both faults (drop_dummy and open_ring). Its verdict
+was `SIGNOFF OPEN primitives (not signed off): 5 passed; open: spec; not applicable: lef,
+rebuilt, goals`. The areas are in the cell table of doc/primitives.md. As a hand check, the
+area of quad_s (74.659 um2) is the product of the GDS box that the build prints, 9.535 x 7.830
+um.
+
+The release bar, `signoff run signoff/primitives.toml --release`, run on the same build
+(2026-12-23), ended `SIGNOFF FAIL primitives (not signed off): 5 passed; failed: spec; not
+applicable: lef, rebuilt, goals`. The spec check is the only failure, for the reason of finding
+7, so release 0.1 is not cut.
+
+Sizes at the generators' corners: `tests/cases/matched/corner_sizes.py` now also builds native
+quads (W 10 um, and L 0.6 um), a native mirror, pair and array, an array of one unit a row, and
+eight ring cells (the shortest L, an odd L, a 10 um and a 16-finger native, and n and p devices
+at the reach limit, 35 fingers of 26.62 um). On the tree of b4d47c6 (2026-12-23) drc, lvs and pex
+passed 22 of 22 of these cells and the geometry check passed its 72 lines.
+
+### Findings
+
+9. **laygo2's Design.bbox does not give the drawn box.** It counts only instances, by their
+   origin and size, so it leaves out plain Rects (an n-well, the hvi marker, the body rail) and
+   shapes below an instance's origin. The build printed 8.70 x 7.23 um for quad_s, whose GDS is
+   9.535 x 7.830 um. The build now prints the box of the shapes as the GDS writer places them
+   (`noalay.export.gds.extent`), and `tests/test_export.py` compares it with klayout's box of
+   the written GDS for three cells.
+10. **An open ring can pass DRC and LVS.** The patch's 100 nm gap breaks diff/tap.3 in DRC. A gap
+    of 270 nm or more with no contact in it would break no spacing rule, and the substrate or
+    n-well still joins both ends, so LVS would pass. This is reasoning and was not run. The ring
+    check is the guard.
+11. **The centroid rule does not see groups placed in blocks.** Centroids within one pitch hold
+    for `PPQQQQPP` as well as for a spread order. The array generator spreads its groups, but
+    no check reads the spread from the GDS. `tests/test_array.py` keeps the case as a listed
+    miss (an expected failure).

@@ -23,7 +23,7 @@ start-up, and benches/dc.sp, ac.sp, startup.sp on it at 27 points;
 | R6 | One Miller capacitor cannot hold 15 MHz and 1 dB peaking across a 3 x Gm spread once C_ef (~0.2 pF) is counted. | benches/ac.sp on the schematic at 27 points: ac.f3db_mhz (worst at ss 85 C) and ac.peak_db (worst at ff -20 C, 1.6 V) | open: not built yet | 0.2 step 2 |
 | R7 | settle_us judged against the run's own end, and an offset read from a latched .op, both pass a dead part. | benches/startup.sp case from a latched start; tests/test_calibrate.py dead .op case (must exit non-zero); the no_startup [[fault]] | open: not built yet | 0.2 step 2 (startup, no_startup), step 3 (calibrate) |
 | R8 | The drop_dummy and sign-flip faults were judged by references their own patches could move. | tests/faults/drop_dummy.patch with its pytest (GDS changes; dummy count from the check's fixed rule); tests/faults/calibration_sign_flip.patch with its pytest (chosen code changes); both [[fault]] entries | drop_dummy fixed: the patch changes only the row drawing, and tests/test_faults.py shows each mirror's GDS one gate short a row with its SPICE unchanged and the dummies check failing; `make geometry` takes the count it asks (two a row, rows counted in the GDS) from its own rule; the [[fault]] drop_dummy was caught in `.ci/run` on ad8866c. Sign flip: open, not built yet | drop_dummy: release 0.1 part 2; sign flip: 0.2 step 3 |
-| R9 | The CI estimate rested on concurrency and transient times that had not been measured. | `taskset -c 0,1` timing of a whole `signoff run` (.ci/run), written into doc/ci_budget.md with its command | open: timed with the first bench, ad8866c: 63.6 s on 2 cores (doc/ci_budget.md); benches/mirror.sp is one .op a corner, so the plan's estimate for the conveyor's transient benches is still not measured | first bench (release 0.1, benches/mirror.sp), then 0.2 step 2 and each release |
+| R9 | The CI estimate rested on concurrency and transient times that had not been measured. | `taskset -c 0,1` timing of a whole `signoff run` (.ci/run), written into doc/ci_budget.md with its command | open: timed with the first bench, ad8866c: 63.6 s on 2 cores (doc/ci_budget.md); at the last part of release 0.1, b4d47c6: 154.5 s on 2 cores with 34 cells and both faults; benches/mirror.sp is one .op a corner, so the plan's estimate for the conveyor's transient benches is still not measured | first bench (release 0.1, benches/mirror.sp), then 0.2 step 2 and each release |
 
 ## 2. Second review of the plan
 
