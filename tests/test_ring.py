@@ -207,3 +207,26 @@ def test_ring_inside_too_small_is_refused():
 @pytest.mark.parametrize("diff, far", [((10, 5, 20, 10), 10), ((90, 2, 95, 4), 4)])
 def test_reach_of_a_diffusion_off_the_middle(diff, far):
     assert ring.reach(diff, (0, 0, 100, 40)) == far
+
+
+# mirror_1to4_s keeps its own p-tap rows, so its psdm faces the ring's psdm across the gap.
+def test_ring_round_a_tapped_block_keeps_the_implant_spacing(tmp_path):
+    from noalay.build import MIRROR_SIZES
+    from noalay.export import gds
+    from noalay.primitives import mirror
+
+    dsn, _, _ = mirror.cell("ringed", **MIRROR_SIZES["mirror_1to4_s"])
+    ring.ring_round(dsn, "p")
+    gds.write(dsn, tmp_path / "ringed.gds", cellname="ringed")
+
+    # measure the psdm spacing and the ring's closure on the written GDS
+    layout = db.Layout()
+    layout.read(str(tmp_path / "ringed.gds"))
+    top = layout.top_cells()[0]
+    psdm = db.Region(top.begin_shapes_rec(layout.layer(*gds_layer("psdm")))).merged()
+    print(f"{psdm.count()} psdm polygons")
+    assert psdm.space_check(380).is_empty()
+    assert not psdm.space_check(385).is_empty()
+    results = geometry.check_ring(tmp_path / "ringed.gds", "ringed")
+    print("\n".join(r.line() for r in results))
+    assert all(r.passed for r in results)

@@ -49,15 +49,16 @@ def design_elements(dsn):
         list(dsn.virtual_instances.values())
 
 
-def extent(dsn):
-    """(x0, y0, x1, y1) nm of every shape of a design, as write() places them.
+def extent(dsn, layers=None):
+    """(x0, y0, x1, y1) nm of every shape of a design, or of those on the named layers, as write() places them.
 
     laygo2's Design.bbox counts instances only, by origin and size, so it misses plain Rects
     such as an n-well and shapes that lie below an instance's origin.
     """
-    boxes = np.array([box for kind, _, box in _shapes(design_elements(dsn)) if kind == "rect"])
+    boxes = np.array([box for kind, e, box in _shapes(design_elements(dsn))
+                      if kind == "rect" and (layers is None or e.layer[0] in layers)])
     if not len(boxes):
-        raise ValueError(f"{dsn.name}: no shape drawn")
+        raise ValueError(f"{dsn.name}: no shape drawn" + (f" on {', '.join(sorted(layers))}" if layers else ""))
     return tuple(int(v) for v in (boxes[:, 0, 0].min(), boxes[:, 0, 1].min(), boxes[:, 1, 0].max(),
                                   boxes[:, 1, 1].max()))
 

@@ -109,7 +109,19 @@ def ring_round(dsn, kind, thick_oxide=False, net="B", ports=True, name="MRING"):
     """
     x0, y0, x1, y1 = gds.extent(dsn)
     e = HV_CLEARANCE if thick_oxide else CLEARANCE
-    box = (x0 - e, y0 - e, x1 + e, y1 + e)
+    box = [x0 - e, y0 - e, x1 + e, y1 + e]
+
+    # Keep the ring's implant 380 nm (nsd.2, psd.2) from the same implant of the design's own
+    # taps or devices: the two would neither merge nor meet the spacing at the plain clearance.
+    implant = "psdm" if kind == "p" else "nsdm"
+    try:
+        ix0, iy0, ix1, iy1 = gds.extent(dsn, {implant})
+    except ValueError:
+        pass
+    else:
+        e = r.SDM_SP + r.SDM_ENC_DIFF
+        box = [min(box[0], ix0 - e), min(box[1], iy0 - e), max(box[2], ix1 + e), max(box[3], iy1 + e)]
+    box = tuple(box)
     ring = draw_ring(box, kind, thick_oxide, net, ports)
     dsn.append(placed(ring, f"{kind}tap_ring", {"box": box, "thick_oxide": thick_oxide}, name))
     return box

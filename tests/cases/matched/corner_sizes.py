@@ -3,7 +3,9 @@ import json
 import sys
 from pathlib import Path
 
-from noalay.build import build
+from noalay.build import GENERATORS, MIRROR_SIZES, QUAD_SIZES, build
+from noalay.export import gds
+from noalay.primitives import ring
 
 SIZES = [
     ("corner_mirror_odd_l", "mirror", dict(device="nfet_01v8_lvt", w=3.66, l=1.835, units_in=1, ratio=4, rows=1)),
@@ -35,6 +37,23 @@ RINGS = [
     ("corner_ring_p_reach", dict(kind="n", device="pfet_01v8_lvt", w=26.62, l=0.5, nf=35)),
 ]
 
+# rings put round whole matched cells, which keep their own tap rows and n-well
+BLOCKS = [
+    ("corner_ringed_mirror_n", "mirror", MIRROR_SIZES["mirror_1to4_s"], "p"),
+    ("corner_ringed_mirror_p", "mirror", MIRROR_SIZES["mirror_1to4_m"], "n"),
+    ("corner_ringed_quad_native", "quad", QUAD_SIZES["quad_s"], "p"),
+]
+
+
+def build_ringed(name, kind, params, ring_kind, out):
+    """One matched cell with a ring round it; returns its summary line."""
+    dsn, netlist, about = GENERATORS[kind](name, **params)
+    ring.ring_round(dsn, ring_kind, thick_oxide=params["device"] == "nfet_03v3_nvt")
+    (out / "spice").mkdir(parents=True, exist_ok=True)
+    (out / "spice" / f"{name}.spice").write_text(netlist)
+    gds.write(dsn, out / "gds" / f"{name}.gds", cellname=name)
+    return f"{name} {about}, in a {ring_kind} ring"
+
 
 def main(out):
     """Build the cells into out, write out/corner_sizes.toml, print the commands that judge them.
@@ -46,13 +65,16 @@ def main(out):
         print(build(name, kind, params, out), flush=True)
     for name, params in RINGS:
         print(build(name, "ring", params, out), flush=True)
+    for name, kind, params, ring_kind in BLOCKS:
+        print(build_ringed(name, kind, params, ring_kind, out), flush=True)
 
     # write the scratch configuration
-    names = [name for name, _, _ in SIZES]
-    rings = [name for name, _ in RINGS]
+    blocks = [name for name, _, _, _ in BLOCKS]
+    names = [name for name, _, _ in SIZES] + blocks
+    rings = [name for name, _ in RINGS] + blocks
     (out / "corner_sizes.toml").write_text(
         'include = "signoff/primitives.limits.toml"\nname = "corner_sizes"\n[library]\n'
-        f"cells = {json.dumps(names + rings)}\nlayout = \"{out}/gds/{{cell}}.gds\"\n"
+        f"cells = {json.dumps(names + rings[:len(RINGS)])}\nlayout = \"{out}/gds/{{cell}}.gds\"\n"
         f"schematic = \"{out}/spice/{{cell}}.spice\"\nparasitics = \"c\"\n")
     print(f"signoff run {out}/corner_sizes.toml --only drc,lvs,pex")
     print(f".venv/bin/python -m noalay.checks.geometry --gds {out}/gds --spice {out}/spice {' '.join(names)} "
