@@ -40,10 +40,11 @@ test: build
 signoff:
 	signoff run signoff/primitives.toml
 
-# Random transistor sizes through drc and lvs, a score for review: make random-sizes SEED=N
+# Random sizes through drc and lvs, a score for review: make random-sizes SEED=N [GENERATORS="mos quad array ring"]
+GENERATORS ?= mos
 random-sizes: install
 	@test -n "$(SEED)" || { echo "make random-sizes: give SEED=N" >&2; exit 2; }
-	$(PY) -m noalay.random_cells --seed $(SEED) --out build
+	$(PY) -m noalay.random_cells --seed $(SEED) --generators $(GENERATORS) --out build
 	signoff run build/random_$(SEED).toml --only drc,lvs
 
 fdccii views datasheet:

@@ -1,4 +1,4 @@
-"""Random transistor sizes for review"""
+"""Random cell sizes for review"""
 import argparse
 import json
 import math
@@ -6,10 +6,14 @@ import random
 import sys
 from pathlib import Path
 
-from noalay.build import build
+from noalay.build import GENERATORS, build
+from noalay.primitives.rows import track_span
 from noalay.tech.sky130.devices import SIGNAL_L_MIN_NM, DeviceRuleError, check_mos, lvt_bins, native_bins
 
 LVT = ("nfet_01v8_lvt", "pfet_01v8_lvt")
+NATIVE = "nfet_03v3_nvt"
+MATCHED_L_MAX = 4.0  # longest L drawn in matched rows here, um
+ATTEMPTS = 1000      # draws tried before a generator's random size is given up
 
 
 def log_uniform(rng, low, high):
@@ -17,19 +21,35 @@ def log_uniform(rng, low, high):
     return round(math.exp(rng.uniform(math.log(low), math.log(high))) * 200) / 200
 
 
+def draw_size(rng, device, w_min=None, w_max=None, l_max=None):
+    """(w, l) in um that check_mos accepts: a native bin, or lvt W and L even in log."""
+    if device == NATIVE:
+        bins = [(w, l) for w, l in sorted(native_bins()) if (w_min is None or w >= w_min * 1000)
+                and (w_max is None or w <= w_max * 1000)]
+        w_nm, l_nm = rng.choice(bins)
+        return w_nm / 1000, l_nm / 1000
+    bins = lvt_bins(device)
+    w_lo = max(min(b[2] for b in bins) / 1000, w_min or 0)
+    w_hi = min(max(b[3] for b in bins) / 1000, w_max or math.inf)
+    l_hi = min(max(b[1] for b in bins) / 1000, l_max or math.inf)
+    while True:
+        w, l = log_uniform(rng, w_lo, w_hi), log_uniform(rng, SIGNAL_L_MIN_NM / 1000, l_hi)
+        try:
+            check_mos(device, w, l)
+            return w, l
+        except DeviceRuleError:
+            continue
+
+
 def draw(rng, max_fingers):
     """One (device, w, l, nf) that check_mos accepts."""
-    device = rng.choice(LVT + ("nfet_03v3_nvt",))
+    device = rng.choice(LVT + (NATIVE,))
     nf = rng.randint(1, max_fingers)
-    if device == "nfet_03v3_nvt":
-        w_nm, l_nm = rng.choice(sorted(native_bins()))
-        return device, w_nm / 1000, l_nm / 1000, nf
-    bins = lvt_bins(device)
-    w_max = max(b[3] for b in bins) / 1000
-    l_max = max(b[1] for b in bins) / 1000
-    w_min = min(b[2] for b in bins) / 1000
+    if device == NATIVE:
+        w, l = draw_size(rng, device)
+        return device, w, l, nf
     while True:
-        w, l = log_uniform(rng, w_min, w_max), log_uniform(rng, SIGNAL_L_MIN_NM / 1000, l_max)
+        w, l = draw_size(rng, device)
         try:
             check_mos(device, w, l, nf)
             return device, w, l, nf
@@ -37,32 +57,82 @@ def draw(rng, max_fingers):
             continue
 
 
+def draw_quad(rng, max_fingers):
+    device = rng.choice(LVT + (NATIVE,))
+    w, l = draw_size(rng, device, w_min=track_span(2) / 1000, w_max=25.9, l_max=MATCHED_L_MAX)
+    return dict(device=device, w=w, l=l, units=rng.randint(1, 3))
+
+
+def draw_array(rng, max_fingers):
+    device = rng.choice(LVT + (NATIVE,))
+    count = rng.randint(2, 5)
+    counts = [rng.randint(1, 8) for _ in range(count)]
+
+    # leave one odd group at most
+    counts = [c + (c % 2) if k else c for k, c in enumerate(counts)]
+    total = sum(counts)
+    rows = rng.choice([r for r in range(1, 8) if total % r == 0])
+    w, l = draw_size(rng, device, w_min=track_span(count) / 1000, w_max=10.0, l_max=MATCHED_L_MAX)
+    return dict(device=device, w=w, l=l, groups=[[f"D{k}", c] for k, c in enumerate(counts)], rows=rows)
+
+
+def draw_ring(rng, max_fingers):
+    device, w, l, nf = draw(rng, max_fingers)
+    return dict(kind="n" if device.startswith("p") else "p", device=device, w=w, l=l, nf=nf)
+
+
+def draw_mos(rng, max_fingers):
+    device, w, l, nf = draw(rng, max_fingers)
+    return dict(device=device, w=w, l=l, nf=nf)
+
+
+DRAWS = {"mos": draw_mos, "quad": draw_quad, "array": draw_array, "ring": draw_ring}
+
+
+def draw_cell(rng, kind, max_fingers):
+    """Parameters of one cell that the generator draws; sizes it refuses are drawn again."""
+    for _ in range(ATTEMPTS):
+        params = DRAWS[kind](rng, max_fingers)
+        try:
+            GENERATORS[kind]("probe", **params)
+            return params
+        except ValueError:
+            continue
+    raise RuntimeError(f"{kind}: no size drawn in {ATTEMPTS} attempts")
+
+
 def main(argv=None):
-    ap = argparse.ArgumentParser(description="Build random transistor cells and a sign-off configuration for them.")
+    ap = argparse.ArgumentParser(description="Build random cells and a sign-off configuration for them.")
     ap.add_argument("--seed", type=int, required=True)
-    ap.add_argument("--count", type=int, default=36)
+    ap.add_argument("--count", type=int, default=36, help="cells a generator")
     ap.add_argument("--max-fingers", type=int, default=16)
+    ap.add_argument("--generators", nargs="+", default=["mos"], choices=sorted(DRAWS))
     ap.add_argument("--out", default="build")
     args = ap.parse_args(argv)
     rng = random.Random(args.seed)
     out = Path(args.out)
-    cells = []
+    cells, matched, rings = [], [], []
 
     # build each drawn size
-    for k in range(args.count):
-        device, w, l, nf = draw(rng, args.max_fingers)
-        cell = f"random_{args.seed}_{k:02d}"
-        print(build(cell, "mos", dict(device=device, w=w, l=l, nf=nf), out), flush=True)
-        cells.append(cell)
+    for kind in args.generators:
+        for k in range(args.count):
+            cell = f"random_{args.seed}_{k:02d}" if kind == "mos" else f"random_{args.seed}_{kind}_{k:02d}"
+            print(build(cell, kind, draw_cell(rng, kind, args.max_fingers), out), flush=True)
+            cells.append(cell)
+            {"quad": matched, "array": matched, "ring": rings}.get(kind, []).append(cell)
 
     # write the configuration
     config = out / f"random_{args.seed}.toml"
-    config.write_text(f'# generated by python -m noalay.random_cells --seed {args.seed} --count {args.count}\n'
+    config.write_text(f'# generated by python -m noalay.random_cells --seed {args.seed} --count {args.count} '
+                      f'--generators {" ".join(args.generators)}\n'
                       f'include = "signoff/primitives.limits.toml"\n'
                       f'name = "random_{args.seed}"\n\n[library]\ncells = {json.dumps(cells)}\n'
                       f'layout = "{out}/gds/{{cell}}.gds"\nschematic = "{out}/spice/{{cell}}.spice"\n'
                       f'parasitics = "c"\n')
     print(f"wrote {config}; run: signoff run {config} --only drc,lvs")
+    if matched or rings:
+        print(f"and: python -m noalay.checks.geometry --gds {out}/gds --spice {out}/spice {' '.join(matched)}"
+              + (f" --ring {' '.join(rings)}" if rings else ""))
     return 0
 
 

@@ -39,7 +39,8 @@ A finger up to 13.245 um wide has one tap row below it; a wider one also gets a 
 and past 25 um it is split into rows of equal width with a tap row between every two, joined by
 rails (sources, gates and every tap row on met2, drains on met3). The SPICE keeps one line a device, and LVS
 merges the rows. To try sizes of your own, `python -m noalay.random_cells --seed N` builds random transistor cells
-and writes a configuration for `signoff run ... --only drc,lvs`.
+and writes a configuration for `signoff run ... --only drc,lvs`. With `--generators quad array ring` it draws
+quads, arrays and ring cells as well, and prints the `make geometry` command for them.
 
 ### Resistors, mirrors and pairs (release 0.1, part 2)
 

@@ -369,7 +369,17 @@ Sizes at the generators' corners: `tests/cases/matched/corner_sizes.py` now also
 quads (W 10 um, and L 0.6 um), a native mirror, pair and array, an array of one unit a row, and
 eight ring cells (the shortest L, an odd L, a 10 um and a 16-finger native, and n and p devices
 at the reach limit, 35 fingers of 26.62 um). On the tree of b4d47c6 (2026-12-23) drc, lvs and pex
-passed 22 of 22 of these cells and the geometry check passed its 72 lines.
+passed 22 of 22 of these cells and the geometry check passed its 72 lines. From 9e273a7 it also
+puts rings round three whole matched cells (the n and p mirrors mirror_1to4_s and _m, and the
+native quad quad_s). On 9e273a7 (2026-12-23) drc, lvs and pex passed 25 of 25 and the geometry
+check passed its 90 lines.
+
+Random sizes, a score and not a gate: `python -m noalay.random_cells --seed 4 --count 8
+--generators quad array ring` draws eight sizes of each of the three generators over their whole
+accepted range (lvt W and L even in log, native bins, one to three units a half, two to five
+groups of up to nine units, one to sixteen fingers in a ring, up to a 527 um finger). On the tree
+of 9e273a7 with that module (2026-12-23), `signoff run --only drc,lvs` passed 24 of 24 and the
+geometry check passed its 80 lines. The transistor draws of earlier seeds are unchanged.
 
 ### Findings
 
@@ -387,3 +397,11 @@ passed 22 of 22 of these cells and the geometry check passed its 72 lines.
     for `PPQQQQPP` as well as for a spread order. The array generator spreads its groups, but
     no check reads the spread from the GDS. `tests/test_array.py` keeps the case as a listed
     miss (an expected failure).
+12. **A ring round a block with its own taps broke the implant spacing.** `ring_round` kept
+    145 nm from the block's shapes, which is enough for a single transistor but leaves the
+    ring's psdm 20 nm from the psdm of the block's own p-tap rows, where psd.2 asks 380 nm.
+    The first corner run with the ringed blocks, on b4d47c6's ring generator (2026-12-23),
+    failed KLayout's psdm.1 and nsdm.1 on all three of them. `ring_round` now keeps 505 nm (380 nm plus the implant's 125 nm
+    past the ring's tap) from the block's shapes on the ring's own implant. The six ring cells
+    did not change (a klayout XOR of every layer against the b4d47c6 build was empty), and
+    `tests/test_ring.py` measures the psdm spacing round mirror_1to4_s on the written GDS.
