@@ -377,8 +377,8 @@ check passed its 90 lines.
 Random sizes, a score and not a gate: `python -m noalay.random_cells --seed 4 --count 8
 --generators quad array ring` draws eight sizes of each of the three generators over their whole
 accepted range (lvt W and L even in log, native bins, one to three units a half, two to five
-groups of up to nine units, one to sixteen fingers in a ring, up to a 527 um finger). On the tree
-of 9e273a7 with that module (2026-12-23), `signoff run --only drc,lvs` passed 24 of 24 and the
+groups of up to nine units, one to sixteen fingers in a ring, up to a 527 um finger). With the
+generators of 9e273a7 and the random module of e14b1ba (2026-12-23), `signoff run --only drc,lvs` passed 24 of 24 and the
 geometry check passed its 80 lines. The transistor draws of earlier seeds are unchanged.
 
 ### Findings
