@@ -132,8 +132,9 @@ block = mos.mos("n4_ringed", "nfet_01v8_lvt", w=1.0, l=0.5, nf=4)
 inner = ring.ring_round(block, "p")   # the ring's inner edge, x0 y0 x1 y1 in nm
 ```
 
-`ring_round` keeps the clearance to the block's shapes but not latch-up reach: every diffusion
-inside must lie within 15 um of a tap of the other type.
+`ring_round` keeps the spacing rules to the block's shapes, including 380 nm between the ring's
+implant and the same implant of the block's own taps. It does not keep latch-up reach, so every
+diffusion inside must lie within 15 um of a tap of the other type.
 
 ## Checks
 
