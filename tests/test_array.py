@@ -1,16 +1,15 @@
 """Unit array: slot maps, built cells and refused groups"""
 import dataclasses
 import random
-import subprocess
-import sys
 from fractions import Fraction
 
 import pytest
 
 from noalay.build import ARRAY_SIZES, build
 from noalay.checks import geometry
-from noalay.checks.spice_netlist import read_subckt, transistors
 from noalay.primitives import array
+
+from built_cells import build_cells, gates_of
 
 CELLS = list(ARRAY_SIZES)
 GROUPS_S = [["D1", 1], ["D2", 2], ["D4", 4], ["D8", 8]]
@@ -19,22 +18,7 @@ GROUPS_S = [["D1", 1], ["D2", 2], ["D4", 4], ["D8", 8]]
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     """The three listed arrays, built by the build command into one folder."""
-    out = tmp_path_factory.mktemp("array")
-    print(f"building {' '.join(CELLS)} into {out}")
-    done = subprocess.run([sys.executable, "-m", "noalay.build", "--out", str(out)] + CELLS,
-                          capture_output=True, text=True)
-    print(done.stdout, done.stderr)
-    assert done.returncode == 0
-    return out
-
-
-def gates_of(out, cell):
-    """Gates of a built cell tied to their transistors, the matched groups and the layout's dbu."""
-    layout, top = geometry.load(out / "gds" / f"{cell}.gds", cell)
-    gates, faults = geometry.read_gates(layout, top)
-    devices = transistors(read_subckt(out / "spice" / f"{cell}.spice", cell))
-    assert not faults and not geometry.assign(gates, devices)
-    return gates, geometry.groups(devices), layout.dbu
+    return build_cells(tmp_path_factory.mktemp("array"), CELLS)
 
 
 def centres(layout):

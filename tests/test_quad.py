@@ -1,14 +1,13 @@
 """Cross-coupled quad: rows, built cells and refused sizes"""
 import dataclasses
-import subprocess
-import sys
 
 import pytest
 
 from noalay.build import QUAD_SIZES
 from noalay.checks import geometry
-from noalay.checks.spice_netlist import read_subckt, transistors
 from noalay.primitives import quad
+
+from built_cells import build_cells, gates_of
 
 CELLS = list(QUAD_SIZES)
 
@@ -16,22 +15,7 @@ CELLS = list(QUAD_SIZES)
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     """The three listed quads, built by the build command into one folder."""
-    out = tmp_path_factory.mktemp("quad")
-    print(f"building {' '.join(CELLS)} into {out}")
-    done = subprocess.run([sys.executable, "-m", "noalay.build", "--out", str(out)] + CELLS,
-                          capture_output=True, text=True)
-    print(done.stdout, done.stderr)
-    assert done.returncode == 0
-    return out
-
-
-def gates_of(out, cell):
-    """Gates of a built cell tied to their transistors, the matched groups and the layout's dbu."""
-    layout, top = geometry.load(out / "gds" / f"{cell}.gds", cell)
-    gates, faults = geometry.read_gates(layout, top)
-    devices = transistors(read_subckt(out / "spice" / f"{cell}.spice", cell))
-    assert not faults and not geometry.assign(gates, devices)
-    return gates, geometry.groups(devices), layout.dbu
+    return build_cells(tmp_path_factory.mktemp("quad"), CELLS)
 
 
 @pytest.mark.parametrize("units, bottom, top", [(1, "AB", "BA"), (2, "AABB", "BBAA"), (3, "AAABBB", "BBBAAA")])

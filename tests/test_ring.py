@@ -10,6 +10,8 @@ from noalay.checks import geometry
 from noalay.primitives import ring
 from noalay.tech.sky130.layers import gds_layer
 
+from built_cells import build_cells
+
 # one gate (poly over diffusion) in a ring whose inner edge is HOLE, sides SIDE wide, nm
 DIFF = (0, 0, 1000, 500)
 POLY = (400, -130, 550, 630)
@@ -157,10 +159,7 @@ def test_cli_takes_ring_cells_alone(tmp_path):
 def test_built_ring_cells_pass(tmp_path):
     cells = list(RING_SIZES)
     assert len(cells) == 6
-    done = subprocess.run([sys.executable, "-m", "noalay.build", "--out", str(tmp_path)] + cells,
-                          capture_output=True, text=True)
-    print(done.stdout, done.stderr)
-    assert done.returncode == 0
+    build_cells(tmp_path, cells)
     for cell in cells:
         results = geometry.check_ring(tmp_path / "gds" / f"{cell}.gds", cell)
         print("\n".join(r.line() for r in results))

@@ -2,7 +2,7 @@
 from laygo2.object.database import Design
 from laygo2.object.physical import Rect
 
-from noalay.export import spice
+from noalay.export import gds, spice
 from noalay.tech.sky130 import rules as r
 from noalay.tech.sky130.devices import DEVICES, check_mos
 from noalay.tech.sky130.grids import placement_grid
@@ -94,11 +94,15 @@ def mos(cell, device, w, l, nf=1):
 
     # wrap a native device and its tap in one thick-oxide marker
     if dev["thick_oxide"]:
-        e = r.HVI_MARGIN
-        bb = dsn.bbox
-        dsn.append(Rect(xy=[[bb[0][0] - e, bb[0][1] - e], [bb[1][0] + e, bb[1][1] + e]],
-                        layer=["hvi", "drawing"], name="HVI"))
+        wrap_thick_oxide(dsn)
     return dsn
+
+
+def wrap_thick_oxide(dsn):
+    """One hvi marker HVI_MARGIN past every shape drawn in a design."""
+    x0, y0, x1, y1 = gds.extent(dsn)
+    e = r.HVI_MARGIN
+    dsn.append(Rect(xy=[[x0 - e, y0 - e], [x1 + e, y1 + e]], layer=["hvi", "drawing"], name="HVI"))
 
 
 def cell(name, device, w, l, nf=1):

@@ -1,5 +1,4 @@
 """Guard rings"""
-import numpy as np
 from laygo2.object.database import Design
 
 from noalay.export import gds, spice
@@ -87,20 +86,6 @@ def draw_ring(box, kind, thick_oxide=False, net="B", ports=True):
     return d
 
 
-def placed(drawing, cellname, params, name):
-    """A laygo2 instance of a drawing, its origin at the drawing's lower-left corner.
-
-    laygo2 takes an instance's extent as its origin plus its size, so the shapes are moved to
-    start at the origin; the design's bbox is then the drawn one.
-    """
-    corner = drawing.bbox()[0]
-    inst = drawing.instance(cellname, params, name=name)
-    for element in inst.native_elements.values():
-        element.xy = element.xy - corner
-    inst.xy = np.array(corner)
-    return inst
-
-
 def ring_round(dsn, kind, thick_oxide=False, net="B", ports=True, name="MRING"):
     """Put a ring round everything drawn in a laygo2 Design; returns the ring's inner edge.
 
@@ -123,7 +108,7 @@ def ring_round(dsn, kind, thick_oxide=False, net="B", ports=True, name="MRING"):
         box = [min(box[0], ix0 - e), min(box[1], iy0 - e), max(box[2], ix1 + e), max(box[3], iy1 + e)]
     box = tuple(box)
     ring = draw_ring(box, kind, thick_oxide, net, ports)
-    dsn.append(placed(ring, f"{kind}tap_ring", {"box": box, "thick_oxide": thick_oxide}, name))
+    dsn.append(ring.instance(f"{kind}tap_ring", {"box": box, "thick_oxide": thick_oxide}, name=name))
     return box
 
 
@@ -150,7 +135,7 @@ def cell(name, kind, device, w, l, nf=1):
     drawing = draw_mos(device, w, l, nf)
     diffs = drawing.boxes("diff")
     dsn = Design(name=name, libname="noalay")
-    dsn.append(placed(drawing, device, {"w": w, "l": l, "nf": nf}, "MM1"))
+    dsn.append(drawing.instance(device, {"w": w, "l": l, "nf": nf}, name="MM1"))
     box = ring_round(dsn, kind, dev["thick_oxide"])
 
     # refuse a diffusion past latch-up reach

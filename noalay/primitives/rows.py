@@ -2,12 +2,13 @@
 from laygo2.object.database import Design
 from laygo2.object.physical import Rect
 
-from noalay.primitives.mos import RAIL_M3_W, RAIL_W, TAP_H, TAP_STRAP_SP, body_rail, tap_row_height
+from noalay.primitives.mos import RAIL_M3_W, RAIL_W, TAP_H, TAP_STRAP_SP, body_rail, tap_row_height, \
+    wrap_thick_oxide
 from noalay.tech.sky130 import rules as r
 from noalay.tech.sky130.devices import DEVICES, check_mos
 from noalay.tech.sky130.grids import placement_grid
 from noalay.tech.sky130.templates import COL_M1_W, GATE_BAR_GAP, GATE_BAR_H, LI_EXT, SOURCE_STRAP_TOP, STRAP_H, \
-    Drawing, column_pitch, contact_column, draw_tap, snap
+    Drawing, column_pitch, contact_column, draw_tap, mark_native, snap
 
 TRACK_PITCH = RAIL_W + r.M2_SP  # met2 tracks as wide as the transistor's met2 rails
 RAIL_PITCH = 700                      # met3.1 and met3.2 ask 300 + 300
@@ -148,11 +149,7 @@ def draw_row(device, w, l, sequence, units, drain_nets, gate_nets, rail_x, sourc
     e = r.LVTN_ENC_GATE
     d.rect("lvtn", x_gate[0] - e, -e, x_gate[-1] + L + e, W + e)
     if dev["thick_oxide"]:
-        e = r.HVNTM_ENC_DIFF
-        d.rect("hvntm", -e, -e, diff_r + e, W + e)
-        e = r.LVID_ENC_GATE
-        for xg in x_gate:
-            d.rect("areaid_lvid", xg - e, -e, xg + L + e, W + e)
+        mark_native(d, x_gate, L, diff_r, W)
 
     # keep the row's middle within reach of the tap rows below and above, with 1 um to spare
     top = max([pad_top] + [y + hv + r.M1_ENC_VIA for y in y_gate.values()])
@@ -235,8 +232,5 @@ def matched_cell(cell, device, w, l, rows, units, drain_nets, gate_nets, ports, 
 
     # wrap native rows, their tap rows and rails in one thick-oxide marker
     if dev["thick_oxide"]:
-        e = r.HVI_MARGIN
-        bb = dsn.bbox
-        dsn.append(Rect(xy=[[bb[0][0] - e, bb[0][1] - e], [bb[1][0] + e, bb[1][1] + e]],
-                        layer=["hvi", "drawing"], name="HVI"))
+        wrap_thick_oxide(dsn)
     return dsn

@@ -106,11 +106,7 @@ def draw_mos(device, w, l, nf=1, ports=True):
     e = r.LVTN_ENC_GATE
     d.rect("lvtn", x_gate[0] - e, -e, x_gate[-1] + L + e, W + e)
     if dev["thick_oxide"]:
-        e = r.HVNTM_ENC_DIFF
-        d.rect("hvntm", -e, -e, diff_r + e, W + e)
-        e = r.LVID_ENC_GATE
-        for xg in x_gate:
-            d.rect("areaid_lvid", xg - e, -e, xg + L + e, W + e)
+        mark_native(d, x_gate, L, diff_r, W)
 
     # label the ports
     if ports:
@@ -118,6 +114,15 @@ def draw_mos(device, w, l, nf=1, ports=True):
             d.pin(net, layer, box)
     d.anchors = dict(x_col=x_col, y_via=y_via, y_gate=yb, gate_strap=g_box)
     return d
+
+
+def mark_native(d, x_gate, l_nm, diff_r, w_nm):
+    """Native markers of one diffusion from x = 0 to diff_r, w_nm high: hvntm round it, areaid_lvid over each gate."""
+    e = r.HVNTM_ENC_DIFF
+    d.rect("hvntm", -e, -e, diff_r + e, w_nm + e)
+    e = r.LVID_ENC_GATE
+    for xg in x_gate:
+        d.rect("areaid_lvid", xg - e, -e, xg + l_nm + e, w_nm + e)
 
 
 def draw_tap(kind, length, thick_oxide=False, net="B", ports=True):
