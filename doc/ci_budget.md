@@ -17,6 +17,8 @@ signoff/pending) on a clean clone of main with a copy of the shared folder besid
 | 2026-12-23 | ad0c346 | `taskset -c 0,1 bash .ci/run` | 2 | 53.4 s | as ad8866c, one contact-column drawing shared; 292 pytest cases |
 | 2026-12-23 | b4d47c6 | `taskset -c 0,1 bash .ci/run` | 2 | 154.5 s | 34 cells (quads, arrays, rings added); 457 pytest cases; `make geometry` on 18 cells; drc, lvs, pex of 34 cells; benches/mirror.sp at tt, ss, ff; the drop_dummy and open_ring faults |
 | 2026-12-23 | 75a5a33 | `taskset -c 0,1 bash .ci/run` | 2 | 118.6 s | as b4d47c6, with the cell table and the listed miss of groups in blocks; 457 pytest cases and 1 expected failure |
+| 2026-12-23 | b0cefff | `taskset -c 0,1 bash .ci/run` | 2 | 156.9 s | as 75a5a33, with random sizes for the new generators and rings round tapped blocks; 464 pytest cases and 1 expected failure |
+| 2026-12-23 | dfbbdbd | `taskset -c 0,1 bash .ci/run` | 2 | 122.3 s | as b0cefff, after the review of the diff |
 
 On 1f718cf pytest took 22 s, most of it drawing a 1010 um test finger at three finger counts;
 from 613cfd5 it is drawn at one, and pytest took 6 s. On ef30e7f pytest took 4 s and the

@@ -385,8 +385,8 @@ geometry check passed its 80 lines. The transistor draws of earlier seeds are un
 
 9. **laygo2's Design.bbox does not give the drawn box.** It counts only instances, by their
    origin and size, so it leaves out plain Rects (an n-well, the hvi marker, the body rail) and
-   shapes below an instance's origin. The build printed 8.70 x 7.23 um for quad_s, whose GDS is
-   9.535 x 7.830 um. The build now prints the box of the shapes as the GDS writer places them
+   shapes below an instance's origin. On b4d47c6's first build the build printed 8.70 x 7.23 um
+   for quad_s, whose GDS was 9.535 x 7.830 um. The build now prints the box of the shapes as the GDS writer places them
    (`noalay.export.gds.extent`), and `tests/test_export.py` compares it with klayout's box of
    the written GDS for three cells.
 10. **An open ring can pass DRC and LVS.** The patch's 100 nm gap breaks diff/tap.3 in DRC. A gap
@@ -405,3 +405,13 @@ geometry check passed its 80 lines. The transistor draws of earlier seeds are un
     past the ring's tap) from the block's shapes on the ring's own implant. The six ring cells
     did not change (a klayout XOR of every layer against the b4d47c6 build was empty), and
     `tests/test_ring.py` measures the psdm spacing round mirror_1to4_s on the written GDS.
+13. **The thick-oxide marker sat off its cell.** The transistor and matched-row generators placed
+    hvi 300 nm round laygo2's Design.bbox, which starts at the first instance's origin rather than
+    at the lowest shape. In nfet_03v3_nvt_s the marker reached 115 nm past the shapes on the left and
+    175 nm below them, but 485 nm past them on the right and 790 nm above. DRC passed both ways. From
+    dfbbdbd the marker lies 300 nm past every drawn shape (`noalay.primitives.mos.wrap_thick_oxide`,
+    from the writer's extent). A klayout XOR against the b4d47c6 build changed only hvi, and only
+    in the five native cells: nfet_03v3_nvt_{s,m,l}, quad_s and quad_l. Their areas in `.ci/run`
+    on dfbbdbd are 5.7195, 16.243, 52.173, 75.559 and 220.87 um2. Before, they were 6.4677, 18.003,
+    58.998, 74.659 and 219.27 um2, and the part-1 table above gives the earlier run's figures.
+    drc, lvs and pex passed on all five.
