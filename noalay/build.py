@@ -66,6 +66,8 @@ RING_SIZES = {
     "nwell_ring_s": dict(kind="n", device="pfet_01v8_lvt", w=1.0, l=0.5, nf=2),
     "nwell_ring_m": dict(kind="n", device="pfet_01v8_lvt", w=2.0, l=1.0, nf=4),
     "nwell_ring_l": dict(kind="n", device="pfet_01v8_lvt", w=4.0, l=2.0, nf=8),
+    "ptap_ring_odd": dict(kind="p", device="nfet_01v8_lvt", w=0.42, l=0.41, nf=1),
+    "nwell_ring_odd": dict(kind="n", device="pfet_01v8_lvt", w=0.42, l=0.41, nf=1),
 }
 
 # res_xhigh_po at three of the kit's widths, W and L in um: 5, 10 and 30 squares

@@ -20,6 +20,6 @@ def gates_of(out, cell):
     """Gates of a built cell tied to their transistors, the matched groups and the layout's dbu."""
     layout, top = geometry.load(out / "gds" / f"{cell}.gds", cell)
     gates, faults = geometry.read_gates(layout, top)
-    devices = transistors(read_subckt(out / "spice" / f"{cell}.spice", cell))
+    devices = geometry.merge(transistors(read_subckt(out / "spice" / f"{cell}.spice", cell)))
     assert not faults and not geometry.assign(gates, devices)
     return gates, geometry.groups(devices), layout.dbu

@@ -1,4 +1,5 @@
 """Unit array: slot maps, built cells and refused groups"""
+from collections import Counter
 import dataclasses
 import random
 from fractions import Fraction
@@ -99,9 +100,14 @@ def test_listed_arrays_pass_the_geometry_check(built, cell):
 def test_spice_of_an_array():
     _, netlist, _ = array.cell("a", "nfet_01v8_lvt", 2.0, 0.5, GROUPS_S, rows=3)
     lines = [line for line in netlist.splitlines() if line.startswith("X")]
-    assert lines == [f"X{name} {name} G S B sky130_fd_pr__nfet_01v8_lvt W=2.0 L=0.5 m={m}"
-                     for name, m in (("D1", 2), ("D2", 4), ("D4", 8), ("D8", 16))] + \
-        ["XDUM S S S B sky130_fd_pr__nfet_01v8_lvt W=2.0 L=0.5 m=6"]
+    stems = Counter(line.split()[0].rsplit("_", 1)[0] for line in lines)
+    assert stems == {"XD1": 2, "XD2": 4, "XD4": 8, "XD8": 16, "XDUM": 30}
+
+    # 5 units a row, 5 dummies a side at L 0.5 um: 20 gates at a 0.79 um pitch; D1 holds the middle slot
+    assert lines[0] == "XDUM_0 S S S B sky130_fd_pr__nfet_01v8_lvt W=2.0 L=0.5 nf=1 sa=0.29 sb=15.3"
+    assert [line for line in lines if line.startswith("XD1_")] == [
+        "XD1_0 D1 G S B sky130_fd_pr__nfet_01v8_lvt W=2.0 L=0.5 nf=1 sa=7.4 sb=8.19",
+        "XD1_1 D1 G S B sky130_fd_pr__nfet_01v8_lvt W=2.0 L=0.5 nf=1 sa=8.19 sb=7.4"]
     assert ".subckt a D1 D2 D4 D8 G S B" in netlist
 
 
@@ -181,7 +187,7 @@ def test_rows_refused(rows, words):
 
 def test_width_one_step_short_of_the_drain_tracks():
     # four met2 tracks of 320 nm at 140 nm spacing need 1.7 um of diffusion
-    with pytest.raises(ValueError, match="no room for the drain tracks of 4 groups"):
+    with pytest.raises(ValueError, match=r"^a: W = 1.695 um is under 1.7 um, the least that holds the met2 drain tracks of 4"):
         array.cell("a", "nfet_01v8_lvt", 1.695, 0.5, GROUPS_S, rows=3)
     array.cell("a", "nfet_01v8_lvt", 1.7, 0.5, GROUPS_S, rows=3)
 

@@ -25,7 +25,7 @@ def test_inside_the_limits_passes(device, w, l, signal):
 
 
 @pytest.mark.parametrize("device, w, l, signal, rule", [
-    ("nfet_01v8_lvt", 0.415, 0.35, True, "smallest modelled width 0.42 um"),
+    ("nfet_01v8_lvt", 0.415, 0.35, True, "W = 0.415 um is under 0.42 um, the kit's smallest modelled width"),
     ("pfet_01v8_lvt", 1, 0.345, True, "smallest modelled length 0.35 um"),
     ("nfet_01v8_lvt", 1, 0.345, True, "project's shortest length for a signal-path"),
     ("nfet_01v8_lvt", 1, 0.145, False, "smallest modelled length 0.15 um"),

@@ -53,7 +53,9 @@ def test_drop_dummy_loses_a_gate_and_fails_dummy_count(tmp_path, cell):
     results = {r.name: r for r in check_cell(broken / "gds" / f"{cell}.gds", broken / "spice" / f"{cell}.spice", cell)}
     assert not results["dummies"].passed
     assert "dummies FAIL dummy count wrong" in results["dummies"].line()
-    assert f"the rule asks {2 * rows}" in results["dummies"].text
+    # L 0.5 um asks 5 dummies a side, L 4 um one
+    asked = 2 * rows * (5 if cell.endswith("_s") else 1)
+    assert f"the rule asks {asked}" in results["dummies"].text
 
 
 def tap_loops(gds_path):

@@ -19,6 +19,16 @@ PAIR = ["S S S G DA G S G DB G S S S", "S S S G DB G S G DA G S S S"]
 PAIR_SPICE = ["XA DA G S B {m} W=1 L=0.15 m=4", "XB DB G S B {m} W=1 L=0.15 m=4", "XDUM S S S B {m} W=1 L=0.15 m=4"]
 
 
+@pytest.fixture(autouse=True)
+def one_dummy_reach(monkeypatch, request):
+    """The drawings here hold one dummy a side at L 0.15 um, so the rule's reach is set to what that gives.
+
+    Tests marked real_rule keep the rule's own reach.
+    """
+    if "real_rule" not in request.keywords:
+        monkeypatch.setattr(geometry, "DUMMY_REACH", geometry.GATE_SPACE + GATE_L + geometry.GATE_SPACE)
+
+
 def draw(path, cell, rows, lift=(), purpose="label"):
     """Rows of 'sd gate sd ... sd' net names; '+N' widens the diffusion before it by N nm.
 
@@ -129,7 +139,7 @@ def test_no_pitch_without_two_gates_in_a_row(tmp_path):
 def test_dummy_count(tmp_path, row, count, passed):
     result = run(tmp_path, [row, PAIR[1]], PAIR_SPICE)["dummies"]
     assert (result.figure, result.passed) == (count, passed)
-    expect = f"{count} dummy gates in 2 rows, one at each row end" if passed else \
+    expect = f"{count} dummy gates in 2 rows, as the rule asks" if passed else \
         f"dummy count wrong: {count} dummy gates in 2 rows; the rule asks 4"
     assert result.text.startswith(expect)
 
@@ -181,14 +191,16 @@ def test_spice_reader_reads_continuations_and_ignores_resistors(tmp_path):
         read_subckt(path, "d")
 
 
+@pytest.mark.real_rule
 def test_cli_fails_on_a_missing_dummy(tmp_path):
+    # the command runs the rule's own reach: 9 dummies a side at L 0.15 um, 36 in two rows
     draw(tmp_path / "c.gds", "c", ["S S S G DA G S G DB G S", PAIR[1]])
     write_spice(tmp_path / "c.spice", "c", PAIR_SPICE)
     command = [sys.executable, "-m", "noalay.checks.geometry", "--gds", str(tmp_path), "--spice", str(tmp_path)]
     done = subprocess.run(command + ["c"], capture_output=True, text=True)
     print(done.stdout, done.stderr)
     assert done.returncode == 1
-    assert "geometry c dummies FAIL dummy count wrong: 3 dummy gates in 2 rows; the rule asks 4" in done.stdout
+    assert "geometry c dummies FAIL dummy count wrong: 3 dummy gates in 2 rows; the rule asks 36" in done.stdout
     assert subprocess.run(command, capture_output=True).returncode != 0
 
 
@@ -199,24 +211,54 @@ def test_cli_passes_a_good_pair(tmp_path, capsys):
     assert "geometry c centroid PASS" in capsys.readouterr().out
 
 
+@pytest.mark.real_rule
 def test_mirror_centroids_by_hand(tmp_path):
     """mirror_1to4_s by hand: L = 0.5 um, so the gate pitch is 0.5 + 2 x 0.06 + 0.17 = 0.79 um.
 
-    Gate g is centred at x = 0.145 + 0.145 + 0.25 + 0.79 g = 0.54 + 0.79 g um. In the order
-    D O O I O O D the input owns gates 5 and 6 and the outputs 1 to 4 and 7 to 10, so both
-    centres lie at x = 0.54 + 0.79 x 5.5 = 4.885 um. The tap row puts the diffusion 1.045 um up
-    and W = 1 um, so both lie at y = 1.545 um.
+    Gate g is centred at x = 0.145 + 0.145 + 0.25 + 0.79 g = 0.54 + 0.79 g um. Five dummies a
+    side put the first active gate 0.29 + 5 x 0.79 = 4.24 um from the diffusion's end, the
+    fewest that reach 4 um. In the order O O I O O the input owns gates 9 and 10 and the outputs
+    5 to 8 and 11 to 14, so both centres lie at x = 0.54 + 0.79 x 9.5 = 8.045 um. The tap row
+    puts the diffusion 1.045 um up and W = 1 um, so both lie at y = 1.545 um.
     """
     build("mirror_1to4_s", "mirror", dict(device="nfet_01v8_lvt", w=1.0, l=0.5, units_in=1, ratio=4, rows=1),
           tmp_path)
     layout, top = geometry.load(tmp_path / "gds" / "mirror_1to4_s.gds", "mirror_1to4_s")
     gates, faults = geometry.read_gates(layout, top)
-    devices = transistors(read_subckt(tmp_path / "spice" / "mirror_1to4_s.spice", "mirror_1to4_s"))
+    devices = geometry.merge(transistors(read_subckt(tmp_path / "spice" / "mirror_1to4_s.spice", "mirror_1to4_s")))
     assert not faults and not geometry.assign(gates, devices)
     (group,) = geometry.groups(devices)
     found = {name: (float(x) * layout.dbu, float(y) * layout.dbu)
              for name, (x, y) in geometry.centroids(group, gates).items()}
-    assert found == {"XIN": pytest.approx((4.885, 1.545)), "XOUT": pytest.approx((4.885, 1.545))}
+    assert found == {"XIN": pytest.approx((8.045, 1.545)), "XOUT": pytest.approx((8.045, 1.545))}
+    assert min(g.sa for g in gates if g.device != "XDUM") == 4240
     result = {r.name: r for r in geometry.check_cell(tmp_path / "gds" / "mirror_1to4_s.gds",
                                             tmp_path / "spice" / "mirror_1to4_s.spice", "mirror_1to4_s")}
     assert result["centroid"].text.endswith("limit 0.790 um")
+    assert result["dummies"].passed and result["dummies"].figure == 10
+
+
+# the rule's count at the gate length where 2 dummies reach exactly 4 um, and one grid step shorter
+@pytest.mark.real_rule
+@pytest.mark.parametrize("length, count", [(1565, 2), (1560, 3), (500, 5), (4000, 1)])
+def test_dummy_rule_by_hand(length, count):
+    print(f"L {length} nm asks {count} dummies a side")
+    assert geometry.dummy_count(length) == count
+
+
+@pytest.mark.real_rule
+def test_merged_lines_of_one_device(tmp_path):
+    path = tmp_path / "c.spice"
+    path.write_text(f"* c\n.subckt c D G S B\nXA_0 D G S B {MODEL} W=1 L=0.5 nf=1 sa=0.29 sb=1.08\n"
+                    f"XA_1 S G D B {MODEL} W=1 L=0.5 nf=1 sa=1.08 sb=0.29\nXB D G S B {MODEL} W=1 L=0.5 m=3\n.ends c\n")
+    devices = geometry.merge(transistors(read_subckt(path, "c")))
+    assert [(t.name, t.m) for t in devices] == [("XA", 2), ("XB", 3)]
+
+
+@pytest.mark.real_rule
+def test_lines_of_one_device_with_other_terminals_fail(tmp_path):
+    path = tmp_path / "c.spice"
+    path.write_text(f"* c\n.subckt c D G S B\nXA_0 D G S B {MODEL} W=1 L=0.5 nf=1 sa=0.29 sb=1.08\n"
+                    f"XA_1 D S S B {MODEL} W=1 L=0.5 nf=1 sa=1.08 sb=0.29\n.ends c\n")
+    with pytest.raises(SpiceError, match="XA_1 is a line of XA but differs"):
+        geometry.merge(transistors(read_subckt(path, "c")))

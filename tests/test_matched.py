@@ -6,7 +6,7 @@ from noalay.build import build
 from noalay.checks import geometry
 from noalay.checks.geometry import check_cell
 from noalay.primitives import ccpair, mirror
-from noalay.primitives.rows import TRACK_PITCH, row_length
+from noalay.primitives.rows import GATE_START, TRACK_PITCH, dummy_count, row_length
 from noalay.tech.sky130 import rules as r
 from noalay.tech.sky130.layers import gds_layer
 
@@ -40,7 +40,7 @@ def test_pair_rows_swap_a_and_b(units, first):
 
 def test_pair_needs_room_for_two_drain_tracks():
     # two met2 tracks of 320 nm at 140 nm spacing need 780 nm of diffusion
-    with pytest.raises(ValueError, match="no room for 2 drain tracks"):
+    with pytest.raises(ValueError, match=r"^c: W = 0.775 um is under 0.78 um, the least that holds 2 met2 drain"):
         ccpair.cell("c", "nfet_01v8_lvt", 0.775, 0.5)
     ccpair.cell("c", "nfet_01v8_lvt", 0.78, 0.5)
 
@@ -51,8 +51,16 @@ def test_mirror_refuses_a_kit_that_is_not_here():
 
 
 def test_row_length_by_hand():
-    # L = 0.5 um: pitch 0.79 um; 5 units give 12 gates, 2 x 0.145 + 12 x 0.79 = 9.77 um
-    assert row_length(500, 5) == 9770
+    # L = 0.5 um: pitch 0.79 um, 5 dummies a side; 5 units give 20 gates, 2 x 0.145 + 20 x 0.79 = 16.09 um
+    assert row_length(500, 5) == 16090
+
+
+@pytest.mark.parametrize("l_nm, count", [(500, 5), (1000, 3), (2000, 2), (4000, 1), (1565, 2), (1560, 3)])
+def test_dummy_count_by_hand(l_nm, count):
+    # the first active gate sits 290 nm + count pitches in, at least 4 um: L 1565 gives exactly 4 um with 2
+    print(f"L {l_nm} nm: {count} dummies a side")
+    assert dummy_count(l_nm) == count
+    assert GATE_START + count * (l_nm + 290) >= 4000 > GATE_START + (count - 1) * (l_nm + 290) or count == 1
 
 
 def test_tracks_keep_met2_spacing():

@@ -1,4 +1,5 @@
 """Cross-coupled quad: rows, built cells and refused sizes"""
+from collections import Counter
 import dataclasses
 
 import pytest
@@ -39,9 +40,13 @@ def test_listed_quads_pass_the_geometry_check(built, cell):
 def test_spice_of_a_quad():
     _, netlist, _ = quad.cell("q", "nfet_03v3_nvt", 1.0, 0.5, units=2)
     lines = [line for line in netlist.splitlines() if line.startswith("X")]
-    assert lines == ["XA DA GA S B sky130_fd_pr__nfet_03v3_nvt W=1.0 L=0.5 m=8",
-                     "XB DB GB S B sky130_fd_pr__nfet_03v3_nvt W=1.0 L=0.5 m=8",
-                     "XDUM S S S B sky130_fd_pr__nfet_03v3_nvt W=1.0 L=0.5 m=4"]
+    stems = Counter(line.split()[0].rsplit("_", 1)[0] for line in lines)
+    assert stems == {"XA": 8, "XB": 8, "XDUM": 20}
+
+    # rows A A B B over B B A A, 5 dummies a side at L 0.5 um: 18 gates at a 0.79 um pitch
+    assert lines[0] == "XDUM_0 S S S B sky130_fd_pr__nfet_03v3_nvt W=1.0 L=0.5 nf=1 sa=0.29 sb=13.72"
+    assert lines[5] == "XA_0 DA GA S B sky130_fd_pr__nfet_03v3_nvt W=1.0 L=0.5 nf=1 sa=4.24 sb=9.77"
+    assert lines[9] == "XB_0 DB GB S B sky130_fd_pr__nfet_03v3_nvt W=1.0 L=0.5 nf=1 sa=7.4 sb=6.61"
     assert ".subckt q DA DB GA GB S B" in netlist
 
 
@@ -77,8 +82,8 @@ def test_units_refused(units):
 @pytest.mark.parametrize("device, w, l, words", [
     ("nokit_nfet", 1.0, 0.5, "is not one of"),
     ("nfet_03v3_nvt", 2.0, 0.5, "characterised bins"),
-    ("nfet_03v3_nvt", 0.7, 0.5, "no room for 2 drain tracks"),
-    ("pfet_01v8_lvt", 0.775, 0.5, "no room for 2 drain tracks"),
+    ("nfet_03v3_nvt", 0.7, 0.5, r"^q: W = 0.7 um is under 0.78 um, the least that holds 2 met2 drain"),
+    ("pfet_01v8_lvt", 0.775, 0.5, r"^q: W = 0.775 um is under 0.78 um, the least that holds 2 met2 drain"),
     ("pfet_01v8_lvt", None, 0.5, "W is missing"),
     ("pfet_01v8_lvt", 1.0, "0.5", "not a number"),
 ], ids=["unknown device", "native off bin", "native too narrow", "lvt one step too narrow", "no W", "L text"])

@@ -8,6 +8,7 @@ import pytest
 from noalay.build import RING_SIZES
 from noalay.checks import geometry
 from noalay.primitives import ring
+from noalay.tech.sky130.drawing import Drawing
 from noalay.tech.sky130.layers import gds_layer
 
 from built_cells import build_cells
@@ -158,7 +159,7 @@ def test_cli_takes_ring_cells_alone(tmp_path):
 
 def test_built_ring_cells_pass(tmp_path):
     cells = list(RING_SIZES)
-    assert len(cells) == 6
+    assert len(cells) == 8
     build_cells(tmp_path, cells)
     for cell in cells:
         results = geometry.check_ring(tmp_path / "gds" / f"{cell}.gds", cell)
@@ -229,3 +230,78 @@ def test_ring_round_a_tapped_block_keeps_the_implant_spacing(tmp_path):
     results = geometry.check_ring(tmp_path / "ringed.gds", "ringed")
     print("\n".join(r.line() for r in results))
     assert all(r.passed for r in results)
+
+
+# li.5 of the kit's KLayout deck: li1 encloses licon by 80 nm on two opposite edges
+LI_ENC = 80
+
+
+def li_misses(drawing):
+    """licon1 boxes of a drawing that merged li1 does not enclose by LI_ENC on two opposite sides."""
+    li = db.Region()
+    for box in drawing.boxes("li1"):
+        li.insert(db.Box(*box))
+    li.merge()
+    misses = []
+    e = LI_ENC
+    for x0, y0, x1, y1 in drawing.boxes("licon1"):
+        strips = [(x0, y0, x1, y1),
+                  (x0 - e, y0, x0, y1), (x1, y0, x1 + e, y1), (x0, y0 - e, x1, y0), (x0, y1, x1, y1 + e)]
+        inside, left, right, bottom, top = ((db.Region(db.Box(*s)) - li).is_empty() for s in strips)
+        if not (inside and (left and right or bottom and top)):
+            misses.append((x0, y0, x1, y1))
+    return misses
+
+
+# A licon 60 nm in from both ends of a one-contact li1 strip fails, as the ring's corner contacts did.
+# Both ends or both sides at 80 pass, and 75 at either end fails.
+@pytest.mark.parametrize("li, passed", [
+    ((0, 0, 290, 170), False),
+    ((-20, 0, 310, 170), True),
+    ((-20, 0, 305, 170), False),
+    ((-15, 0, 310, 170), False),
+    ((60, -80, 230, 250), True),
+    (None, False),
+], ids=["60 ends", "80 ends", "80 and 75", "75 and 80", "80 sides", "no li1"])
+def test_li_measure(li, passed):
+    drawing = Drawing()
+    drawing.rect("licon1", 60, 0, 230, 170)
+    if li:
+        drawing.rect("li1", *li)
+    assert (li_misses(drawing) == []) == passed
+
+
+def corner_enclosure(drawing):
+    """li1 past the bottom-left licon of the bottom line, along the line, nm."""
+    licons = drawing.boxes("licon1")
+    bottom = min(b[1] for b in licons)
+    first = min(b[0] for b in licons if b[1] == bottom)
+    return first - min(b[0] for b in drawing.boxes("li1"))
+
+
+# Hole widths 850 to 885 nm left the corner contacts 60 to 75 nm of li1, 890 the first past them: its
+# bottom and top lines take one contact more, and the corner one sits exactly 80 nm in.
+@pytest.mark.parametrize("width, enclosure", [(845, 225), (850, 230), (885, 245), (890, 80)])
+@pytest.mark.parametrize("kind", ["p", "n"])
+def test_corner_contact_at_the_old_misses(kind, width, enclosure):
+    drawing = ring.draw_ring((0, 0, width, 1000), kind)
+    print(f"{kind} ring {width} nm wide: corner contact {corner_enclosure(drawing)} nm inside li1")
+    assert corner_enclosure(drawing) == enclosure
+    assert li_misses(drawing) == []
+
+
+# every hole length over one contact pitch and a half on the 5 nm grid, each way, both kinds
+@pytest.mark.parametrize("kind", ["p", "n"])
+def test_li_encloses_every_contact_at_every_length(kind):
+    lengths = range(ring.HOLE_MIN, ring.HOLE_MIN + 520, 5)
+    contacts = 0
+    for length in lengths:
+        for box in ((0, 0, length, 1000), (0, 0, 1000, length)):
+            drawing = ring.draw_ring(box, kind)
+            contacts += len(drawing.boxes("licon1"))
+            assert li_misses(drawing) == [], f"{kind} ring inside {box}"
+    rings = 2 * len(lengths)
+    print(f"{kind}: {rings} rings, {contacts} contacts, each enclosed by li1 on two opposite sides")
+
+    # three contacts or more on the bottom and top lines, one or more on each side
+    assert contacts >= 8 * rings

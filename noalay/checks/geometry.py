@@ -2,6 +2,7 @@
 import argparse
 import itertools
 import math
+import re
 import sys
 from dataclasses import dataclass
 from fractions import Fraction
@@ -9,12 +10,18 @@ from pathlib import Path
 
 import klayout.db as db
 
-from noalay.checks.spice_netlist import SpiceError, read_subckt, transistors
+from noalay.checks.spice_netlist import SpiceError, Transistor, read_subckt, transistors
 from noalay.tech.sky130.layers import KitError, gds_layer
 
-CHECKS = ("read", "devices", "centroid", "dummies")
+CHECKS = ("read", "devices", "centroid", "dummies", "well")
 RING_CHECKS = ("read", "ring")
 METALS = ("li1", "met1", "met2", "met3")
+
+# Dummy rule: enough dummy gates at each row end to hold every active gate DUMMY_REACH of
+# diffusion from the end, counted at the rows' own gate pitch, gate length plus GATE_SPACE.
+DUMMY_REACH = 4000  # nm
+GATE_SPACE = 290    # nm: two contact-to-gate spaces and a contact; also the end to the first gate
+WELL_SPREAD = 5     # nm: matched devices' mean distances to the n-well edge agree within one grid step
 
 # lower layer, cut, upper layer
 STACK = (("li1", "mcon", "met1"), ("met1", "via", "met2"), ("met2", "via2", "met3"))
@@ -45,6 +52,9 @@ class Gate:
     left: str
     right: str
     row: int
+    length: int = 0
+    sa: int = 0
+    sb: int = 0
     device: str = None
 
     @property
@@ -126,6 +136,7 @@ def read_gates(layout, top):
     l2n, poly_layer, sd_layer = extract(layout, top)
     gates, faults = [], []
     for row, diff in enumerate(region("diff").each()):
+        ends = diff.bbox()
         for polygon in (poly & db.Region(diff)).merged().each():
             box = polygon.bbox()
             where = f"gate at ({box.center().x * layout.dbu:.3f}, {box.center().y * layout.dbu:.3f}) um"
@@ -144,7 +155,8 @@ def read_gates(layout, top):
                 faults.append(f"{where} has no diffusion on a side")
                 continue
             gates.append(Gate(Fraction(box.left + box.right, 2), Fraction(box.bottom + box.top, 2),
-                              box.area(), net, left, right, row))
+                              box.area(), net, left, right, row, box.width(), box.left - ends.left,
+                              ends.right - box.right))
     return gates, faults
 
 
@@ -155,6 +167,28 @@ def pitch(gates):
         xs = [g.x for g in members]
         steps += [b - a for a, b in zip(xs, xs[1:])]
     return min(steps) if steps else None
+
+
+def stem(name):
+    """Device name of a SPICE line: the lines of one device's gates are NAME_0, NAME_1, ..."""
+    return re.sub(r"_\d+$", "", name)
+
+
+def merge(lines):
+    """One transistor for each device, its count the sum over its lines; unequal lines fail."""
+    table = {}
+    for t in lines:
+        name = stem(t.name)
+        first = table.get(name)
+        if first is None:
+            table[name] = Transistor(name, t.d, t.g, t.s, t.b, t.model, t.w, t.l, t.m)
+        elif (first.model, first.w, first.l, first.b, first.terminals) != (t.model, t.w, t.l, t.b, t.terminals):
+            raise SpiceError(f"{t.name} is a line of {name} but differs from its first line in terminals, model, "
+                             f"W or L")
+        else:
+            table[name] = Transistor(name, first.d, first.g, first.s, first.b, first.model, first.w, first.l,
+                                     first.m + t.m)
+    return list(table.values())
 
 
 def assign(gates, devices):
@@ -232,28 +266,82 @@ def check_centroid(cell, matched, gates, dbu):
     return Result(cell, "centroid", squared <= step * step, offset, text)
 
 
+def dummy_count(length):
+    """Dummy gates the rule asks at each row end for a gate length in database units (nm)."""
+    return max(1, -(-(DUMMY_REACH - GATE_SPACE) // (length + GATE_SPACE)))
+
+
+def end_run(line):
+    """Number of dummies at the start of a row's gates."""
+    return next((k for k, g in enumerate(line) if not g.dummy), len(line))
+
+
 def check_dummies(cell, matched, gates, dbu):
     members = {t.name for group in matched for t in group}
     rows = sorted({g.row for g in gates if g.device in members})
     if not rows:
         return Result(cell, "dummies", False, math.nan, "dummy count not taken: no row holds a gate of a matched group")
-    count, faults = 0, []
+    count, asked, faults = 0, 0, []
     for row in rows:
         line = sorted((g for g in gates if g.row == row), key=lambda g: g.x)
         dummies = sum(g.dummy for g in line)
         count += dummies
         where = f"row at y {float(line[0].y) * dbu:.3f} um"
-        if not line[0].dummy or not line[-1].dummy:
-            faults.append(f"{where} does not end in a dummy on both sides")
-        if dummies != 2:
-            faults.append(f"{where} holds {counted(dummies, 'dummy gate')}")
+        need = dummy_count(max(g.length for g in line))
+        asked += 2 * need
+        left, right = end_run(line), end_run(line[::-1])
+        if (left, right) != (need, need) or dummies != 2 * need:
+            faults.append(f"{where} holds {counted(dummies, 'dummy gate')}, {left} at its left end and {right} "
+                          f"at its right, {need} asked at each")
     # Only a failing line names the dummy count, which the fault entry looks for.
     found = f"{counted(count, 'dummy gate')} in {counted(len(rows), 'row')}"
     if faults:
-        text = f"dummy count wrong: {found}; the rule asks {2 * len(rows)}; " + "; ".join(faults)
+        text = f"dummy count wrong: {found}; the rule asks {asked}; " + "; ".join(faults)
     else:
-        text = f"{found}, one at each row end as the rule asks"
+        text = f"{found}, as the rule asks for {DUMMY_REACH / 1000:g} um of diffusion past every active gate"
     return Result(cell, "dummies", not faults, count, text)
+
+
+def well_distance(gate, well):
+    """Distance from a gate to the nearest edge of the n-well box round it, database units."""
+    half_w, half_h = gate.length / 2, gate.area / gate.length / 2
+    return min(gate.x - half_w - well.left, well.right - gate.x - half_w,
+               gate.y - half_h - well.bottom, well.top - gate.y - half_h)
+
+
+def check_well(cell, matched, gates, wells, dbu):
+    """Each matched device's mean gate distance to its n-well's nearest edge, equal within a group."""
+    members = [t for group in matched for t in group]
+    if wells is None:
+        return Result(cell, "well", True, math.nan, "no n-well in the cell: n devices, nothing to judge")
+    means, faults = {}, []
+    for t in members:
+        own = [g for g in gates if g.device == t.name]
+        distances = []
+        for g in own:
+            inside = [w for w in wells if w.contains(db.Point(int(g.x), int(g.y)))]
+            if len(inside) != 1:
+                faults.append(f"{t.name}: a gate at ({float(g.x) * dbu:.3f}, {float(g.y) * dbu:.3f}) um lies in "
+                              f"{len(inside)} n-well boxes, one asked")
+                break
+            distances.append(well_distance(g, inside[0]))
+        else:
+            if not own:
+                faults.append(f"{t.name} has no gate in the GDS")
+            else:
+                means[t.name] = sum(distances) / len(distances)
+    if faults:
+        return Result(cell, "well", False, math.nan, "; ".join(faults))
+
+    # Ties are broken by the names, so the spread names the same pair in any order.
+    spread = 0
+    for group in matched:
+        values = sorted((means[t.name], t.name) for t in group)
+        spread = max(spread, values[-1][0] - values[0][0])
+    text = ", ".join(f"{name} {float(means[name]) * dbu:.3f} um" for name in sorted(means))
+    text = f"mean distance to the n-well edge: {text}; spread {float(spread) * dbu:.3f} um, at most " \
+           f"{WELL_SPREAD * dbu:.3f} um"
+    return Result(cell, "well", spread <= WELL_SPREAD, float(spread) * dbu, text)
 
 
 def not_run(cell, reason):
@@ -261,10 +349,10 @@ def not_run(cell, reason):
 
 
 def check_cell(gds_path, spice_path, cell):
-    """Results of the read, devices, centroid and dummies checks of one cell."""
+    """Results of the read, devices, centroid, dummies and well checks of one cell."""
     try:
         subckt = read_subckt(spice_path, cell)
-        devices = transistors(subckt, spice_path)
+        devices = merge(transistors(subckt, spice_path))
         layout, top = load(gds_path, cell)
         gates, faults = read_gates(layout, top)
     except (SpiceError, GdsError, KitError) as error:
@@ -285,8 +373,15 @@ def check_cell(gds_path, spice_path, cell):
     matched = groups(devices)
     if not matched:
         return results + [Result(cell, name, False, math.nan, "no matched group in the SPICE")
-                          for name in ("centroid", "dummies")]
-    return results + [check_centroid(cell, matched, gates, dbu), check_dummies(cell, matched, gates, dbu)]
+                          for name in CHECKS[2:]]
+    return results + [check_centroid(cell, matched, gates, dbu), check_dummies(cell, matched, gates, dbu),
+                      check_well(cell, matched, gates, read_wells(layout, top), dbu)]
+
+
+def read_wells(layout, top):
+    """Boxes of the cell's merged n-well polygons, or None without n-well."""
+    wells = db.Region(top.begin_shapes_rec(layout.layer(*gds_layer("nwell")))).merged()
+    return None if wells.is_empty() else [polygon.bbox() for polygon in wells.each()]
 
 
 def read_ring(layout, top):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 KIT_PREFIX = "sky130_fd_pr__"
 MOS_PREFIXES = (KIT_PREFIX + "nfet_", KIT_PREFIX + "pfet_")
-MOS_KEYS = {"w", "l", "m"}
+MOS_KEYS = {"w", "l", "m", "nf", "sa", "sb"}
 PARAM = re.compile(r"^([A-Za-z_]\w*)=(\S+)$")
 
 
@@ -34,6 +34,8 @@ class Transistor:
     w: float
     l: float
     m: int
+    sa: float = None
+    sb: float = None
 
     @property
     def dummy(self):
@@ -150,7 +152,7 @@ def positive_number(text):
 
 
 def transistors(subckt, where=""):
-    """The MOS instances of a subcircuit; a MOS line missing W, L or m, or with more, fails."""
+    """The MOS instances of a subcircuit; a MOS line missing W, L or its count, or with more, fails."""
     found = []
     for inst in subckt.instances:
         if not inst.model.lower().startswith(MOS_PREFIXES):
@@ -159,13 +161,27 @@ def transistors(subckt, where=""):
         if len(inst.nodes) != 4:
             raise SpiceError(f"{at}: a MOS instance needs the nodes d g s b, found {len(inst.nodes)}")
 
-        # Any other key (nf, mult) would change the number of gates drawn, so it is refused.
+        # Any other key (mult, ad, as) would change the gates or the context drawn, so it is refused.
         extra = sorted(set(inst.params) - MOS_KEYS)
         if extra:
-            raise SpiceError(f"{at}: MOS keys {', '.join(extra)} are not read; only W, L and m")
+            raise SpiceError(f"{at}: MOS keys {', '.join(extra)} are not read; only W, L, m, nf=1, sa and sb")
         w, l = positive_number(inst.params.get("w", "")), positive_number(inst.params.get("l", ""))
-        m = inst.params.get("m", "")
-        if w is None or l is None or not re.fullmatch(r"[1-9]\d*", m):
-            raise SpiceError(f"{at}: a MOS instance needs a positive W and L and a whole m >= 1")
-        found.append(Transistor(inst.name, *inst.nodes, inst.model, w, l, int(m)))
+        if w is None or l is None:
+            raise SpiceError(f"{at}: a MOS instance needs a positive W and L")
+
+        # read the count: m gates, or one gate a line with nf=1
+        m = inst.params.get("m", "1" if "nf" in inst.params else "")
+        if not re.fullmatch(r"[1-9]\d*", m):
+            raise SpiceError(f"{at}: a MOS instance needs a whole m >= 1, or nf=1 for one gate")
+        if inst.params.get("nf", "1") != "1":
+            raise SpiceError(f"{at}: nf={inst.params['nf']}; only nf=1 is read, one gate a line")
+
+        # read the drawn context: sa and sb together, each a positive length in um
+        context = [inst.params[key] for key in ("sa", "sb") if key in inst.params]
+        if len(context) == 1:
+            raise SpiceError(f"{at}: sa and sb are given together or not at all")
+        sa, sb = (positive_number(v) for v in context) if context else (None, None)
+        if context and None in (sa, sb):
+            raise SpiceError(f"{at}: sa and sb must be positive lengths, found {' '.join(context)}")
+        found.append(Transistor(inst.name, *inst.nodes, inst.model, w, l, int(m), sa, sb))
     return found

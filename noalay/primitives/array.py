@@ -2,9 +2,8 @@
 import re
 from fractions import Fraction
 
-from noalay.export import spice
-from noalay.primitives.rows import Unit, matched_cell, track_span
-from noalay.tech.sky130.devices import check_mos
+from noalay.primitives.rows import Unit, dummy_count, matched_cell, matched_netlist, track_span
+from noalay.tech.sky130.devices import check_mos, too_narrow
 
 RESERVED = ("G", "S", "B", "DUM")  # the common ports, the body and the dummy device's name
 NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*$")
@@ -95,20 +94,16 @@ def cell(name, device, w, l, groups, rows=1):
     """
     table = read_groups(groups)
     layout = slot_map(groups, rows)
-    size = check_mos(device, w, l)
+    size = check_mos(device, w, l, cell=name)
     span = track_span(len(table))
     if span > size["w_nm"]:
-        raise ValueError(f"{name}: W = {w} um has no room for the drain tracks of {len(table)} groups "
-                         f"({span / 1000:g} um of met2)")
+        raise too_narrow(name, size["w_nm"], span, f"the least that holds the met2 drain tracks of {len(table)} groups")
     names = [group for group, _ in table]
-    units = {group: Unit(group, "G") for group in names}
+    units = {group: Unit(group, "G", name=group) for group in names}
     ports = names + ["G", "S"]
     dsn = matched_cell(name, device, w, l, layout, units, names, ["G"], ports)
-    devices = [(group, group, "G", "S", 2 * count) for group, count in table]
-    devices.append(("DUM", "S", "S", "S", 2 * rows))
     about = (f"unit array of {device} W={w} L={l}, groups {', '.join(f'{g} {c}' for g, c in table)}, "
              f"units of two fingers in {rows} row(s) {' / '.join(' '.join(row) for row in layout)}, "
-             f"a dummy gate at each row end")
-    netlist = spice.render("matched.spice.j2", cell=name, about=about, ports=ports + ["B"],
-                           device=device, w=w, l=l, devices=devices)
+             f"{dummy_count(size['l_nm'])} dummy gate(s) at each row end")
+    netlist = matched_netlist(name, about, ports + ["B"], device, w, l, layout, units)
     return dsn, netlist, about

@@ -1,6 +1,6 @@
 """Common-centroid pair"""
-from noalay.export import spice
-from noalay.primitives.rows import Unit, matched_cell
+from noalay.primitives.rows import Unit, dummy_count, matched_cell, matched_netlist
+from noalay.tech.sky130.devices import check_mos
 
 
 def pair_rows(units_per_row):
@@ -16,13 +16,11 @@ def pair_rows(units_per_row):
 def cell(name, device, w, l, units_per_row=1):
     """A source-coupled pair A, B: (Design, SPICE text, summary); ports DA DB GA GB S B."""
     rows = pair_rows(units_per_row)
-    units = {"A": Unit("DA", "GA"), "B": Unit("DB", "GB")}
+    units = {"A": Unit("DA", "GA", name="A"), "B": Unit("DB", "GB", name="B")}
     ports = ["DA", "DB", "GA", "GB", "S"]
     dsn = matched_cell(name, device, w, l, rows, units, ["DA", "DB"], ["GA", "GB"], ports)
-    m = 2 * 2 * units_per_row
-    devices = [("A", "DA", "GA", "S", m), ("B", "DB", "GB", "S", m), ("DUM", "S", "S", "S", 4)]
+    dummies = dummy_count(check_mos(device, w, l)["l_nm"])
     about = (f"pair of {device} W={w} L={l}, units of two fingers, rows {''.join(rows[0])} over "
-             f"{''.join(rows[1])}, a dummy gate at each row end")
-    netlist = spice.render("matched.spice.j2", cell=name, about=about, ports=ports + ["B"],
-                           device=device, w=w, l=l, devices=devices)
+             f"{''.join(rows[1])}, {dummies} dummy gate(s) at each row end")
+    netlist = matched_netlist(name, about, ports + ["B"], device, w, l, rows, units)
     return dsn, netlist, about

@@ -1,6 +1,6 @@
 """Ratioed current mirror"""
-from noalay.export import spice
-from noalay.primitives.rows import Unit, matched_cell
+from noalay.primitives.rows import Unit, dummy_count, matched_cell, matched_netlist
+from noalay.tech.sky130.devices import check_mos
 
 
 def spread(count, slots):
@@ -28,12 +28,10 @@ def mirror_sequence(units_in, ratio):
 def cell(name, device, w, l, units_in=1, ratio=4, rows=1):
     """A 1:ratio mirror: (Design, SPICE text, summary); ports IN (diode) OUT S B."""
     sequence = mirror_sequence(units_in, ratio)
-    units = {"I": Unit("IN", "IN", diode=True), "O": Unit("OUT", "IN")}
+    units = {"I": Unit("IN", "IN", diode=True, name="IN"), "O": Unit("OUT", "IN", name="OUT")}
     dsn = matched_cell(name, device, w, l, [sequence] * rows, units, ["OUT"], ["IN"], ["IN", "OUT", "S"])
-    devices = [("IN", "IN", "IN", "S", 2 * units_in * rows), ("OUT", "OUT", "IN", "S", 2 * units_in * ratio * rows),
-               ("DUM", "S", "S", "S", 2 * rows)]
+    dummies = dummy_count(check_mos(device, w, l)["l_nm"])
     about = (f"1:{ratio} mirror of {device} W={w} L={l}, units of two fingers in {rows} row(s) "
-             f"{''.join(sequence)}, a dummy gate at each row end")
-    netlist = spice.render("matched.spice.j2", cell=name, about=about, ports=["IN", "OUT", "S", "B"],
-                           device=device, w=w, l=l, devices=devices)
+             f"{''.join(sequence)}, {dummies} dummy gate(s) at each row end")
+    netlist = matched_netlist(name, about, ["IN", "OUT", "S", "B"], device, w, l, [sequence] * rows, units)
     return dsn, netlist, about

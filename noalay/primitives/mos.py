@@ -7,7 +7,7 @@ from noalay.tech.sky130 import rules as r
 from noalay.tech.sky130.devices import DEVICES, check_mos
 from noalay.tech.sky130.grids import placement_grid
 from noalay.tech.sky130.templates import GATE_BAR_GAP, GATE_BAR_H, STRAP_H, SOURCE_STRAP_TOP, column_pitch, \
-    draw_mos, draw_tap
+    draw_mos, draw_tap, gate_context
 
 TAP_STRAP_SP = 265  # tap met1 below the source strap, and above the gate strap: m1.2 asks 140
 TAP_H = r.LICON + 2 * r.DIFF_ENC_LICON_END
@@ -53,7 +53,7 @@ def mos(cell, device, w, l, nf=1):
     rail on met2 left of the diffusion. Ports sit on the bottom row.
     """
     dev = DEVICES[device]
-    size = check_mos(device, w, l, nf)
+    size = check_mos(device, w, l, nf, cell=cell)
     widths = segments(size["w_nm"])
     tapped_above = not tapped_below_only(size["w_nm"])
     dsn = Design(name=cell, libname="noalay")
@@ -109,8 +109,16 @@ def cell(name, device, w, l, nf=1):
     """One transistor cell: (Design, SPICE text, summary)."""
     dsn = mos(name, device, w, l, nf)
     about = f"{device} W={w} L={l} fingers={nf}, body tap inside"
-    netlist = spice.render("mos.spice.j2", cell=name, about=about, device=device, w=w, l=l, nf=nf)
+    size = check_mos(device, w, l, nf, cell=name)
+    netlist = mos_netlist(name, about, device, segments(size["w_nm"]), l, nf)
     return dsn, netlist, about
+
+
+def mos_netlist(cell, about, device, widths, l, nf):
+    """SPICE of one transistor drawn as rows of the given widths, nm: one line a gate with its sa and sb."""
+    l_nm = check_mos(device, widths[0] / 1000, l, nf, cell=cell)["l_nm"]
+    fingers = [(f"{wi / 1000:g}", f"{sa / 1000:g}", f"{sb / 1000:g}") for wi in widths for sa, sb in gate_context(l_nm, nf)]
+    return spice.render("mos.spice.j2", cell=cell, about=about, device=device, l=l, fingers=fingers)
 
 
 def box(dsn, layer, x0, y0, x1, y1):

@@ -1,6 +1,6 @@
 """Cross-coupled quad"""
-from noalay.export import spice
-from noalay.primitives.rows import Unit, matched_cell
+from noalay.primitives.rows import Unit, dummy_count, matched_cell, matched_netlist
+from noalay.tech.sky130.devices import check_mos
 
 
 def quad_rows(units):
@@ -18,13 +18,11 @@ def cell(name, device, w, l, units=1):
     a pair of followers, since the transistor is symmetric and either end may take the drain.
     """
     rows = quad_rows(units)
-    cells = {"A": Unit("DA", "GA"), "B": Unit("DB", "GB")}
+    cells = {"A": Unit("DA", "GA", name="A"), "B": Unit("DB", "GB", name="B")}
     ports = ["DA", "DB", "GA", "GB", "S"]
     dsn = matched_cell(name, device, w, l, rows, cells, ["DA", "DB"], ["GA", "GB"], ports)
-    m = 2 * 2 * units
-    devices = [("A", "DA", "GA", "S", m), ("B", "DB", "GB", "S", m), ("DUM", "S", "S", "S", 2 * len(rows))]
+    dummies = dummy_count(check_mos(device, w, l)["l_nm"])
     about = (f"cross-coupled quad of {device} W={w} L={l}, units of two fingers, rows {''.join(rows[0])} "
-             f"over {''.join(rows[1])}, a dummy gate at each row end")
-    netlist = spice.render("matched.spice.j2", cell=name, about=about, ports=ports + ["B"],
-                           device=device, w=w, l=l, devices=devices)
+             f"over {''.join(rows[1])}, {dummies} dummy gate(s) at each row end")
+    netlist = matched_netlist(name, about, ports + ["B"], device, w, l, rows, cells)
     return dsn, netlist, about

@@ -1,7 +1,8 @@
 """Guard rings"""
 from laygo2.object.database import Design
 
-from noalay.export import gds, spice
+from noalay.export import gds
+from noalay.primitives.mos import mos_netlist
 from noalay.tech.sky130 import rules as r
 from noalay.tech.sky130.devices import DEVICES, check_mos
 from noalay.tech.sky130.drawing import Drawing, contact_stack
@@ -9,6 +10,9 @@ from noalay.tech.sky130.templates import draw_mos
 
 RING_W = r.LICON + 2 * r.DIFF_ENC_LICON_END  # tap and met1 width of each side
 CORNER_SP = max(r.LICON_SP, r.MCON_SP) - r.DIFF_ENC_LICON_END  # side contacts past the corner contacts
+# The end contacts of the bottom and top lines keep li.5's 80 nm inside the li1 loop, which runs
+# one contact wide 60 nm in from the tap's outer edge. Licon.7's 120 nm alone leaves 60 on some lengths.
+LINE_END = max(r.TAP_ENC_LICON_END, (RING_W - r.LICON) // 2 + r.LI_ENC_LICON_END)
 NWELL_ENC_HV_NTAP = 330  # diff/tap.19
 REACH = r.TAP_REACH - 1000  # latch-up reach kept, with 1 um to spare
 HOLE_MIN = r.SDM_SP + 2 * r.SDM_ENC_DIFF  # the implant loop's own hole still meets nsd.2 and psd.2
@@ -60,7 +64,7 @@ def draw_ring(box, kind, thick_oxide=False, net="B", ports=True):
 
     # contact the bottom and top along their length, the left and right between them
     for yc in (Y0 + c, y1 + c):
-        contact_line(d, yc, X0, X1 - X0, r.TAP_ENC_LICON_END, vertical=False)
+        contact_line(d, yc, X0, X1 - X0, LINE_END, vertical=False)
     for xc in (X0 + c, x1 + c):
         contact_line(d, xc, y0, y1 - y0, CORNER_SP, vertical=True)
 
@@ -125,7 +129,7 @@ def cell(name, kind, device, w, l, nf=1):
     """One transistor whose only body tap is a ring round it: (Design, SPICE text, summary)."""
     if kind not in ("p", "n"):
         raise ValueError(f"ring kind {kind!r}: 'p' or 'n'")
-    check_mos(device, w, l, nf)
+    check_mos(device, w, l, nf, cell=name)
     dev = DEVICES[device]
     body = "p" if dev["polarity"] == "n" else "n"
     if kind != body:
@@ -146,5 +150,5 @@ def cell(name, kind, device, w, l, nf=1):
 
     ring = "a p-tap ring" if kind == "p" else "an n-tap ring in its n-well"
     about = f"{device} W={w} L={l} fingers={nf}, body tapped only by {ring}"
-    netlist = spice.render("mos.spice.j2", cell=name, about=about, device=device, w=w, l=l, nf=nf)
+    netlist = mos_netlist(name, about, device, [check_mos(device, w, l, nf)["w_nm"]], l, nf)
     return dsn, netlist, about

@@ -126,8 +126,16 @@ def um(nm):
     return f"{nm / 1000:g}"
 
 
-def check_mos(device, w, l, nf=1, kit="sky130", signal=True):
-    """Per-finger width w and length l in um; returns dict(w_nm, l_nm, nf) or raises DeviceRuleError."""
+def too_narrow(cell, w_nm, limit_nm, reason):
+    """The one refusal of a too-narrow W: the cell's name, the value and the limit in um."""
+    return DeviceRuleError(f"{cell}: W = {um(w_nm)} um is under {um(limit_nm)} um, {reason}")
+
+
+def check_mos(device, w, l, nf=1, kit="sky130", signal=True, cell=None):
+    """Per-finger width w and length l in um; returns dict(w_nm, l_nm, nf) or raises DeviceRuleError.
+
+    A refusal names cell when it is given, else the device.
+    """
     if kit != "sky130":
         raise DeviceRuleError(f"kit {kit!r}: only sky130 devices are modelled here")
     if device not in DEVICES:
@@ -150,7 +158,7 @@ def check_mos(device, w, l, nf=1, kit="sky130", signal=True):
         w_min, w_max = min(b[2] for b in bins), max(b[3] for b in bins)
         l_min, l_max = min(b[0] for b in bins), max(b[1] for b in bins)
         if w_nm < w_min:
-            raise DeviceRuleError(f"{device}: W = {um(w_nm)} um is under the kit's smallest modelled width {um(w_min)} um")
+            raise too_narrow(cell or device, w_nm, w_min, f"the kit's smallest modelled width of {device}")
         if w_nm > w_max:
             raise DeviceRuleError(f"{device}: W = {um(w_nm)} um is over the kit's largest modelled width {um(w_max)} um")
         if l_nm < l_min:

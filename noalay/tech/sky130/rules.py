@@ -12,6 +12,7 @@ HV_DIFF_W = 290       # diff/tap.14, thick-oxide diffusion
 HV_DIFF_SP = 300      # diff/tap.15a
 HV_NDIFF_PTAP_SP = 370  # diff/tap.15b
 NWELL_W = 840         # nwell.1
+NWELL_SP = 1270       # nwell.2a
 NWELL_ENC_PDIFF = 180  # diff/tap.8
 NWELL_ENC_NTAP = 180  # diff/tap.10
 NDIFF_NWELL_SP = 340  # diff/tap.9

@@ -6,6 +6,7 @@ from .devices import DEVICES, check_mos
 from .drawing import Drawing, contact_stack, snap
 from .resistor import res_template
 
+GATE_START = r.DIFF_ENC_LICON_END + r.LICON + r.LICON_GATE_SP  # diffusion end to the first gate
 GATE_BAR_GAP = 250     # diffusion top to gate bar: poly.4 asks 75; room for licon.14 and npc
 GATE_BAR_H = 2 * r.POLY_ENC_LICON + r.LICON
 SOURCE_STRAP_TOP = -200  # below the gate end caps (poly.8) and clear of the drain columns
@@ -37,6 +38,12 @@ def contact_column(d, xc, w_nm):
 def column_pitch(l_nm):
     """Gate pitch of a row: gate, two contact-to-gate spaces (licon.11) and a contact."""
     return l_nm + 2 * r.LICON_GATE_SP + r.LICON
+
+
+def gate_context(l_nm, n_gates):
+    """(sa, sb) of each gate of one diffusion, nm: its distances to the diffusion's left and right ends."""
+    P = column_pitch(l_nm)
+    return [(GATE_START + j * P, GATE_START + (n_gates - 1 - j) * P) for j in range(n_gates)]
 
 
 def draw_mos(device, w, l, nf=1, ports=True):
