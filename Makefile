@@ -5,7 +5,7 @@ PY := $(VENV)/bin/python
 export PDK_ROOT ?= /opt/pdk
 export OMP_NUM_THREADS := 1
 
-.PHONY: all install build lock primitives geometry fdccii views test signoff datasheet random-sizes clean
+.PHONY: all install build lock primitives geometry context fdccii views test signoff datasheet random-sizes clean
 
 all: install build
 
@@ -25,6 +25,11 @@ geometry: build
 	matched=$$($(PY) -m noalay.build --list mirror ccpair quad array) || exit 1; \
 	rings=$$($(PY) -m noalay.build --list ring) || exit 1; \
 	$(PY) -m noalay.checks.geometry --gds build/gds --spice build/spice $$matched --ring $$rings
+
+# Shift of each matched cell's figure from its drawn diffusion ends (sa, sb) at every corner; writes doc/context.md
+context: build
+	matched=$$($(PY) -m noalay.build --list mirror ccpair quad array) || exit 1; \
+	$(PY) -m noalay.context --gds build/gds --spice build/spice --doc doc/context.md $$matched
 
 # The specification's locked tables, copied unchanged; CI never runs this (signoff compares the lock).
 lock:

@@ -101,13 +101,13 @@ def test_spice_of_an_array():
     _, netlist, _ = array.cell("a", "nfet_01v8_lvt", 2.0, 0.5, GROUPS_S, rows=3)
     lines = [line for line in netlist.splitlines() if line.startswith("X")]
     stems = Counter(line.split()[0].rsplit("_", 1)[0] for line in lines)
-    assert stems == {"XD1": 2, "XD2": 4, "XD4": 8, "XD8": 16, "XDUM": 30}
+    assert stems == {"XD1": 2, "XD2": 4, "XD4": 8, "XD8": 16, "XDUM": 48}
 
-    # 5 units a row, 5 dummies a side at L 0.5 um: 20 gates at a 0.79 um pitch; D1 holds the middle slot
-    assert lines[0] == "XDUM_0 S S S B sky130_fd_pr__nfet_01v8_lvt W=2.0 L=0.5 nf=1 sa=0.29 sb=15.3"
+    # 5 units a row, 8 dummies a side at L 0.5 um: 26 gates at a 0.79 um pitch; D1 holds the middle slot
+    assert lines[0] == "XDUM_0 S S S B sky130_fd_pr__nfet_01v8_lvt W=2.0 L=0.5 nf=1 sa=0.29 sb=20.04"
     assert [line for line in lines if line.startswith("XD1_")] == [
-        "XD1_0 D1 G S B sky130_fd_pr__nfet_01v8_lvt W=2.0 L=0.5 nf=1 sa=7.4 sb=8.19",
-        "XD1_1 D1 G S B sky130_fd_pr__nfet_01v8_lvt W=2.0 L=0.5 nf=1 sa=8.19 sb=7.4"]
+        "XD1_0 D1 G S B sky130_fd_pr__nfet_01v8_lvt W=2.0 L=0.5 nf=1 sa=9.77 sb=10.56",
+        "XD1_1 D1 G S B sky130_fd_pr__nfet_01v8_lvt W=2.0 L=0.5 nf=1 sa=10.56 sb=9.77"]
     assert ".subckt a D1 D2 D4 D8 G S B" in netlist
 
 

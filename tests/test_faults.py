@@ -53,8 +53,8 @@ def test_drop_dummy_loses_a_gate_and_fails_dummy_count(tmp_path, cell):
     results = {r.name: r for r in check_cell(broken / "gds" / f"{cell}.gds", broken / "spice" / f"{cell}.spice", cell)}
     assert not results["dummies"].passed
     assert "dummies FAIL dummy count wrong" in results["dummies"].line()
-    # L 0.5 um asks 5 dummies a side, L 4 um one
-    asked = 2 * rows * (5 if cell.endswith("_s") else 1)
+    # L 0.5 um asks 8 dummies a side, L 4 um two
+    asked = 2 * rows * (8 if cell.endswith("_s") else 2)
     assert f"the rule asks {asked}" in results["dummies"].text
 
 

@@ -193,14 +193,14 @@ def test_spice_reader_reads_continuations_and_ignores_resistors(tmp_path):
 
 @pytest.mark.real_rule
 def test_cli_fails_on_a_missing_dummy(tmp_path):
-    # the command runs the rule's own reach: 9 dummies a side at L 0.15 um, 36 in two rows
+    # the command runs the rule's own reach: 13 dummies a side at L 0.15 um, 52 in two rows
     draw(tmp_path / "c.gds", "c", ["S S S G DA G S G DB G S", PAIR[1]])
     write_spice(tmp_path / "c.spice", "c", PAIR_SPICE)
     command = [sys.executable, "-m", "noalay.checks.geometry", "--gds", str(tmp_path), "--spice", str(tmp_path)]
     done = subprocess.run(command + ["c"], capture_output=True, text=True)
     print(done.stdout, done.stderr)
     assert done.returncode == 1
-    assert "geometry c dummies FAIL dummy count wrong: 3 dummy gates in 2 rows; the rule asks 36" in done.stdout
+    assert "geometry c dummies FAIL dummy count wrong: 3 dummy gates in 2 rows; the rule asks 52" in done.stdout
     assert subprocess.run(command, capture_output=True).returncode != 0
 
 
@@ -215,10 +215,10 @@ def test_cli_passes_a_good_pair(tmp_path, capsys):
 def test_mirror_centroids_by_hand(tmp_path):
     """mirror_1to4_s by hand: L = 0.5 um, so the gate pitch is 0.5 + 2 x 0.06 + 0.17 = 0.79 um.
 
-    Gate g is centred at x = 0.145 + 0.145 + 0.25 + 0.79 g = 0.54 + 0.79 g um. Five dummies a
-    side put the first active gate 0.29 + 5 x 0.79 = 4.24 um from the diffusion's end, the
-    fewest that reach 4 um. In the order O O I O O the input owns gates 9 and 10 and the outputs
-    5 to 8 and 11 to 14, so both centres lie at x = 0.54 + 0.79 x 9.5 = 8.045 um. The tap row
+    Gate g is centred at x = 0.145 + 0.145 + 0.25 + 0.79 g = 0.54 + 0.79 g um. Eight dummies a
+    side put the first active gate 0.29 + 8 x 0.79 = 6.61 um from the diffusion's end, the
+    fewest that reach 6 um. In the order O O I O O the input owns gates 12 and 13 and the outputs
+    8 to 11 and 14 to 17, so both centres lie at x = 0.54 + 0.79 x 12.5 = 10.415 um. The tap row
     puts the diffusion 1.045 um up and W = 1 um, so both lie at y = 1.545 um.
     """
     build("mirror_1to4_s", "mirror", dict(device="nfet_01v8_lvt", w=1.0, l=0.5, units_in=1, ratio=4, rows=1),
@@ -230,17 +230,17 @@ def test_mirror_centroids_by_hand(tmp_path):
     (group,) = geometry.groups(devices)
     found = {name: (float(x) * layout.dbu, float(y) * layout.dbu)
              for name, (x, y) in geometry.centroids(group, gates).items()}
-    assert found == {"XIN": pytest.approx((8.045, 1.545)), "XOUT": pytest.approx((8.045, 1.545))}
-    assert min(g.sa for g in gates if g.device != "XDUM") == 4240
+    assert found == {"XIN": pytest.approx((10.415, 1.545)), "XOUT": pytest.approx((10.415, 1.545))}
+    assert min(g.sa for g in gates if g.device != "XDUM") == 6610
     result = {r.name: r for r in geometry.check_cell(tmp_path / "gds" / "mirror_1to4_s.gds",
                                             tmp_path / "spice" / "mirror_1to4_s.spice", "mirror_1to4_s")}
     assert result["centroid"].text.endswith("limit 0.790 um")
-    assert result["dummies"].passed and result["dummies"].figure == 10
+    assert result["dummies"].passed and result["dummies"].figure == 16
 
 
 # the rule's count at the gate length where 2 dummies reach exactly 4 um, and one grid step shorter
 @pytest.mark.real_rule
-@pytest.mark.parametrize("length, count", [(1565, 2), (1560, 3), (500, 5), (4000, 1)])
+@pytest.mark.parametrize("length, count", [(2565, 2), (2560, 3), (500, 8), (5420, 1), (5415, 2)])
 def test_dummy_rule_by_hand(length, count):
     print(f"L {length} nm asks {count} dummies a side")
     assert geometry.dummy_count(length) == count

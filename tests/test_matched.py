@@ -51,16 +51,16 @@ def test_mirror_refuses_a_kit_that_is_not_here():
 
 
 def test_row_length_by_hand():
-    # L = 0.5 um: pitch 0.79 um, 5 dummies a side; 5 units give 20 gates, 2 x 0.145 + 20 x 0.79 = 16.09 um
-    assert row_length(500, 5) == 16090
+    # L = 0.5 um: pitch 0.79 um, 8 dummies a side; 5 units give 26 gates, 2 x 0.145 + 26 x 0.79 = 20.83 um
+    assert row_length(500, 5) == 20830
 
 
-@pytest.mark.parametrize("l_nm, count", [(500, 5), (1000, 3), (2000, 2), (4000, 1), (1565, 2), (1560, 3)])
+@pytest.mark.parametrize("l_nm, count", [(500, 8), (1000, 5), (2000, 3), (4000, 2), (2565, 2), (2560, 3), (5420, 1)])
 def test_dummy_count_by_hand(l_nm, count):
-    # the first active gate sits 290 nm + count pitches in, at least 4 um: L 1565 gives exactly 4 um with 2
+    # the first active gate sits 290 nm + count pitches in, at least 6 um: L 2565 gives exactly 6 um with 2
     print(f"L {l_nm} nm: {count} dummies a side")
     assert dummy_count(l_nm) == count
-    assert GATE_START + count * (l_nm + 290) >= 4000 > GATE_START + (count - 1) * (l_nm + 290) or count == 1
+    assert GATE_START + count * (l_nm + 290) >= 6000 > GATE_START + (count - 1) * (l_nm + 290) or count == 1
 
 
 def test_tracks_keep_met2_spacing():

@@ -41,12 +41,12 @@ def test_spice_of_a_quad():
     _, netlist, _ = quad.cell("q", "nfet_03v3_nvt", 1.0, 0.5, units=2)
     lines = [line for line in netlist.splitlines() if line.startswith("X")]
     stems = Counter(line.split()[0].rsplit("_", 1)[0] for line in lines)
-    assert stems == {"XA": 8, "XB": 8, "XDUM": 20}
+    assert stems == {"XA": 8, "XB": 8, "XDUM": 32}
 
-    # rows A A B B over B B A A, 5 dummies a side at L 0.5 um: 18 gates at a 0.79 um pitch
-    assert lines[0] == "XDUM_0 S S S B sky130_fd_pr__nfet_03v3_nvt W=1.0 L=0.5 nf=1 sa=0.29 sb=13.72"
-    assert lines[5] == "XA_0 DA GA S B sky130_fd_pr__nfet_03v3_nvt W=1.0 L=0.5 nf=1 sa=4.24 sb=9.77"
-    assert lines[9] == "XB_0 DB GB S B sky130_fd_pr__nfet_03v3_nvt W=1.0 L=0.5 nf=1 sa=7.4 sb=6.61"
+    # rows A A B B over B B A A, 8 dummies a side at L 0.5 um: 24 gates at a 0.79 um pitch
+    assert lines[0] == "XDUM_0 S S S B sky130_fd_pr__nfet_03v3_nvt W=1.0 L=0.5 nf=1 sa=0.29 sb=18.46"
+    assert lines[8] == "XA_0 DA GA S B sky130_fd_pr__nfet_03v3_nvt W=1.0 L=0.5 nf=1 sa=6.61 sb=12.14"
+    assert lines[12] == "XB_0 DB GB S B sky130_fd_pr__nfet_03v3_nvt W=1.0 L=0.5 nf=1 sa=9.77 sb=8.98"
     assert ".subckt q DA DB GA GB S B" in netlist
 
 

@@ -19,7 +19,7 @@ METALS = ("li1", "met1", "met2", "met3")
 
 # Dummy rule: enough dummy gates at each row end to hold every active gate DUMMY_REACH of
 # diffusion from the end, counted at the rows' own gate pitch, gate length plus GATE_SPACE.
-DUMMY_REACH = 4000  # nm
+DUMMY_REACH = 6000  # nm
 GATE_SPACE = 290    # nm: two contact-to-gate spaces and a contact; also the end to the first gate
 WELL_SPREAD = 5     # nm: matched devices' mean distances to the n-well edge agree within one grid step
 

@@ -19,7 +19,7 @@ LAND_X = r.VIA2 // 2 + r.M2_ENC_VIA2_END  # half the met2 landing under a via2, 
 
 # The kit's models shift a gate's current with its distance to the diffusion ends (sa, sb), so
 # dummies at each row end keep every active gate this far in, where the shift has flattened.
-DUMMY_REACH = 4000
+DUMMY_REACH = 6000
 
 
 class Unit:

@@ -37,8 +37,8 @@ Every size that the kit models draws on the 5 nm grid; the template refuses a sh
 diffusion stays within 15 um of a tap of the other type (the kit's latch-up rules LU.2 and LU.3).
 A finger up to 13.245 um wide has one tap row below it; a wider one also gets a tap row above,
 and past 25 um it is split into rows of equal width with a tap row between every two, joined by
-rails (sources, gates and every tap row on met2, drains on met3). The SPICE keeps one line a device, and LVS
-merges the rows. To try sizes of your own, `python -m noalay.random_cells --seed N` builds random transistor cells
+rails (sources, gates and every tap row on met2, drains on met3). The SPICE has one line a gate,
+with the gate's drawn distances to its diffusion's ends (sa, sb), and LVS merges them. To try sizes of your own, `python -m noalay.random_cells --seed N` builds random transistor cells
 and writes a configuration for `signoff run ... --only drc,lvs`. With `--generators quad array ring` it draws
 quads, arrays and ring cells as well, and prints the `make geometry` command for them.
 
@@ -47,7 +47,7 @@ quads, arrays and ring cells as well, and prints the `make geometry` command for
 | cells | generator | size | ports |
 |---|---|---|---|
 | `res_xhp_{s,m,l}` | res_xhigh_po between two contact heads, over its p-tap | W x L 0.35 x 1.75, 0.69 x 6.9, 1.41 x 42.3 um (5, 10, 30 squares) | P, M (met1), B |
-| `mirror_1to4_{s,m,l}` | 1:4 mirror, units of two fingers in the order OOIOO, a dummy gate at each row end | n 1/0.5, p 2/1, n 2/4 (two rows) um | IN, OUT, S (met3), B (met2) |
+| `mirror_1to4_{s,m,l}` | 1:4 mirror, units of two fingers in the order OOIOO, dummy gates at each row end | n 1/0.5, p 2/1, n 2/4 (two rows) um | IN, OUT, S (met3), B (met2) |
 | `ccpair_{s,m,l}` | source-coupled pair in two rows, ABBA... over BAAB..., dummies at the row ends | n 1/0.5, p 2/1, n 4/1 um; 1, 2, 4 units a device a row | DA, DB, GA, GB, S (met3), B (met2) |
 
 The resistor's SPICE is the kit's width-named subcircuit with the drawn L; its resistance at tt
@@ -58,8 +58,8 @@ a met3 rail at the right, a tap row below and above every row.
 
 `make geometry` reads each mirror's and pair's GDS and SPICE and prints, per cell, whether the
 centroids of its matched transistors lie within one gate pitch and whether each row ends in
-exactly one dummy gate at each end. `benches/mirror.sp` gives the 1:4 mirrors' ratio error
-(10 uA in, output at half the supply), which `signoff run` prints at tt, ss and ff.
+the dummies its rule asks. `benches/mirror.sp` gives the 1:4 mirrors' ratio error (10 uA in,
+output at half the supply) at tt, ss and ff, which the specification binds at 2 %.
 
 ### Quads, unit arrays and guard rings (release 0.1, part 3)
 
@@ -69,6 +69,15 @@ exactly one dummy gate at each end. `benches/mirror.sp` gives the 1:4 mirrors' r
 | `array_{s,m,l}` | equal units in named groups, common centroid | n 2/0.5 groups 1, 2, 4, 8 in 3 rows; p 3/1 the trim DAC's groups 1, 2, 4, 8, 16 and a fixed 16 in one row; p 4/2 the same and a dump group of 2 in 7 rows | a drain a group, G, S (met3), B (met2) |
 | `ptap_ring_{s,m,l}` | one n transistor whose only body tap is a p-tap ring round it | n lvt 2 x 1/0.5, native 4 x 1/0.5, n lvt 8 x 4/1 | D (met2), G, S, B (met1) |
 | `nwell_ring_{s,m,l}` | one p transistor in an n-well whose only tap is an n-tap ring | 2 x 1/0.5, 4 x 2/1, 8 x 4/2 | D (met2), G, S, B (met1) |
+| `ptap_ring_odd`, `nwell_ring_odd` | the same at a ring length whose corner contacts once lost li1 enclosure | n lvt and p lvt 1 x 0.42/0.41 | D (met2), G, S, B (met1) |
+
+### Drawn context (release 0.1 repair)
+
+Every matched row now holds enough dummy gates to keep its active gates 6 um of diffusion from
+the row's ends, rows of p devices sit in one n-well each, and the SPICE carries each gate's sa
+and sb. `make context` simulates every matched cell with and without sa and sb at tt, ss and ff
+and prints the shift of its matched figure against a 0.2 % target (doc/context.md). The guard
+ring's corner contacts keep li1's 80 nm enclosure at every ring length.
 
 The matched rows now also draw the native nfet_03v3_nvt, under one thick-oxide marker. The
 ring's tap is one closed loop, contacted all round and labelled B on its met1 loop; since it is

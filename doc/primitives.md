@@ -52,8 +52,38 @@ of dfbbdbd (2026-12-23), where drc, lvs and pex passed on all 34 cells.
 <!-- end of table -->
 
 W and L are in um. A mos cell has nf fingers. A mirror, pair, quad or array is built of units of
-two fingers that share a drain, with a dummy gate at each row end. A ring cell holds one
-transistor whose only body contact is the ring.
+two fingers that share a drain, with dummy gates at each row end (see Drawn context below). Rows
+of p devices sit in one n-well each. A ring cell holds one transistor whose only body contact is
+the ring.
+
+## Drawn context
+
+The kit's models shift a gate's current with its distance to the two ends of its diffusion (the
+instance parameters sa and sb), and the sign-off's extraction writes neither. Every cell's SPICE
+therefore carries one line a gate with its drawn sa and sb in um, so any schematic bench sees the
+stress as drawn:
+
+```
+XOUT_0 OUT IN S B sky130_fd_pr__nfet_01v8_lvt W=1.0 L=0.5 nf=1 sa=4.24 sb=11.35
+```
+
+The lines of one device are named NAME_0, NAME_1, and so on. Each row of matched units starts
+and ends with enough dummy gates to hold every active gate at least 6 um of diffusion from the
+row's ends: 8 a side at L 0.5 um, 5 at L 1 um, 3 at L 2 um, 2 at L 4 um and 1 from L 5.42 um up.
+One dummy a side moved the 1:4 mirror's ratio by -1.3 % through sa and sb alone.
+
+`make context` measures what the drawn context still does. For each matched cell it simulates the
+SPICE as written and again without sa and sb, at tt, ss and ff, and prints the shift of the cell's
+matched figure:
+
+| cell | figure |
+|---|---|
+| mirror | Iout/Iin, 10 uA in, OUT at half the supply |
+| pair, quad | (IA - IB) over their mean, both gates at one voltage |
+| array | each group's current a gate against the array's mean, the worst group |
+
+The target is a shift of at most 0.2 %. The command also checks each gate's sa and sb in the SPICE
+against the GDS, and writes doc/context.md.
 
 ## Generators
 
@@ -145,7 +175,8 @@ a check a cell:
 |---|---|---|
 | read, devices | all below | the GDS and SPICE read, and every gate (poly over diffusion) belongs to exactly one SPICE transistor of the right count |
 | centroid | mirror, ccpair, quad, array | the gate centroids of the matched transistors lie within one gate pitch of each other |
-| dummies | mirror, ccpair, quad, array | every row of a matched group ends in exactly one dummy gate at each end |
+| dummies | mirror, ccpair, quad, array | every row of a matched group starts and ends with exactly the dummies that hold its active gates 6 um in, counted from the drawn gate length |
+| well | mirror, ccpair, quad, array of p devices | every matched device's gates lie, on average, at the same distance from the nearest edge of their n-well (within 5 nm); the line prints each device's mean |
 | ring | ptap_ring, nwell_ring | the tap shapes merge into one polygon with exactly one hole, and that hole holds every gate |
 
 Two planted faults, each a patch in `tests/faults/`, show the checks at work. `drop_dummy` removes
