@@ -19,6 +19,7 @@ signoff/pending) on a clean clone of main with a copy of the shared folder besid
 | 2026-12-23 | 75a5a33 | `taskset -c 0,1 bash .ci/run` | 2 | 118.6 s | as b4d47c6, with the cell table and the listed miss of groups in blocks; 457 pytest cases and 1 expected failure |
 | 2026-12-23 | b0cefff | `taskset -c 0,1 bash .ci/run` | 2 | 156.9 s | as 75a5a33, with random sizes for the new generators and rings round tapped blocks; 464 pytest cases and 1 expected failure |
 | 2026-12-23 | dfbbdbd | `taskset -c 0,1 bash .ci/run` | 2 | 122.3 s | as b0cefff, after the review of the diff |
+| 2026-12-24 | aa5e2c5 | `taskset -c 0,1 bash .ci/run` | 2 | 203.8 s | 36 cells (two odd rings added), dummies to 6 um and one SPICE line a gate; 526 pytest cases and 1 expected failure, one of them a tt ngspice run of the context figure; the spec row binding |
 
 On 1f718cf pytest took 22 s, most of it drawing a 1010 um test finger at three finger counts;
 from 613cfd5 it is drawn at one, and pytest took 6 s. On ef30e7f pytest took 4 s and the
@@ -30,3 +31,6 @@ conveyor's transient benches (section 7 of "Noalay architecture") is still not m
 On b4d47c6 pytest took 46.6 s for 457 cases, no single case above 6 s in `pytest --durations`,
 and the sign-off checks printed spec 14 s, drc 17 s, lvs 20 s,
 pex 20 s and faults 36 s (each fault rebuilds a copy of the project and runs `make geometry`).
+On aa5e2c5 pytest took 90.8 s, about 20 s of it the context figure's tt run, and the sign-off
+checks printed spec 13 s, drc 16 s, lvs 17 s, pex 17 s and faults 42 s. `make context` (three
+ngspice runs, one a corner) is not part of `.ci/run`: it took 65 s on 4 cores on d8162f6.

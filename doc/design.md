@@ -415,3 +415,122 @@ geometry check passed its 80 lines. The transistor draws of earlier seeds are un
     on dfbbdbd are 5.7195, 16.243, 52.173, 75.559 and 220.87 um2. Before, they were 6.4677, 18.003,
     58.998, 74.659 and 219.27 um2, and the part-1 table above gives the earlier run's figures.
     drc, lvs and pex passed on all five.
+
+## Release 0.1 repair: drawn context and ring corners
+
+### Drawn context
+
+The kit's BSIM4 models shift a gate's current with its distance to the two ends of its
+diffusion (the instance parameters sa and sb, in um under the kit's `.option scale=1u`). For
+nfet_01v8_lvt the lod parameters are kvth0 7.9e-9 and ku0 -2.7e-8, referred to 3 um. The
+sign-off's extraction writes neither parameter, so the extracted ratio of benches/mirror.sp cannot
+see this stress. An ngspice probe here (tt, one transistor of W 1 um and L 0.5 um at VGS 0.7 V)
+gave 14 % less current with sa = sb = 0.29 um than without sa and sb, and 8 % more with both at
+100 um.
+
+Every generator now writes one SPICE line a gate, `NAME_k ... nf=1 sa=.. sb=..`, with the distances
+taken from the same gate positions that the row is drawn from. The sign-off's LVS merges the lines.
+It passed on all 36 cells, and on the 12 matched and 21 transistor and ring cells in scratch runs
+before that. Each matched row holds enough dummy gates at each end to put every active gate 6 um
+of diffusion in, counted at the row's gate pitch (`noalay.primitives.rows.dummy_count`). The
+geometry check holds its own copy of that count (`noalay.checks.geometry.dummy_count`) and reads
+the gate length from the GDS, never the dummies.
+
+Rows of p devices now sit in one n-well each, with their own tap rows below and above, 1.27 um
+apart (nwell.2a). Every gate's nearest n-well edge is then the bottom of its own well, 1.320 um
+away, in every row. The kit has no well-proximity model, so this is kept by geometry alone.
+
+### Context figure
+
+`make context` (`python -m noalay.context`) reads each matched cell's SPICE and GDS and checks
+every gate's sa and sb against the drawing to the nm. It then runs one ngspice deck a corner with
+each cell twice, as written and without sa and sb, and prints the shift of the cell's figure:
+the mirror's ratio, the pair's and quad's imbalance at equal gate voltage, and each array group's
+current a gate against the array's mean. The target is 0.2 % at tt, ss and ff. doc/context.md is
+its page, generated on d8162f6.
+
+The first reach was 4 um, and four cells missed at it (742a58a, 2026-12-24). Their worst shifts were mirror_1to4_l -0.241 %, array_s -0.256 %,
+array_m -0.250 % and array_l -0.240 %. A sweep of the reach, with every matched cell rebuilt
+(`tests/cases/matched/reach_sweep.py REACH OUT`, which builds at the given reach and runs the
+context figure, on 742a58a), then gave these worst shifts:
+
+| reach | mirror_1to4_s | mirror_1to4_m | mirror_1to4_l | array_s | array_m | array_l |
+|---|---|---|---|---|---|---|
+| 4 um | -0.134 | 0.189 | -0.241 | -0.256 | -0.250 | -0.240 |
+| 5 um | -0.072 | 0.098 | -0.115 | -0.186 | -0.213 | -0.155 |
+| 6 um | -0.003 | 0.044 | -0.115 | -0.108 | -0.186 | -0.155 |
+
+The pairs and quads stay at 0.000 %, since A and B hold the same set of sa and sb. In an array the
+group of fewest units (D2, B0 and X) moves most, because it sits near the row's middle while the
+mean takes in units nearer the ends.
+
+As a second simulation, `tests/test_context.py` builds mirror_1to4_s again with one dummy a side
+and runs both at tt in one deck. The one-dummy copy gives -1.323 %, the review's own ngspice run
+gave -1.32 %, and an exploration deck here gave -1.323 % at tt, -1.219 % at ss and -1.405 % at ff.
+The test asks for -1.32 % within 0.15 % and the built cell within 0.2 %.
+
+### Ring corners
+
+The bottom and top contact lines of a guard ring kept only licon.7's 120 nm from the tap's end,
+while their li1 strip starts 60 nm in. At ring widths where (width - 170 nm) mod 340 nm falls in
+0 to 35 nm, the corner contact was then only 60 nm from the li1 end, against li.5's 80 nm. The
+lines now keep 140 nm (`LINE_END`). A layer-by-layer XOR showed the six earlier ring cells
+unchanged. A scan on the 5 nm grid found 8 failing widths in every 340 nm for both kinds, about
+12 %, not the review's 44 of 170 at W 0.42, which was not reproduced. `ptap_ring_odd` and
+`nwell_ring_odd` (1 x 0.42/0.41 um) are listed cells at such a width.
+
+### Measured
+
+`.ci/run` on a clean clone of aa5e2c5, pinned to 2 cores (2026-12-24), took 203.8 s: pytest
+526 passed and 1 expected failure (the listed miss of finding 11), `make geometry` printed 76 PASS
+lines and no FAIL, and `signoff run signoff/primitives.toml` ended `SIGNOFF PASS primitives: 6
+passed; not applicable: lef, rebuilt, goals`. The release bar, `signoff run
+signoff/primitives.toml --release`, run on that CI build on the same 2 cores, ended with the same
+line in 58.5 s. drc, lvs and pex passed on all 36 cells, and both faults were caught. The mirror
+ratio errors, now a binding row (at most 2 %), were:
+
+| cell | tt | ss | ff |
+|---|---|---|---|
+| mirror_1to4_s | 1.213 % | 0.768 % | 1.680 % |
+| mirror_1to4_m | 0.113 % | 0.732 % | 1.072 % |
+| mirror_1to4_l | 0.652 % | 0.504 % | 0.802 % |
+
+They are the sign-off's extracted figures, without sa and sb, and match the part-2 figures.
+
+On d8162f6 (2026-12-24), `tests/cases/matched/corner_sizes.py` with `signoff run --only
+drc,lvs,pex` passed 25 of 25 cells, and its geometry check printed 107 PASS lines and no FAIL.
+A new random draw, `python -m noalay.random_cells --seed 20261226 --count 8 --generators mos quad
+array ring`, passed drc 32 of 32 and lvs 32 of 32, and its geometry check printed 96 PASS lines
+and no FAIL. It is a score, not a gate. The ring draw of the corner fix (seed 20261225, 8 rings)
+passed drc and lvs 8 of 8, though none of its rings fell on a width that failed before.
+
+### Findings
+
+14. **The drawn context moved matched figures by up to 1.4 %.** With one dummy a side the 1:4
+    mirror's ratio moved by -1.32 % at tt through sa and sb alone. Dummies to 6 um hold every
+    matched cell within 0.186 % (array_m at ss). The cost is area, as the table below shows.
+15. **Ring corner contacts lost li1 enclosure at some widths.** See Ring corners above.
+16. **One n-well round seven rows left matched p devices at unequal distances from its edge.**
+    In array_l, the group means of each gate's distance to the nearest edge ran from 1.320 um to
+    18.790 um (B0, in the middle row). With one well a row every group's mean is 1.320 um.
+17. **The release bar passes, but release 0.1 is not cut.** "Noalay architecture", section 8,
+    cuts no release tag while signoff/pending holds a row, and it still holds the 34 rows of the
+    conveyor. The version stays 0.1.0.dev0, and CHANGELOG.md records the bar's run.
+
+Areas, um2, from the sign-off reports of the `.ci/run` of dfbbdbd (one dummy a side) and of
+aa5e2c5 (dummies to 6 um, one well a p row):
+
+| cell | dfbbdbd | aa5e2c5 |
+|---|---|---|
+| mirror_1to4_s | 42.436 | 80.316 |
+| mirror_1to4_m | 86.893 | 135.65 |
+| mirror_1to4_l | 451.98 | 523.28 |
+| ccpair_s | 65.431 | 145.4 |
+| ccpair_m | 164.01 | 320.45 |
+| ccpair_l | 364.22 | 500.76 |
+| quad_s | 75.559 | 162.16 |
+| quad_m | 164.01 | 320.45 |
+| quad_l | 220.87 | 373.82 |
+| array_s | 176.71 | 311.58 |
+| array_m | 745.68 | 804.76 |
+| array_l | 1839 | 2893.9 |

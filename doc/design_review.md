@@ -63,3 +63,15 @@ runs and hand estimates on the plan (see "Design review of the plan", section "R
 | F7 | The native followers' pole (14 MHz at ss, 22 MHz at tt with 32 um2 M5-M8 gates) sits inside a 15 MHz loop. | `make hand` prints the followers' pole at 27 points; benches/ac.sp at 27 points | open: not built yet | 0.2 step 1, step 2 |
 | F8 | The input common-mode transconductance is 4.5 to 6.3 x Gm, and the gain moves 0.15 to 0.17 % per mV of X-to-Y common-mode difference. | benches/dc.sp with Y driven from VCM; `make hand` prints the X common-mode error, held within +-5 mV of VCM at every point | open: not built yet | 0.2 step 1, step 2 |
 | F9 | ngspice applies no temperature coefficient to res_xhigh_po, so every simulation sees a flat resistor. | every resistor-based figure of `make hand`, and the reference's current ratio, printed both as simulated and with each resistor's length scaled by the model's tc1 and tc2 for the run's temperature | open: not built yet | 0.2 step 1 (and each later resistor-based figure) |
+
+## 4. Review 3 findings
+
+A random draw through the sign-off DRC, and a reading of the matched cells with the mirror
+simulated with each gate's sa and sb (see "Design review of the plan", section "Review 3
+findings"). Both are fixed in the release 0.1 repair. The runs are in doc/design.md, "Release 0.1
+repair".
+
+| # | finding | test or run that must show it fixed | state | built in |
+|---|---|---|---|---|
+| L1 | The mirror's input and output units sit in different drawn contexts, and the sign-off's extraction carries no sa or sb, so its ratio figure cannot see the stress (-1.32 % at tt with one dummy a side). | `make context` (doc/context.md): every matched cell with and without its drawn sa and sb at tt, ss and ff, target 0.2 %; tests/test_context.py, whose tt point compares a one-dummy mirror_1to4_s with the review's second simulation (-1.32 %); `make geometry`'s dummy rule and the drop_dummy [[fault]] | fixed: every gate's SPICE line carries its drawn sa and sb, checked against the GDS; dummies hold every active gate 6 um in. On d8162f6 (2026-12-24) the worst shifts are mirror_1to4_s -0.003 %, mirror_1to4_m 0.044 %, mirror_1to4_l -0.115 %, every pair and quad 0.000 %, array_s -0.108 %, array_m -0.186 % (B0 at ss) and array_l -0.155 %. The one-dummy copy gives -1.323 % at tt. drop_dummy was caught in `.ci/run` on aa5e2c5. Rows of p devices now sit in one n-well each, so every matched gate's mean distance to its well's nearest edge is 1.320 um (`make geometry`, well) | release 0.1 repair |
+| L2 | The guard ring's corner contacts lose li1's 80 nm enclosure (li.5) at some ring lengths. | `ptap_ring_odd` and `nwell_ring_odd` as listed cells of signoff/primitives.toml (drc in every CI run); tests/test_ring.py scans the corner enclosure over hole lengths on the 5 nm grid for both kinds, read from the drawn shapes; a random draw at each review | fixed: the bottom and top contact lines keep 140 nm from the tap's end. The 8 rings of the review and the 2 listed ones failed li.5 before the fix and pass drc and lvs after it (a scratch `signoff run --only drc,lvs`, 16 of 16, 2026-12-24). Both listed cells passed drc, lvs and pex in `.ci/run` on aa5e2c5 | release 0.1 repair |

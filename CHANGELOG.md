@@ -1,0 +1,78 @@
+# Changelog
+
+## Release 0.1, primitives: bar passed, not cut
+
+Release 0.1 is the library of primitives: transistors, resistors, 1:4 mirrors, pairs,
+cross-coupled quads, unit arrays and guard rings, with the geometry checks, their two faults and
+the 1:4 mirror bench. Its bar passed on aa5e2c5 (2026-12-24). The release is not cut, so no tag
+is set and the version stays 0.1.0.dev0. "Noalay architecture", section 8, cuts no release tag
+while signoff/pending holds a row, and it still holds 34 rows, every one of them a part of the
+conveyor of release 0.2.
+
+### The bar
+
+You run the bar from the project's root after `make build`:
+
+    signoff run signoff/primitives.toml --release
+
+On the `.ci/run` build of a clean clone of aa5e2c5, on 2 cores, it ended with:
+
+    SIGNOFF PASS primitives: 6 passed; not applicable: lef, rebuilt, goals
+
+| check | result |
+|---|---|
+| lock | the locked limits copied unchanged |
+| spec | mirror_ratio_error at most 2 %: worst 1.680 % (mirror_1to4_s at ff) |
+| drc, lvs, pex | 36 of 36 cells |
+| faults | drop_dummy and open_ring both caught |
+
+### Cells
+
+| cells | what they are |
+|---|---|
+| `nfet_01v8_lvt_{s,m,l,odd,wide}`, `pfet_01v8_lvt_{s,m,l,odd,wide}`, `nfet_03v3_nvt_{s,m,l}` | one transistor with its body tap rows |
+| `res_xhp_{s,m,l}` | res_xhigh_po, 5, 10 and 30 squares |
+| `mirror_1to4_{s,m,l}` | 1:4 mirrors |
+| `ccpair_{s,m,l}` | common-centroid pairs |
+| `quad_{s,m,l}` | cross-coupled quads |
+| `array_{s,m,l}` | unit arrays in common centroid |
+| `ptap_ring_{s,m,l,odd}`, `nwell_ring_{s,m,l,odd}` | one transistor whose only body tap is a guard ring |
+
+Their parameters and areas are in doc/primitives.md.
+
+### Figures
+
+| figure | value | run |
+|---|---|---|
+| mirror ratio error, extracted, tt / ss / ff | s 1.213 / 0.768 / 1.680 %, m 0.113 / 0.732 / 1.072 %, l 0.652 / 0.504 / 0.802 % | the bar above |
+| context shift, worst of tt, ss, ff | mirrors -0.003, 0.044, -0.115 %; pairs and quads 0.000 %; arrays -0.108, -0.186, -0.155 % | `make context` on d8162f6 (doc/context.md) |
+| centroid offset of every matched cell | 0.000 um | `make geometry` in `.ci/run` on aa5e2c5 |
+| matched p gates to the nearest n-well edge | 1.320 um for every device | the same run |
+
+### Misses and weaknesses
+
+- A group placed in blocks (`PPQQQQPP`) passes the centroid check, since both centroids fall
+  within one pitch. No check reads the spread from the GDS. tests/test_array.py keeps this as an
+  expected failure.
+- A ring opened by a gap of 270 nm or more with no contact in it would pass DRC and LVS. This
+  comes from reasoning and was not run. The ring closure check is the only guard.
+- The ring check passes stray tap pieces as long as exactly one tap polygon has a hole.
+- No thick-oxide n-tap ring is built, so its 330 nm n-well enclosure has not been through DRC.
+- `ring_round` keeps spacing to the block inside it, but latch-up reach inside the ring is left to
+  the caller.
+- Every array row holds a met2 drain track for every group, so W must be at least 0.46 um a group
+  less 0.14 um.
+- When every centroid offset is zero, the centroid line names its pair by the names' order.
+- The sign-off's extraction carries no sa or sb, so the binding mirror_ratio_error is judged
+  without the drawn context. Only the project's own `make context` sees it, on the schematic, at
+  one bias point a kind, and without mismatch.
+- array_m's context shift is -0.186 % at ss, within 0.014 % of the 0.2 % target.
+- The kit has no well-proximity model. Matched p gates are held at one distance from their
+  well's nearest edge by geometry alone, and that distance (1.320 um) is inside the range where
+  well proximity usually acts.
+- The geometry check counts the dummies it asks at the template's gate pitch, the gate length
+  plus 290 nm. A row drawn at another pitch would be asked a count from the wrong pitch.
+- The dummies cost area. mirror_1to4_s grew from 42.4 um2 to 80.3 um2 and array_l from 1839 um2
+  to 2894 um2.
+- A scan of ring widths here found 8 failing widths in every 340 nm (about 12 %) before the
+  corner fix. The review counted 44 of 170 at W 0.42 um, and that count was not reproduced.
