@@ -1,6 +1,7 @@
 """Geometry check of matched primitives"""
 import subprocess
 import sys
+from fractions import Fraction
 
 import klayout.db as db
 import pytest
@@ -262,3 +263,64 @@ def test_lines_of_one_device_with_other_terminals_fail(tmp_path):
                     f"XA_1 D S S B {MODEL} W=1 L=0.5 nf=1 sa=1.08 sb=0.29\n.ends c\n")
     with pytest.raises(SpiceError, match="XA_1 is a line of XA but differs"):
         geometry.merge(transistors(read_subckt(path, "c")))
+
+
+# n-well distance: gates 1 um wide and 0.5 um long in one well box 0..20 x 0..10 um, nearest edge below
+WELL = db.Box(0, 0, 20000, 10000)
+
+
+def well_gate(device, x, y):
+    return geometry.Gate(Fraction(x), Fraction(y), 1000 * 500, "G", "S", "D", 0, length=500, device=device)
+
+
+def pfet(name):
+    return geometry.Transistor(name, "D", "G", "S", "B", "sky130_fd_pr__pfet_01v8_lvt", 1.0, 0.5, 1)
+
+
+@pytest.mark.parametrize("lift, passed", [(5, True), (6, False)], ids=["one grid step", "just past it"])
+def test_well_spread_at_its_limit(lift, passed):
+    # B's gate sits lift nm further from the bottom edge than A's: its mean distance grows by lift
+    gates = [well_gate("XA", 5000, 2000), well_gate("XB", 15000, 2000 + lift)]
+    result = geometry.check_well("c", [[pfet("XA"), pfet("XB")]], gates, [WELL], 0.001)
+    print(result.line())
+    assert result.figure == pytest.approx(lift / 1000)
+    assert result.passed == passed
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_well_picks_the_widest_group_in_either_order(order):
+    gates = [well_gate("XA", 5000, 2000), well_gate("XB", 15000, 2010),
+             well_gate("XC", 5000, 4000), well_gate("XD", 15000, 4020)]
+    groups = [[pfet("XA"), pfet("XB")], [pfet("XC"), pfet("XD")]][::order]
+    result = geometry.check_well("c", groups, gates, [WELL], 0.001)
+    assert result.figure == pytest.approx(0.020)
+    assert "spread 0.020 um (XC, XD)" in result.text
+
+
+def test_p_devices_without_a_well_fail():
+    gates = [well_gate("XA", 5000, 2000), well_gate("XB", 15000, 2000)]
+    result = geometry.check_well("c", [[pfet("XA"), pfet("XB")]], gates, None, 0.001)
+    assert not result.passed and "no n-well" in result.text
+    outside = geometry.check_well("c", [[pfet("XA"), pfet("XB")]], gates, [db.Box(0, 0, 10000, 10000)], 0.001)
+    assert not outside.passed and "lies in 0 n-well boxes" in outside.text
+
+
+def test_n_devices_have_no_well_to_judge():
+    n = [geometry.Transistor(name, "D", "G", "S", "B", MODEL, 1.0, 0.5, 1) for name in ("XA", "XB")]
+    result = geometry.check_well("c", [n], [], None, 0.001)
+    assert result.passed and "n devices" in result.text
+
+
+@pytest.mark.real_rule
+def test_well_distance_of_the_p_mirror_by_hand(tmp_path):
+    """mirror_1to4_m by hand: the diffusion sits 1.045 um above its tap row's bottom, and the tap
+    strip's own n-well reaches 0.275 um below it (nwell.1 on a 0.29 um strip), so every gate lies
+    1.045 + 0.275 = 1.320 um from its well's nearest edge.
+    """
+    build("mirror_1to4_m", "mirror", dict(device="pfet_01v8_lvt", w=2.0, l=1.0, units_in=1, ratio=4, rows=1),
+          tmp_path)
+    result = {r.name: r for r in geometry.check_cell(tmp_path / "gds" / "mirror_1to4_m.gds",
+                                                    tmp_path / "spice" / "mirror_1to4_m.spice", "mirror_1to4_m")}
+    print(result["well"].line())
+    assert result["well"].passed
+    assert "XIN 1.320 um, XOUT 1.320 um" in result["well"].text

@@ -310,10 +310,12 @@ def well_distance(gate, well):
 
 
 def check_well(cell, matched, gates, wells, dbu):
-    """Each matched device's mean gate distance to its n-well's nearest edge, equal within a group."""
+    """Each matched p device's mean gate distance to its n-well's nearest edge, equal within a group."""
     members = [t for group in matched for t in group]
+    if not any("pfet" in t.model for t in members):
+        return Result(cell, "well", True, math.nan, "n devices: no n-well distance to judge")
     if wells is None:
-        return Result(cell, "well", True, math.nan, "no n-well in the cell: n devices, nothing to judge")
+        return Result(cell, "well", False, math.nan, "p devices but no n-well in the cell")
     means, faults = {}, []
     for t in members:
         own = [g for g in gates if g.device == t.name]
@@ -333,14 +335,15 @@ def check_well(cell, matched, gates, wells, dbu):
     if faults:
         return Result(cell, "well", False, math.nan, "; ".join(faults))
 
-    # Ties are broken by the names, so the spread names the same pair in any order.
-    spread = 0
+    # Ties go to the larger names, so the widest pair is the same in any order of the groups.
+    worst = (-1, ())
     for group in matched:
         values = sorted((means[t.name], t.name) for t in group)
-        spread = max(spread, values[-1][0] - values[0][0])
+        worst = max(worst, (values[-1][0] - values[0][0], (values[0][1], values[-1][1])))
+    spread, names = worst
     text = ", ".join(f"{name} {float(means[name]) * dbu:.3f} um" for name in sorted(means))
-    text = f"mean distance to the n-well edge: {text}; spread {float(spread) * dbu:.3f} um, at most " \
-           f"{WELL_SPREAD * dbu:.3f} um"
+    text = f"mean distance to the n-well edge: {text}; spread {float(spread) * dbu:.3f} um " \
+           f"({', '.join(names)}), at most {WELL_SPREAD * dbu:.3f} um"
     return Result(cell, "well", spread <= WELL_SPREAD, float(spread) * dbu, text)
 
 
