@@ -23,3 +23,11 @@ def gates_of(out, cell):
     devices = geometry.merge(transistors(read_subckt(out / "spice" / f"{cell}.spice", cell)))
     assert not faults and not geometry.assign(gates, devices)
     return gates, geometry.groups(devices), layout.dbu
+
+
+def geometry_results(out, cell):
+    """The geometry check's results of a built cell, each printed."""
+    results = geometry.check_cell(out / "gds" / f"{cell}.gds", out / "spice" / f"{cell}.spice", cell)
+    for result in results:
+        print(result.line())
+    return results

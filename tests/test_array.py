@@ -10,7 +10,7 @@ from noalay.build import ARRAY_SIZES, build
 from noalay.checks import geometry
 from noalay.primitives import array
 
-from built_cells import build_cells, gates_of
+from built_cells import build_cells, gates_of, geometry_results
 
 CELLS = list(ARRAY_SIZES)
 GROUPS_S = [["D1", 1], ["D2", 2], ["D4", 4], ["D8", 8]]
@@ -90,9 +90,7 @@ def test_map_does_not_follow_the_listed_order(groups, rows):
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_listed_arrays_pass_the_geometry_check(built, cell):
-    results = geometry.check_cell(built / "gds" / f"{cell}.gds", built / "spice" / f"{cell}.spice", cell)
-    for result in results:
-        print(result.line())
+    results = geometry_results(built, cell)
     assert [r.name for r in results] == list(geometry.CHECKS)
     assert all(r.passed for r in results)
 

@@ -8,7 +8,7 @@ from noalay.build import QUAD_SIZES
 from noalay.checks import geometry
 from noalay.primitives import quad
 
-from built_cells import build_cells, gates_of
+from built_cells import build_cells, gates_of, geometry_results
 
 CELLS = list(QUAD_SIZES)
 
@@ -30,9 +30,7 @@ def test_halves_on_the_diagonals(units, bottom, top):
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_listed_quads_pass_the_geometry_check(built, cell):
-    results = geometry.check_cell(built / "gds" / f"{cell}.gds", built / "spice" / f"{cell}.spice", cell)
-    for result in results:
-        print(result.line())
+    results = geometry_results(built, cell)
     assert [r.name for r in results] == list(geometry.CHECKS)
     assert all(r.passed for r in results)
 

@@ -1,6 +1,5 @@
 """Common-centroid pair"""
-from noalay.primitives.rows import Unit, dummy_count, matched_cell, matched_netlist
-from noalay.tech.sky130.devices import check_mos
+from noalay.primitives.rows import pair_cell
 
 
 def pair_rows(units_per_row):
@@ -16,11 +15,4 @@ def pair_rows(units_per_row):
 def cell(name, device, w, l, units_per_row=1):
     """A source-coupled pair A, B: (Design, SPICE text, summary); ports DA DB GA GB S B."""
     rows = pair_rows(units_per_row)
-    units = {"A": Unit("DA", "GA", name="A"), "B": Unit("DB", "GB", name="B")}
-    ports = ["DA", "DB", "GA", "GB", "S"]
-    dsn = matched_cell(name, device, w, l, rows, units, ["DA", "DB"], ["GA", "GB"], ports)
-    dummies = dummy_count(check_mos(device, w, l)["l_nm"])
-    about = (f"pair of {device} W={w} L={l}, units of two fingers, rows {''.join(rows[0])} over "
-             f"{''.join(rows[1])}, {dummies} dummy gate(s) at each row end")
-    netlist = matched_netlist(name, about, ports + ["B"], device, w, l, rows, units)
-    return dsn, netlist, about
+    return pair_cell(name, device, w, l, rows, "pair")

@@ -1,6 +1,5 @@
 """Cross-coupled quad"""
-from noalay.primitives.rows import Unit, dummy_count, matched_cell, matched_netlist
-from noalay.tech.sky130.devices import check_mos
+from noalay.primitives.rows import pair_cell
 
 
 def quad_rows(units):
@@ -18,11 +17,4 @@ def cell(name, device, w, l, units=1):
     a pair of followers, since the transistor is symmetric and either end may take the drain.
     """
     rows = quad_rows(units)
-    cells = {"A": Unit("DA", "GA", name="A"), "B": Unit("DB", "GB", name="B")}
-    ports = ["DA", "DB", "GA", "GB", "S"]
-    dsn = matched_cell(name, device, w, l, rows, cells, ["DA", "DB"], ["GA", "GB"], ports)
-    dummies = dummy_count(check_mos(device, w, l)["l_nm"])
-    about = (f"cross-coupled quad of {device} W={w} L={l}, units of two fingers, rows {''.join(rows[0])} "
-             f"over {''.join(rows[1])}, {dummies} dummy gate(s) at each row end")
-    netlist = matched_netlist(name, about, ports + ["B"], device, w, l, rows, cells)
-    return dsn, netlist, about
+    return pair_cell(name, device, w, l, rows, "cross-coupled quad")

@@ -73,6 +73,17 @@ def matched_netlist(cell, about, ports, device, w, l, rows, units, source="S"):
                         devices=lines)
 
 
+def pair_cell(name, device, w, l, rows, what):
+    """Devices A (DA, GA) and B (DB, GB) sharing S in the given rows: (Design, SPICE text, summary)."""
+    units = {"A": Unit("DA", "GA", name="A"), "B": Unit("DB", "GB", name="B")}
+    ports = ["DA", "DB", "GA", "GB", "S"]
+    dsn = matched_cell(name, device, w, l, rows, units, ["DA", "DB"], ["GA", "GB"], ports)
+    dummies = dummy_count(check_mos(device, w, l)["l_nm"])
+    about = (f"{what} of {device} W={w} L={l}, units of two fingers, rows {''.join(rows[0])} over "
+             f"{''.join(rows[1])}, {dummies} dummy gate(s) at each row end")
+    return dsn, matched_netlist(name, about, ports + ["B"], device, w, l, rows, units), about
+
+
 def draw_row(device, w, l, sequence, units, drain_nets, gate_nets, rail_x, source="S", cell="row"):
     """All shapes of one row: dummies, units of two fingers in the given order, dummies.
 
@@ -95,7 +106,7 @@ def draw_row(device, w, l, sequence, units, drain_nets, gate_nets, rail_x, sourc
     P = column_pitch(L)
     roles = row_columns(sequence, dummies)
     x_col = [r.DIFF_ENC_LICON_END + h + j * P for j in range(len(roles))]
-    x_gate = [xc + h + r.LICON_GATE_SP for xc in x_col[:-1]]
+    x_gate = [sa for sa, _ in gate_context(L, n_gates)]
     diff_r = x_col[-1] + h + r.DIFF_ENC_LICON_END
     d.rect("diff", 0, 0, diff_r, W)
 

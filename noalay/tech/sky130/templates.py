@@ -63,7 +63,7 @@ def draw_mos(device, w, l, nf=1, ports=True):
     # place the diffusion, contact columns and gates
     P = column_pitch(L)
     x_col = [r.DIFF_ENC_LICON_END + r.LICON // 2 + j * P for j in range(nf + 1)]
-    x_gate = [xc + r.LICON // 2 + r.LICON_GATE_SP for xc in x_col[:-1]]
+    x_gate = [sa for sa, _ in gate_context(L, nf)]
     diff_r = x_col[-1] + r.LICON // 2 + r.DIFF_ENC_LICON_END
     d.rect("diff", 0, 0, diff_r, W)
 
