@@ -5,7 +5,7 @@ PY := $(VENV)/bin/python
 export PDK_ROOT ?= /opt/pdk
 export OMP_NUM_THREADS := 1
 
-.PHONY: all install build lock primitives geometry context fdccii views test signoff datasheet random-sizes clean
+.PHONY: all install build lock primitives geometry context hand fdccii views test signoff datasheet random-sizes clean
 
 all: install build
 
@@ -30,6 +30,10 @@ geometry: build
 context: build
 	matched=$$($(PY) -m noalay.build --list mirror ccpair quad array) || exit 1; \
 	$(PY) -m noalay.context --gds build/gds --spice build/spice --doc doc/context.md $$matched
+
+# Hand analysis of the transconductor at the specification's 27 points, checked against simulation; writes doc/hand_analysis.md
+hand: install
+	$(PY) -m noalay.fdccii.hand --beta --composite --jobs 3 --work build/hand --doc doc/hand_analysis.md
 
 # The specification's locked tables, copied unchanged; CI never runs this (signoff compares the lock).
 lock:

@@ -1,0 +1,1 @@
+# Fully differential CCII analysis

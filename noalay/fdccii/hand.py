@@ -1,0 +1,977 @@
+"""Hand analysis of the transconductor"""
+import argparse
+import dataclasses
+import datetime
+import math
+import subprocess
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy
+
+from noalay.export.spice import render
+from noalay.fdccii import mismatch
+from noalay.fdccii.netlist import devices, netlist
+from noalay.fdccii.sizing import CELL, DDT_GATES, FIRST, PAIRS, Size
+from noalay.sim import ngspice
+
+ROOT = Path(__file__).resolve().parents[2]
+SPEC = ROOT / "signoff" / "fdccii.limits.toml"
+QUANTITIES = ("id", "gm", "gds", "gmbs", "vgs", "vds", "vth", "vdsat", "cgg")
+NODES = ("a", "b", "c", "d", "de_a", "df_a", "de_b", "df_b", "ea", "fb", "cma", "cmb", "vb", "sr", "t",
+         "oa", "ob", "tail", "pb", "s17", "s18", "s19", "s37", "p17", "p18", "p19", "p37")
+BENCH_NODES = ("vdd", "vcm", "vcn", "vcp", "y1", "y2", "x1", "x2", "e", "f", "iref")
+SWING = 0.2       # V of VY12 and VX12 together, so each input moves 100 mV
+STEP = 0.01       # V of the .dc steps for Gm and the output conductance
+VOUT = 0.7        # V at which the bench holds E and F
+# V that the degeneration nodes, the load drains and the mirror gates start from
+NODESET = 1.25
+NODESET_CASCODE = 1.05
+NODESET_GATE = 0.65
+RAIL_SLACK = 0.05  # V a node may lie outside the rails
+
+# ngspice options, tried in turn on a point refused as spurious
+CONVERGENCE = ("itl1=500 rshunt=1e10", "itl1=500 noopiter gminsteps=0 srcsteps=50", "itl1=2000 gminsteps=100")
+TWO_PI = 2 * math.pi
+
+# targets of the plan, printed beside the figures; none of them gates
+GM_SPREAD = 1.4
+OFFSET_SIGMA = 10e-3
+GM_REF = 33
+OVERDRIVE_MIN = 0.05
+
+
+class HandError(ValueError):
+    """An operating point or input the hand analysis cannot use."""
+
+
+class SpuriousPoint(HandError):
+    """ngspice settled in a state outside the rails or between states across a step."""
+
+
+@dataclass(frozen=True)
+class Bench:
+    icm: float = 5e-6
+    replica: Size = Size("nfet_01v8_lvt", 3, 8)
+    icn: float = 5.5e-6
+    cascode_n: Size = Size("nfet_01v8_lvt", 1, 8)
+    icp: float = 13e-6
+    cascode_p_shift: float = 0.3
+
+
+BENCH = Bench()
+
+# the paper's composite shift, drawn as native diodes
+COMPOSITE = Size("nfet_03v3_nvt", 4, 0.5, parallel=2)
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    res: str = None
+    cap: str = None
+
+
+@dataclass(frozen=True)
+class Point:
+    vdd: float
+    temp: float
+
+
+@dataclass
+class Device:
+    """A device's operating point; stacks and parallel strings folded into one."""
+    id: float
+    gm: float
+    gds: float
+    gmbs: float
+    vgs: float
+    vds: float
+    vth: float
+    vdsat: float
+    cgg: float
+
+    @property
+    def k(self):
+        """Square-law K that gives this id and gm."""
+        return self.gm ** 2 / (2 * self.id)
+
+    @property
+    def vt(self):
+        """Square-law threshold that gives this id and gm at this VGS."""
+        return self.vgs - 2 * self.id / self.gm
+
+    @property
+    def overdrive(self):
+        return self.vgs - self.vth
+
+    @property
+    def margin(self):
+        """Drain-source voltage beyond saturation."""
+        return self.vds - self.vdsat
+
+
+# ---------------------------------------------------------------- corners and points
+
+def spec_corners(path=SPEC):
+    """The specification's corners and the supply and temperature list of its binding rows."""
+    try:
+        spec = tomllib.loads(Path(path).read_text())
+    except OSError as error:
+        raise HandError(f"{path}: {error.strerror or error}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise HandError(f"{path}: {error}") from None
+    corners = [Corner(c["name"], c["process"], c.get("res"), c.get("cap")) for c in spec.get("corner", [])]
+    rows = [row for row in spec.get("spec", []) if row.get("name") == "gain_xy"]
+    if not corners or not rows or "at" not in rows[0]:
+        raise HandError(f"{path}: no corners, or no supply and temperature list on gain_xy")
+    at = rows[0]["at"]
+    if "vdd" not in at or "temp" not in at:
+        raise HandError(f"{path}: gain_xy gives no supply or no temperature list")
+    points = [Point(float(v), float(t)) for v in at["vdd"] for t in at["temp"]]
+    return corners, points
+
+
+# ---------------------------------------------------------------- deck
+
+def vector(finger, model, quantity):
+    return f"@m.xddt.x{finger}.msky130_fd_pr__{model}[{quantity}]"
+
+
+def op_vectors(sizing):
+    names = []
+    for device in devices(sizing):
+        if device.kind != "mos":
+            continue
+        for finger in device.fingers:
+            names += [vector(finger.name, device.model, q) for q in QUANTITIES]
+    names += [f"v(xddt.{node})" for node in present_nodes(sizing)]
+    names += [f"v({node})" for node in BENCH_NODES]
+    names += ["i(vhe)", "i(vhf)", "i(vdd)"]
+    return names
+
+
+def swing_vectors(sizing):
+    """Overdrive and saturation margin of each DDT device at the input swing."""
+    out = []
+    for half in "ab":
+        for name in DDT_GATES:
+            def q(quantity):
+                return vector(f"{name}{half}", sizing.ddt.model, quantity)
+            out.append((f"ov_{name}{half}", f"{q('vgs')} - {q('vth')}"))
+            out.append((f"sat_{name}{half}", f"{q('vds')} - {q('vdsat')}"))
+    return out
+
+
+def sweeps():
+    """(tag, source, centre, value): the input swing both ways, then one step each way of VY12
+    and of each held output."""
+    out = [("p", "vsw", 0, SWING), ("n", "vsw", 0, -SWING)]
+    for tag, source, centre in (("y", "vdy", 0.0), ("f", "vhf", VOUT), ("e", "vhe", VOUT)):
+        out += [(f"{tag}m", source, f"{centre:g}", f"{centre - STEP:g}"),
+                (f"{tag}p", source, f"{centre:g}", f"{centre + STEP:g}")]
+    return out
+
+
+def present_nodes(sizing):
+    present = {node.lower() for device in devices(sizing) for node in (device.d, device.g, device.s)}
+    return [node for node in NODES if node in present]
+
+
+def deck(sizing, corner, points, netlist_path, tc=True, bench=BENCH, options=None, only=None, seeds=()):
+    temps = list(dict.fromkeys(p.temp for p in points))
+    vdds = list(dict.fromkeys(p.vdd for p in points))
+    if len(temps) * len(vdds) != len(set(points)):
+        raise HandError("the points are not every supply at every temperature")
+    passes = [{"name": "flat", "rscale": {t: 1 for t in temps}}]
+    if tc:
+        coefficients = ngspice.resistor_tc(corner.res)
+        passes.append({"name": "tc", "rscale": {t: f"{ngspice.length_scale(t, coefficients):.6f}" for t in temps}})
+    if only:
+        passes = [p for p in passes if p["name"] == only]
+    sources = [d.s for d in devices(sizing) if d.kind == "res" and d.d == "VDD"]
+    nodeset = [(node, NODESET) for node in sources] + [(f"p{node[1:]}", NODESET_CASCODE) for node in sources]
+    gates = ("cma", "cmb") if sizing.composite else ("ea", "fb")
+    nodeset += [(node, NODESET_GATE) for node in gates]
+    return render("ddt_bench.sp.j2", process=corner.process, res=corner.res or "nom",
+                  header=ngspice.header(corner.process, corner.res, corner.cap, mismatch=bool(seeds)),
+                  netlist=netlist_path, points=points, temps=temps, vdds=vdds, passes=passes, vout=VOUT, bench=bench,
+                  iref=sizing.iref, cell=CELL, degeneration=sizing.degeneration, load=sizing.load,
+                  nodeset=nodeset,
+                  op_vectors=chunks(op_vectors(sizing)), swing_vectors=swing_vectors(sizing),
+                  sweep_nodes=present_nodes(sizing),
+                  swings=("p", "n"), sweeps=sweeps(), options=options or CONVERGENCE[0], seeds=seeds)
+
+
+def chunks(names, size=8):
+    return [names[i:i + size] for i in range(0, len(names), size)]
+
+
+# ---------------------------------------------------------------- reading an operating point
+
+def value(op, name):
+    try:
+        return op[name]
+    except KeyError:
+        raise HandError(f"the operating point has no {name}") from None
+
+
+def finger_op(op, finger, model):
+    return {q: value(op, vector(finger, model, q)) for q in QUANTITIES}
+
+
+def stack(column):
+    """Fold a series string (fingers listed from the source up) into one device's small-signal terms."""
+    n = len(column)
+    if n == 1:
+        return column[0]["gm"], column[0]["gds"], column[0]["gmbs"]
+
+    # solve the inner nodes for a unit step of gate, drain and source in turn
+    def current(vg, vd, vs):
+        a = numpy.zeros((n - 1, n - 1))
+        rhs = numpy.zeros(n - 1)
+        for k in range(n - 1):
+            low, high = column[k], column[k + 1]
+            # current of finger k (source node k-1 or vs, drain node k) equals that of finger k + 1
+            a[k, k] += low["gds"] + high["gm"] + high["gds"] + high["gmbs"]
+            if k > 0:
+                a[k, k - 1] -= low["gm"] + low["gds"] + low["gmbs"]
+            if k < n - 2:
+                a[k, k + 1] -= high["gds"]
+            rhs[k] = (high["gm"] - low["gm"]) * vg
+            if k == 0:
+                rhs[k] += (low["gm"] + low["gds"] + low["gmbs"]) * vs
+            if k == n - 2:
+                rhs[k] += high["gds"] * vd
+        inner = numpy.linalg.solve(a, rhs)
+        nodes = [vs, *inner, vd]
+        top = column[-1]
+        return (top["gm"] * (vg - nodes[-2]) + top["gds"] * (nodes[-1] - nodes[-2])
+                - top["gmbs"] * nodes[-2])
+
+    gm = current(1, 0, 0)
+    gds = current(0, 1, 0)
+    gmbs = -current(0, 0, 1) - gm - gds
+    return gm, gds, gmbs
+
+
+def device_op(op, device):
+    """One device of the netlist, its fingers folded."""
+    fingers = device.fingers
+    columns = [fingers[p * device.series:(p + 1) * device.series] for p in range(device.parallel)]
+    total = dict(id=0.0, gm=0.0, gds=0.0, gmbs=0.0, cgg=0.0)
+    for column in columns:
+        values = [finger_op(op, f.name, device.model) for f in column]
+        gm, gds, gmbs = stack(values)
+        total["id"] += abs(values[0]["id"])
+        total["gm"] += gm
+        total["gds"] += gds
+        total["gmbs"] += gmbs
+        total["cgg"] += sum(v["cgg"] for v in values)
+    first = [finger_op(op, f.name, device.model) for f in columns[0]]
+    vds = sum(abs(v["vds"]) for v in first)
+    if device.b == device.s:
+        # the body follows the source, so it adds no transconductance
+        total["gmbs"] = 0.0
+    if total["id"] <= 0 or total["gm"] <= 0:
+        raise HandError(f"{device.name}: no current or no gm at this point")
+    return Device(total["id"], total["gm"], total["gds"], total["gmbs"], abs(first[0]["vgs"]),
+                  vds, abs(first[0]["vth"]), abs(first[0]["vdsat"]), total["cgg"])
+
+
+def slopes(op):
+    """One-sided slopes of If - Ie over VY12 and of each held output's current, from the steps."""
+    e0, f0 = value(op, "i(vhe)"), value(op, "i(vhf)")
+    return {
+        ("gm", "a"): ((value(op, "if_ym") - f0) / STEP, (f0 - value(op, "if_yp")) / STEP),
+        ("gm", "b"): ((e0 - value(op, "ie_ym")) / STEP, (value(op, "ie_yp") - e0) / STEP),
+        ("gef", "a"): ((value(op, "if_fm") - f0) / STEP, (f0 - value(op, "if_fp")) / STEP),
+        ("gef", "b"): ((value(op, "ie_em") - e0) / STEP, (e0 - value(op, "ie_ep")) / STEP),
+    }
+
+
+def slope(op, name, half, label):
+    """Mean of two one-sided slopes and their relative difference; a slope of the wrong sign is refused."""
+    low, high = slopes(op)[(name, half)]
+    if low <= 0 or high <= 0:
+        raise SpuriousPoint(f"{label}: {name} steps of half {half} give {low:.4g} and {high:.4g}; "
+                            "a step settled in another state")
+    return 0.5 * (low + high), abs(low - high) / max(low, high)
+
+
+def check_rails(op, vdd, label):
+    """Refuse an operating point with a node outside the rails: ngspice found a spurious state."""
+    for name, volts in op.items():
+        if name.startswith(("v(", "node_", "sweep_")) and not -RAIL_SLACK <= volts <= vdd + RAIL_SLACK:
+            raise SpuriousPoint(f"{label}: {name} = {volts:.4g} V lies outside the rails; spurious operating point")
+
+
+# ---------------------------------------------------------------- formulas
+
+def keff(k20, k21):
+    """Eq. 21: two square-law diodes in series act as one device of this K."""
+    return k20 * k21 / (math.sqrt(k20) + math.sqrt(k21)) ** 2
+
+
+def vcmirror(k19, vtp, source, ve, k_composite=None, vt20=0.0, vt21=0.0):
+    """Eq. 20 on one supply: the M19 gate voltage that puts Ve at its target."""
+    if k_composite is None:
+        return ve
+    a, b = math.sqrt(k19), math.sqrt(k_composite)
+    return (a * (source - vtp) + b * (ve + vt20 + vt21)) / (a + b)
+
+
+def cascode_resistance(bottom, cascode):
+    """Output resistance of a cascode over a bottom resistance."""
+    r = 1 / cascode.gds
+    return bottom + r + (cascode.gm + cascode.gmbs) * r * bottom
+
+
+def degenerated_resistance(device, resistor):
+    r = 1 / device.gds
+    return resistor + r + (device.gm + device.gmbs) * r * resistor
+
+
+def follower_gain(follower, sink):
+    return follower.gm / (follower.gm + follower.gmbs + follower.gds + sink.gds)
+
+
+def worst(values, key=lambda item: item[1], high=True):
+    """The item with the greatest (or least) key; a tie keeps the first in order of the points."""
+    items = list(values)
+    if not items:
+        raise HandError("no values to pick a worst from")
+    pick = items[0]
+    for item in items[1:]:
+        if (key(item) > key(pick)) if high else (key(item) < key(pick)):
+            pick = item
+    return pick
+
+
+# ---------------------------------------------------------------- one point
+
+@dataclass
+class Figures:
+    corner: str
+    vdd: float
+    temp: float
+    pass_name: str
+    k: dict = field(default_factory=dict)
+    vt: dict = field(default_factory=dict)
+    gm_sim: dict = field(default_factory=dict)
+    gm_hand: dict = field(default_factory=dict)
+    gm_kvs: dict = field(default_factory=dict)
+    gm_kvb: dict = field(default_factory=dict)
+    vs: float = 0.0
+    vs_servo: float = 0.0
+    vb: float = 0.0
+    vcm: float = 0.0
+    vov1: float = 0.0
+    eta: float = 0.0
+    overdrive_swing: float = 0.0
+    overdrive_device: str = ""
+    ddt_margin: float = 0.0
+    vcm_sim: dict = field(default_factory=dict)
+    vcm_eq20: dict = field(default_factory=dict)
+    vcm_eq20_at_ve: dict = field(default_factory=dict)
+    ve_vf: dict = field(default_factory=dict)
+    ve_vf_top: dict = field(default_factory=dict)
+    ref_hand: dict = field(default_factory=dict)
+    ref_sim: dict = field(default_factory=dict)
+    window: dict = field(default_factory=dict)
+    sigma: dict = field(default_factory=dict)
+    current: float = 0.0
+    current_sim: float = 0.0
+    pair_current: float = 0.0
+    follower_pole: float = 0.0
+    mirror_pole: float = 0.0
+    convergence: str = ""
+    step_difference: float = 0.0
+    shift_resistance: float = 0.0
+    reference: str = "flat"
+
+    @property
+    def label(self):
+        return f"{self.corner} {self.vdd:.1f} V {self.temp:g} C"
+
+    @property
+    def where(self):
+        return f"{self.label}, resistor {'as simulated' if self.pass_name == 'flat' else 'TC restored'}"
+
+    @property
+    def gm(self):
+        return 0.5 * (self.gm_sim["a"] + self.gm_sim["b"])
+
+    @property
+    def sigma_total(self):
+        return math.sqrt(sum(v * v for v in self.sigma.values()))
+
+
+def analyse(op, sizing, corner, point, pass_name="flat", bench=BENCH, pdk_root=None):
+    table = {d.name: d for d in devices(sizing)}
+
+    def dev(name):
+        return device_op(op, table[name])
+
+    f = Figures(corner, point.vdd, point.temp, pass_name)
+    vdd = value(op, "v(vdd)")
+    check_rails(op, vdd, f.where)
+    vcm = value(op, "v(vcm)")
+    f.vcm = vcm
+    f.vb = value(op, "v(xddt.vb)")
+
+    # bias pairs and the servo
+    pairs = {}
+    shifts = []
+    for pair, (follower, sink, source, node) in PAIRS.items():
+        pairs[pair] = (dev(follower), dev(sink))
+        shifts.append(value(op, f"v({source.lower()})") - value(op, f"v(xddt.{node})"))
+    f.vs = sum(shifts) / len(shifts)
+    f.vs_servo = value(op, "v(xddt.t)") - value(op, "v(xddt.sr)")
+    f.shift_resistance = f.vs_servo / dev("mp1").id
+    f.eta = sum(follower_gain(*p) for p in pairs.values()) / len(pairs)
+    f.pair_current = sum(p[0].id for p in pairs.values()) + dev("mrf").id
+    driven = {node: pair for pair, (_, _, _, node) in PAIRS.items()}
+
+    # transconductor halves
+    ddt = {}
+    for half in "ab":
+        ops = {name: dev(f"{name}{half}") for name in DDT_GATES}
+        ddt[half] = ops
+        k = sum(d.k for d in ops.values()) / len(ops)
+        f.k[half] = k
+        f.vt[half] = sum(d.vt for d in ops.values()) / len(ops)
+        eta = {n: follower_gain(*pairs[driven[DDT_GATES[n][0]]]) for n in ("m5", "m6", "m7", "m8")}
+        f.gm_hand[half] = 0.5 * (ops["m1"].gm + ops["m2"].gm) - 0.5 * (eta["m5"] * ops["m5"].gm + eta["m6"] * ops["m6"].gm)
+        f.gm_kvs[half] = k * f.vs
+        f.gm_kvb[half] = k * f.vb
+    for h in "ab":
+        f.gm_sim[h], spread_gm = slope(op, "gm", h, f.where)
+        f.step_difference = max(f.step_difference, spread_gm)
+    f.vov1 = ddt["a"]["m1"].overdrive
+
+    # input swing: least M5-M8 overdrive and least DDT saturation margin of both signs
+    swing = []
+    margins = []
+    for sign in "pn":
+        for half in "ab":
+            for name in DDT_GATES:
+                margins.append(value(op, f"sat_{name}{half}_{sign}"))
+                if name in ("m5", "m6", "m7", "m8"):
+                    swing.append((f"{name}{half}, VY12 {'+' if sign == 'p' else '-'}{SWING * 1000:.0f} mV",
+                                  value(op, f"ov_{name}{half}_{sign}")))
+    name, least = worst(swing, high=False)
+    f.overdrive_swing, f.overdrive_device = least, name
+    f.ddt_margin = min(margins + [d.margin for half in ddt.values() for d in half.values()])
+
+    # mirrors: Vcmirror by Eq. 20 against the simulated gate, Ve - Vf at the DDT drains and the cascode tops
+    mirrors = {"a": ("m19", "m18", "mc19", "mc18", "m20", "m21", "cma", "ea", "f", "s19", "de_a", "df_a", "mcfa"),
+               "b": ("m37", "m17", "mc37", "mc17", "m38", "m39", "cmb", "fb", "e", "s37", "df_b", "de_b", "mceb")}
+    for half, (diode, copy, cdiode, ccopy, up, low, gate, top, out, source, dd, do, cout) in mirrors.items():
+        d19 = dev(diode)
+        gate_node = gate if sizing.composite else top
+        f.vcm_sim[half] = value(op, f"v(xddt.{gate_node})")
+        out_level = value(op, f"v({out})")
+        top_level = value(op, f"v(xddt.{top})")
+        composite = ()
+        if sizing.composite:
+            c20, c21 = dev(up), dev(low)
+            composite = (keff(c20.k, c21.k), c20.vt, c21.vt)
+        source_level = value(op, f"v(xddt.{source})")
+        f.vcm_eq20[half] = vcmirror(d19.k, d19.vt, source_level, out_level, *composite)
+        f.vcm_eq20_at_ve[half] = vcmirror(d19.k, d19.vt, source_level, top_level, *composite)
+        f.ve_vf[half] = value(op, f"v(xddt.{dd})") - value(op, f"v(xddt.{do})")
+        f.ve_vf_top[half] = top_level - out_level
+
+        # output resistance at the copy's node
+        side = "f" if half == "a" else "e"
+        n_bottom = 1 / sum(ddt[half][n].gds for n, (_, s) in DDT_GATES.items() if s == side)
+        n_side = cascode_resistance(n_bottom, dev(cout))
+        d_copy = dev(copy)
+        r_copy = (vdd - value(op, f"v(xddt.s{copy[1:]})")) / d_copy.id
+        p_side = cascode_resistance(degenerated_resistance(d_copy, r_copy), dev(ccopy))
+        f.ref_hand[half] = 1 / (1 / n_side + 1 / p_side)
+        conductance, spread_ref = slope(op, "gef", half, f.where)
+        f.ref_sim[half] = 1 / conductance
+        f.step_difference = max(f.step_difference, spread_ref)
+
+        # window of the output node: both cascodes saturated
+        c_low, c_high = dev(cout), dev(ccopy)
+        f.window[half] = (value(op, f"v(xddt.{do})") + c_low.vdsat,
+                          value(op, f"v(xddt.p{copy[1:]})") - c_high.vdsat)
+
+    # offset sigma of each matched group, referred to the input
+    gm_total = f.gm_hand["a"] + f.gm_hand["b"]
+
+    def sigma_vt(name):
+        d = table[name]
+        return mismatch.sigma_vt(d.model, d.w, d.l, d.series * d.parallel, pdk_root=pdk_root)
+
+    halves = []
+    for half in "ab":
+        halves.append(math.sqrt(sum((ddt[half][n].gm * sigma_vt(f"{n}{half}")) ** 2 for n in DDT_GATES)))
+    f.sigma["M1-M8"] = math.sqrt(sum(h * h for h in halves)) / gm_total
+    pair_terms = []
+    for pair, (follower, sink) in pairs.items():
+        names = PAIRS[pair]
+        node_error = math.hypot(follower.gm * sigma_vt(names[0]), sink.gm * sigma_vt(names[1])) / (
+            follower.gm + follower.gmbs + follower.gds + sink.gds)
+        gate = [n for n, (g, _) in DDT_GATES.items() if g == names[3]][0]
+        pair_terms.append(node_error * (ddt["a"][gate].gm + ddt["b"][gate].gm) / gm_total)
+    f.sigma["bias pairs"] = math.sqrt(sum(t * t for t in pair_terms))
+    loads = []
+    for half, names in mirrors.items():
+        diode, copy = dev(names[0]), dev(names[1])
+        r = (vdd - value(op, f"v(xddt.s{names[1][1:]})")) / copy.id
+        g_eff = copy.gm / (1 + (copy.gm + copy.gmbs) * r)
+        resistor = table[f"r{names[1][1:]}"]
+        sigma_r = mismatch.sigma_resistor(resistor.w, resistor.l, pdk_root=pdk_root)
+        loads.append(math.hypot(g_eff * math.hypot(sigma_vt(names[0]), sigma_vt(names[1])),
+                                g_eff * copy.id * r * math.sqrt(2) * sigma_r))
+    f.sigma["loads"] = math.sqrt(sum(t * t for t in loads)) / gm_total
+
+    # poles that enter the loop
+    f.follower_pole = min((p[0].gm + p[0].gmbs) / (TWO_PI * (ddt["a"][g].cgg + ddt["b"][g].cgg))
+                          for g, p in ((n, pairs[driven[DDT_GATES[n][0]]]) for n in ("m5", "m6", "m7", "m8")))
+    d19 = dev("m19")
+    r19 = (vdd - value(op, "v(xddt.s19)")) / d19.id
+    f.mirror_pole = d19.gm / (1 + (d19.gm + d19.gmbs) * r19) / (TWO_PI * (d19.cgg + dev("m18").cgg))
+
+    # current of the cell from the supply, against the simulated supply current less the bench's
+    supplied = {"VDD"} | {d.s for d in devices(sizing) if d.kind == "res" and d.d == "VDD"}
+    f.current = sum(device_op(op, d).id for d in devices(sizing)
+                    if d.kind == "mos" and (d.d in supplied or d.s in supplied)) + sizing.iref
+    f.current_sim = -value(op, "i(vdd)") - bench.icm - bench.icn - bench.icp
+    return f
+
+
+# ---------------------------------------------------------------- runs
+
+def point_op(found, corner, point, pass_name, where):
+    match = [k for k in found if k[0] == corner.process and float(k[1]) == point.vdd
+             and float(k[2]) == point.temp and k[3] == pass_name]
+    if not match:
+        raise HandError(f"{where}: no operating point for {corner.process} {point.vdd:g} {point.temp:g} {pass_name}")
+    return found[match[0]]
+
+
+def run_corner(corner, points, sizing, work, tc=True, only=None):
+    """One session for the corner; a point refused as spurious runs again alone with the next options."""
+    folder = Path(work) / corner.name
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist_path = folder / f"{CELL}.spice"
+    netlist_path.write_text(netlist(sizing))
+    found = ngspice.blocks(ngspice.run(deck(sizing, corner, points, netlist_path.name, tc, only=only), folder, "hand"))
+    out = []
+    for point in points:
+        for pass_name in (("flat", "tc") if tc else ("flat",)):
+            if only and pass_name != only:
+                continue
+            op = point_op(found, corner, point, pass_name, f"{folder}/hand.log")
+            for attempt, options in enumerate(CONVERGENCE):
+                if attempt:
+                    # run the point alone with the next convergence options
+                    name = f"retry_{point.vdd:g}_{point.temp:g}_{pass_name}_{attempt}"
+                    text = ngspice.run(deck(sizing, corner, [point], netlist_path.name, tc, options=options,
+                                            only=pass_name), folder, name)
+                    op = point_op(ngspice.blocks(text), corner, point, pass_name, f"{folder}/{name}.log")
+                try:
+                    figures = analyse(op, sizing, corner.name, point, pass_name)
+                except SpuriousPoint as error:
+                    print(f"hand: {error}; {'runs again' if attempt + 1 < len(CONVERGENCE) else 'no options left'}",
+                          flush=True)
+                    if attempt + 1 == len(CONVERGENCE):
+                        raise
+                    continue
+                figures.convergence = options
+                out.append(figures)
+                break
+    return out
+
+
+def monte_carlo(corner, point, sizing, work, seeds, gm):
+    """Input offset of each mismatch sample at VY12 = VX12 = 0: the outputs' current over the halves' Gm."""
+    folder = Path(work) / f"{corner.name}_mismatch"
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist_path = folder / f"{CELL}.spice"
+    netlist_path.write_text(netlist(sizing))
+    text = ngspice.run(deck(sizing, corner, [point], netlist_path.name, tc=False, seeds=seeds), folder, "mismatch")
+    found = ngspice.blocks(text)
+    offsets = []
+    for seed in seeds:
+        op = point_op(found, corner, point, f"seed{seed}", f"{folder}/mismatch.log")
+        for attempt, options in enumerate(CONVERGENCE):
+            if attempt:
+                # run the sample alone with the next convergence options
+                name = f"retry_seed{seed}_{attempt}"
+                text = ngspice.run(deck(sizing, corner, [point], netlist_path.name, tc=False, seeds=[seed],
+                                        options=options), folder, name)
+                op = point_op(ngspice.blocks(text), corner, point, f"seed{seed}", f"{folder}/{name}.log")
+            try:
+                check_rails(op, point.vdd, f"{corner.name} seed {seed}")
+                break
+            except SpuriousPoint as error:
+                print(f"hand: {error}; {'runs again' if attempt + 1 < len(CONVERGENCE) else 'no options left'}",
+                      flush=True)
+                if attempt + 1 == len(CONVERGENCE):
+                    raise
+        # If - Ie of half a leaves through F's source, that of half b enters through E's
+        offsets.append((value(op, "i(vhe)") - value(op, "i(vhf)")) / gm)
+    return offsets
+
+
+def sample_sigma(values):
+    values = list(values)
+    if len(values) < 2:
+        raise HandError("a sigma needs two samples or more")
+    mean = sum(values) / len(values)
+    return math.sqrt(sum((v - mean) ** 2 for v in values) / (len(values) - 1))
+
+
+def run_beta(corner, points, sizing, work, flat_figures, jobs=3):
+    """Each point again with the reference current a beta multiplier of the DDT's K and R_s would give,
+    I ~ 1 / (K R^2), scaled to the typical point's current; one session a point."""
+    def run(item):
+        point, pass_name = item
+        own = [f for f in flat_figures if f.corner == corner.name and f.vdd == point.vdd
+               and f.temp == point.temp and f.pass_name == pass_name][0]
+        typical = [f for f in flat_figures if f.corner == "tt" and f.vdd == 1.5 and f.temp == 27
+                   and f.pass_name == pass_name][0]
+        scale = (typical.k["a"] * typical.shift_resistance ** 2) / (own.k["a"] * own.shift_resistance ** 2)
+        tracked = dataclasses.replace(sizing, iref=sizing.iref * scale)
+        folder = Path(work) / "beta" / f"{corner.name}_{point.vdd:g}_{point.temp:g}_{pass_name}"
+        figures = run_corner(corner, [point], tracked, folder, tc=pass_name == "tc", only=pass_name)
+        for f in figures:
+            f.reference = f"beta x{scale:.3f}"
+        return figures
+
+    items = [(p, name) for p in points for name in ("flat", "tc")]
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        return [f for block in pool.map(run, items) for f in block]
+
+
+def run_all(sizing=FIRST, work="build/hand", jobs=3, corners=None, points=None, tc=True):
+    spec_c, spec_p = spec_corners()
+    corners = corners or spec_c
+    points = points or spec_p
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = list(pool.map(lambda c: run_corner(c, points, sizing, work, tc), corners))
+    return [f for block in results for f in block]
+
+
+# ---------------------------------------------------------------- report
+
+def micro(x):
+    return f"{x * 1e6:.2f}"
+
+
+def milli(x):
+    return f"{x * 1e3:.1f}"
+
+
+def percent_error(hand, sim):
+    return f"{100 * (hand / sim - 1):+.1f}"
+
+
+def point_table(figures):
+    head = ("| point | Gm sim a, b (uS) | Gm hand (%) | K Vs (%) | K VB (%) | Vs (mV) | VB (mV) | Vov1 (mV) "
+            "| least M5-M8 Vov (mV) | Vcmirror sim, Eq. 20 (V) | Ve - Vf (mV) | R_ef hand, sim (MOhm) "
+            "| Gm R_ef | sigma (mV) | I cell (uA) |")
+    lines = [head, "|" + "---|" * (head.count("|") - 1)]
+    for f in figures:
+        ref = 0.5 * (f.ref_hand["a"] + f.ref_hand["b"])
+        ref_sim = 0.5 * (f.ref_sim["a"] + f.ref_sim["b"])
+        gm_hand = 0.5 * (f.gm_hand["a"] + f.gm_hand["b"])
+        kvs = 0.5 * (f.gm_kvs["a"] + f.gm_kvs["b"])
+        kvb = 0.5 * (f.gm_kvb["a"] + f.gm_kvb["b"])
+        lines.append(
+            f"| {f.label} | {micro(f.gm_sim['a'])}, {micro(f.gm_sim['b'])} | {percent_error(gm_hand, f.gm)} "
+            f"| {percent_error(kvs, f.gm)} | {percent_error(kvb, f.gm)} | {milli(f.vs)} | {milli(f.vb)} "
+            f"| {milli(f.vov1)} | {milli(f.overdrive_swing)} "
+            f"| {f.vcm_sim['a']:.3f}, {f.vcm_eq20['a']:.3f} | {milli(f.ve_vf['a'])}, {milli(f.ve_vf['b'])} "
+            f"| {ref / 1e6:.2f}, {ref_sim / 1e6:.2f} | {f.gm * ref_sim:.0f} | {milli(f.sigma_total)} "
+            f"| {micro(f.current)} |")
+    return "\n".join(lines)
+
+
+def spread(values):
+    values = list(values)
+    return max(values) / min(values)
+
+
+def summary_rows(figures):
+    """Each figure at the typical point and at its own worst point."""
+    flat = [f for f in figures if f.pass_name == "flat"]
+    tc = [f for f in figures if f.pass_name == "tc"]
+    typical = [f for f in flat if f.corner == "tt" and f.vdd == 1.5 and f.temp == 27]
+    if not typical:
+        raise HandError("no typical point (tt, 1.5 V, 27 C) among the figures")
+    t = typical[0]
+
+    def row(name, unit, get, high, scale=1.0, digits=1, target=""):
+        w = worst(((f, get(f)) for f in flat), high=high)
+        return (name, f"{get(t) * scale:.{digits}f}", f"{w[1] * scale:.{digits}f}", w[0].label, unit, target)
+
+    def ref(f):
+        return min(f.ref_sim.values())
+
+    rows = [
+        row("Gm per half, simulated (least)", "uS", lambda f: min(f.gm_sim.values()), False, 1e6, 2),
+        row("Gm per half, simulated (greatest)", "uS", lambda f: max(f.gm_sim.values()), True, 1e6, 2),
+        ("Gm spread, resistor as simulated", "", f"{spread(f.gm for f in flat):.2f}", "27 points", "",
+         f"<= {GM_SPREAD}"),
+    ]
+    if tc:
+        rows.append(("Gm spread, resistor TC restored", "", f"{spread(f.gm for f in tc):.2f}", "27 points",
+                     "", f"<= {GM_SPREAD}"))
+    rows += [
+        row("Gm hand / Gm simulated - 1 (greatest)", "%", lambda f: max(abs(f.gm_hand[h] / f.gm_sim[h] - 1) for h in "ab"), True, 100),
+        row("K Vs / Gm simulated - 1 (greatest)", "%", lambda f: max(abs(f.gm_kvs[h] / f.gm_sim[h] - 1) for h in "ab"), True, 100),
+        row("K VB / Gm simulated - 1 (greatest)", "%", lambda f: max(abs(f.gm_kvb[h] / f.gm_sim[h] - 1) for h in "ab"), True, 100),
+        row("Vs (least)", "mV", lambda f: f.vs, False, 1e3),
+        row("Vs (greatest)", "mV", lambda f: f.vs, True, 1e3),
+        row("Vov1 of M1 (least)", "mV", lambda f: f.vov1, False, 1e3),
+        row("least M5-M8 overdrive at VY12 = VX12 = +-200 mV", "mV", lambda f: f.overdrive_swing, False, 1e3,
+            target=f">= {OVERDRIVE_MIN * 1e3:.0f}"),
+        row("least DDT saturation margin (VDS - VDSAT)", "mV", lambda f: f.ddt_margin, False, 1e3, target=">= 0"),
+        row("Vcmirror, simulated (least)", "V", lambda f: min(f.vcm_sim.values()), False, 1, 3),
+        row("|Ve - Vf| at the DDT drains (greatest)", "mV", lambda f: max(abs(v) for v in f.ve_vf.values()), True, 1e3),
+        row("R_ef, simulated (least)", "MOhm", ref, False, 1e-6, 2),
+        row("difference of the one-sided slopes of Gm and R_ef (greatest)", "%", lambda f: f.step_difference, True, 100),
+        row("R_ef hand / simulated - 1 (greatest)", "%", lambda f: max(abs(f.ref_hand[h] / f.ref_sim[h] - 1) for h in "ab"), True, 100),
+        row("Gm R_ef (least)", "", lambda f: min(f.gm_sim[h] * f.ref_sim[h] for h in "ab"), False, 1, 0,
+            target=f">= {GM_REF}"),
+        row("offset sigma, all groups (greatest)", "mV", lambda f: f.sigma_total, True, 1e3,
+            target=f"<= {OFFSET_SIGMA * 1e3:.0f}"),
+        row("current of the cell (greatest)", "uA", lambda f: f.current, True, 1e6),
+        row("current of the cell (least)", "uA", lambda f: f.current, False, 1e6),
+        row("bias pairs and replica current (greatest)", "uA", lambda f: f.pair_current, True, 1e6),
+        row("bias pairs and replica current (least)", "uA", lambda f: f.pair_current, False, 1e6),
+        row("followers' pole (least)", "MHz", lambda f: f.follower_pole, False, 1e-6),
+        row("mirror pole, half a (least)", "MHz", lambda f: f.mirror_pole, False, 1e-6),
+        row("E and F window, floor (greatest)", "V", lambda f: max(w[0] for w in f.window.values()), True, 1, 3),
+        row("E and F window, ceiling (least)", "V", lambda f: min(w[1] for w in f.window.values()), False, 1, 3),
+    ]
+    return rows
+
+
+BETA_ROWS = ("Gm spread", "Vs (", "least M5-M8", "offset sigma", "current of the cell (greatest)",
+             "bias pairs and replica current (greatest)", "followers' pole", "Gm R_ef")
+
+
+def summary_table(figures, only=None):
+    lines = ["| figure | tt 1.5 V 27 C | worst | worst at | unit | plan's target |",
+             "|---|---|---|---|---|---|"]
+    for name, typical, worst_value, where, unit, target in summary_rows(figures):
+        if only and not any(name.startswith(word) for word in only):
+            continue
+        if where == "27 points":
+            lines.append(f"| {name} | | {worst_value} | {where} | {unit} | {target} |")
+        else:
+            lines.append(f"| {name} | {typical} | {worst_value} | {where} | {unit} | {target} |")
+    return "\n".join(lines)
+
+
+def sigma_table(figures):
+    flat = [f for f in figures if f.pass_name == "flat"]
+    w = worst(((f, f.sigma_total) for f in flat))[0]
+    t = [f for f in flat if f.corner == "tt" and f.vdd == 1.5 and f.temp == 27][0]
+    lines = [f"| group | {t.label} (mV) | {w.label} (mV) |", "|---|---|---|"]
+    for group in t.sigma:
+        lines.append(f"| {group} | {milli(t.sigma[group])} | {milli(w.sigma[group])} |")
+    lines.append(f"| root-sum-square | {milli(t.sigma_total)} | {milli(w.sigma_total)} |")
+    return "\n".join(lines)
+
+
+def tc_table(figures):
+    flat = {(f.corner, f.vdd, f.temp): f for f in figures if f.pass_name == "flat"}
+    lines = ["| point | Vs as simulated, TC restored (mV) | Gm as simulated, TC restored (uS) "
+             "| current as simulated, TC restored (uA) |", "|---|---|---|---|"]
+    for f in figures:
+        if f.pass_name != "tc":
+            continue
+        g = flat[(f.corner, f.vdd, f.temp)]
+        lines.append(f"| {f.label} | {milli(g.vs)}, {milli(f.vs)} | {micro(g.gm)}, {micro(f.gm)} "
+                     f"| {micro(g.current)}, {micro(f.current)} |")
+    return "\n".join(lines)
+
+
+def git_commit():
+    try:
+        done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                              text=True, check=True)
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise HandError(f"git: {error}") from None
+    return done.stdout.strip() + (" with uncommitted changes" if dirty else "")
+
+
+def write_doc(path, figures, composite, command, wall, mismatch_run=None, beta=()):
+    today = datetime.date.today().isoformat()
+    summary = [summary_table(figures)]
+    text = f"""# Hand analysis of the transconductor
+
+Generated by `make hand` (`{command}`) on {today} from commit {git_commit()}, in {wall:.0f} s.
+Do not edit: rerun `make hand`. The generator is noalay/fdccii/hand.py, its bench
+noalay/templates/ddt_bench.sp.j2 and the cell noalay/templates/ddt.spice.j2.
+
+The cell `ddt` holds M1-M8 in halves a and b, the four native bias pairs M9-M16 with their
+VB servo, the two load mirrors with their degeneration and cascodes, and the n cascodes on
+the DDT drains. Its bench drives Y and X about VCM from ideal sources, holds E and F at
+{VOUT} V, and makes VCM, VCN and VCP from diode-connected devices fed by ideal currents. The
+reference current into IREF is an ideal {sizing_iref(figures)} uA, flat over the points.
+
+Each process corner is one ngspice session on the kit's continuous models, with the
+supply and temperature altered inside it. K and VT of each device are those of the square-law
+device with the same drain current and gm at its operating point. Overdrives are VGS - VTH of the
+model. A figure marked "simulated" is read from a second simulation in the same session: Gm is
+the slope of If - Ie over VY12 = +-{STEP * 1e3:.0f} mV, and R_ef the slope of the held output's current.
+"TC restored" reruns every point with each resistor's body length scaled by the kit's own tc1
+and tc2, because ngspice applies none to res_xhigh_po. None of these figures gates the
+sign-off.
+
+## Summary
+
+{chr(10).join(summary)}
+
+## Offset sigma by matched group
+
+Each device's threshold sigma comes from the kit's matching constants. A group's term is
+referred to the input through its gm over the halves' Gm, and the two halves average.
+The cascodes and the VB servo are left out: the cascodes' terms are divided by their own gain,
+and the servo moves both halves alike, which is a gain error and not an offset.
+
+{sigma_table(figures)}
+{mismatch_text(mismatch_run)}
+
+## Every point, resistor as simulated
+
+Percentages are each hand form of Gm against the simulated slope. Ve - Vf is the DDT drain
+on the diode side less that on the output side, for half a and half b.
+
+{point_table([f for f in figures if f.pass_name == "flat"])}
+
+## Resistor temperature coefficient restored
+
+{tc_table(figures)}
+"""
+    if beta:
+        text += f"""
+## With a beta-multiplier reference current
+
+The same points again, with the current into IREF scaled at each point by K R_s^2 at the typical
+point over K R_s^2 at this one (K of the DDT's half a, R_s as simulated or with its TC restored). A
+beta multiplier built of the same lvt devices and res_xhigh_po gives a current of that form, so
+Vs follows 1 / (K R) and Gm = K Vs follows 1 / R. The current is still ideal in this bench.
+
+{summary_table(beta, BETA_ROWS)}
+
+{point_table([f for f in beta if f.pass_name == "flat"])}
+"""
+    retried = [f for f in figures + list(composite) + list(beta) if f.convergence != CONVERGENCE[0]]
+    text += f"""
+## Convergence
+
+Every point ran first with `.option {CONVERGENCE[0]}`. A point whose operating point or any step left
+the rails, or gave a slope of the wrong sign, ran again alone with the next options of
+{", ".join(f"`{c}`" for c in CONVERGENCE[1:])}.
+{retry_lines(retried)}
+"""
+    if composite:
+        text += f"""
+## With the composite shift M20, M21 (M38, M39)
+
+The same bench with two native diodes in series between each mirror's gate and its DDT
+cascode, as in the paper's Section 2. Eq. 20 gives the gate voltage that would put the
+cascode top at the level of the output side (the held {VOUT} V).
+
+{composite_table(composite)}
+"""
+    Path(path).write_text(text)
+
+
+def mismatch_text(run):
+    if run is None:
+        return "\nNo mismatch samples were run.\n"
+    count, sigma, mean, hand = run
+    return (f"\nAs a second simulation, {count} mismatch samples of the cell at tt, 1.5 V, 27 C (the kit's "
+            f"mismatch switched on, seeds 1 to {count}) give an offset sigma of {sigma * 1e3:.2f} mV about a "
+            f"mean of {mean * 1e3:.2f} mV, against {hand * 1e3:.2f} mV by hand. Each sample's offset is "
+            "the outputs' current at VY12 = VX12 = 0 over the two halves' Gm.\n")
+
+
+def retry_lines(retried):
+    if not retried:
+        return "\nNo point needed another run.\n"
+    lines = ["", "| point | options that gave it |", "|---|---|"]
+    lines += [f"| {f.where} | `{f.convergence}` |" for f in retried]
+    return "\n".join(lines) + "\n"
+
+
+def sizing_iref(figures):
+    return f"{FIRST.iref * 1e6:g}"
+
+
+def composite_table(figures):
+    lines = ["| point | Vcmirror sim (V) | Eq. 20 at the simulated Ve (V) | Eq. 20 for Ve = Vf (V) "
+             "| cascode top - output (mV) | Ve - Vf at the DDT drains (mV) | least DDT margin (mV) |",
+             "|---|---|---|---|---|---|---|"]
+    for f in figures:
+        if f.pass_name != "flat":
+            continue
+        lines.append(f"| {f.label} | {f.vcm_sim['a']:.4f} | {f.vcm_eq20_at_ve['a']:.4f} | {f.vcm_eq20['a']:.3f} "
+                     f"| {milli(f.ve_vf_top['a'])} | {milli(f.ve_vf['a'])} | {milli(f.ddt_margin)} |")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--work", default="build/hand")
+    parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--doc", default=None)
+    parser.add_argument("--corner", action="append")
+    parser.add_argument("--composite", action="store_true", help="also run the variant with M20, M21")
+    parser.add_argument("--samples", type=int, default=40, help="mismatch samples at tt, 1.5 V, 27 C")
+    parser.add_argument("--beta", action="store_true", help="also run with a beta-multiplier reference current")
+    args = parser.parse_args(argv)
+    started = time.time()
+    corners, points = spec_corners()
+    if args.corner:
+        corners = [c for c in corners if c.name in args.corner]
+        if not corners:
+            raise SystemExit(f"hand: no corner {args.corner}")
+    print(f"hand: {len(corners)} corners x {len(points)} points, {args.jobs} sessions at once", flush=True)
+    figures = run_all(FIRST, args.work, args.jobs, corners, points)
+    beta = []
+    if args.beta:
+        print("hand: every point again with a beta-multiplier reference current", flush=True)
+        beta = [f for c in corners for f in run_beta(c, points, FIRST, args.work, figures, args.jobs)]
+    composite = []
+    if args.composite:
+        variant = dataclasses.replace(FIRST, composite=COMPOSITE)
+        composite = run_all(variant, Path(args.work) / "composite", args.jobs, corners, points, tc=False)
+    typical = [f for f in figures if f.corner == "tt" and f.vdd == 1.5 and f.temp == 27 and f.pass_name == "flat"]
+    mismatch_run = None
+    if typical and args.samples:
+        tt = [c for c in corners if c.name == "tt"][0]
+        gm = typical[0].gm_sim["a"] + typical[0].gm_sim["b"]
+        offsets = monte_carlo(tt, Point(1.5, 27.0), FIRST, args.work, list(range(1, args.samples + 1)), gm)
+        mismatch_run = (len(offsets), sample_sigma(offsets), sum(offsets) / len(offsets), typical[0].sigma_total)
+        print(f"hand offset sigma at tt 1.5 V 27 C: {mismatch_run[1] * 1e3:.2f} mV over {len(offsets)} samples, "
+              f"mean {mismatch_run[2] * 1e3:.2f} mV; by hand {mismatch_run[3] * 1e3:.2f} mV")
+    for name, typical, worst_value, where, unit, target in summary_rows(figures):
+        print(f"hand {name}: {typical} at tt 1.5 V 27 C, {worst_value} at {where} {unit} {target}".rstrip())
+    if args.doc:
+        command = "python -m noalay.fdccii.hand " + " ".join(argv if argv is not None else sys.argv[1:])
+        write_doc(args.doc, figures, composite, command, time.time() - started, mismatch_run, beta)
+        print(f"hand: wrote {args.doc}")
+
+
+if __name__ == "__main__":
+    main()
