@@ -740,7 +740,7 @@ def summary_rows(figures):
             target=f">= {OVERDRIVE_MIN * 1e3:.0f}"),
         row("least DDT saturation margin (VDS - VDSAT)", "mV", lambda f: f.ddt_margin, False, 1e3, target=">= 0"),
         row("Vcmirror, simulated (least)", "V", lambda f: min(f.vcm_sim.values()), False, 1, 3),
-        row("|Ve - Vf| at the DDT drains (greatest)", "mV", lambda f: max(abs(v) for v in f.ve_vf.values()), True, 1e3),
+        row("Ve - Vf at the DDT drains (greatest magnitude)", "mV", lambda f: max(abs(v) for v in f.ve_vf.values()), True, 1e3),
         row("R_ef, simulated (least)", "MOhm", ref, False, 1e-6, 2),
         row("difference of the one-sided slopes of Gm and R_ef (greatest)", "%", lambda f: f.step_difference, True, 100),
         row("R_ef hand / simulated - 1 (greatest)", "%", lambda f: max(abs(f.ref_hand[h] / f.ref_sim[h] - 1) for h in "ab"), True, 100),
@@ -891,6 +891,8 @@ The same bench with two native diodes in series between each mirror's gate and i
 cascode, as in the paper's Section 2. Eq. 20 gives the gate voltage that would put the
 cascode top at the level of the output side (the held {VOUT} V).
 
+{composite_summary(figures, composite)}
+
 {composite_table(composite)}
 """
     Path(path).write_text(text)
@@ -916,6 +918,18 @@ def retry_lines(retried):
 
 def sizing_iref(figures):
     return f"{FIRST.iref * 1e6:g}"
+
+
+def composite_summary(figures, composite):
+    """Worst Ve - Vf and least DDT margin with and without the composite shift."""
+    lines = ["| variant | Ve - Vf at the DDT drains, greatest magnitude (mV) | at | least DDT margin (mV) | at |",
+             "|---|---|---|---|---|"]
+    for name, group in (("without M20, M21 (the cell)", figures), ("with M20, M21", composite)):
+        flat = [f for f in group if f.pass_name == "flat"]
+        ve = worst(((f, max(abs(v) for v in f.ve_vf.values())) for f in flat))
+        margin = worst(((f, f.ddt_margin) for f in flat), high=False)
+        lines.append(f"| {name} | {milli(ve[1])} | {ve[0].label} | {milli(margin[1])} | {margin[0].label} |")
+    return "\n".join(lines)
 
 
 def composite_table(figures):
