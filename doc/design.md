@@ -534,3 +534,147 @@ aa5e2c5 (dummies to 6 um, one well a p row):
 | array_s | 176.71 | 311.58 |
 | array_m | 745.68 | 804.76 |
 | array_l | 1839 | 2893.9 |
+
+## Release 0.2, step 1: the transconductor by hand analysis
+
+### The cell
+
+The cell `ddt` is written by `noalay/fdccii/netlist.py` from `noalay/templates/ddt.spice.j2`, with
+the sizes of `noalay/fdccii/sizing.py`. Its ports are in the README. Device names follow the
+paper's Section 2 where the role is the same.
+
+| group | devices | device | size, W/L (um) | what it does |
+|---|---|---|---|---|
+| DDT, halves a and b | m1a-m8a, m1b-m8b | nfet_01v8_lvt | 3/8 (24 um2) | M1-M4 take Y2, Y1, X2, X1, M5-M8 the shifted b, a, c, d; Ie = I1 + I4 + I5 + I7, If = I2 + I3 + I6 + I8 |
+| n cascodes | mcea, mcfa, mceb, mcfb | nfet_01v8_lvt | 16/1 | hold all four DDT drains at VCN less one VGS |
+| load mirrors | m19 (diode), m18 (copy); m37 (diode), m17 (copy) | pfet_01v8_lvt | 50/2, each in its own n-well tied to its source | half a copies Ie_a into F, half b copies If_b into E |
+| degeneration | r19, r18, r37, r17 | res_xhigh_po, W 5.73 | L 30 (about 10.6 kOhm) | 0.14 V at tt |
+| p cascodes | mc19, mc18, mc37, mc17 | pfet_01v8_lvt | 20/0.5 | gates at VCP; the diode's gate is taken from its cascode's drain |
+| bias pairs | followers m9-m12, sinks m13-m16 | nfet_03v3_nvt | 32 fingers of 4/0.5 in series (64 um2) | shift Y1, X1, Y2, X2 down by Vs to b, d, a, c |
+| VB servo | mrf, mrs (replica pair), mvb (VB diode), rs, mn0-mn3, mp0, mp1, mia, mib, mla, mlb, mvp | natives as the pairs, lvt 2/2 and 2/1 | rs: res_xhigh_po W 0.69, L 21 | a five-transistor amplifier sets VB until the replica follower at VCM drops IREF x R_s |
+
+The servo's amplifier compares t, which sits R_s x IREF above the replica's source, with VCM and
+drives a pMOS into the native VB diode, so the sinks copy the replica pair's current. An nMOS
+copy of IREF takes the R_s current back out of the replica's source.
+
+### The bench
+
+The cell's bench (`noalay/templates/ddt_bench.sp.j2`) drives Y and X about VCM from ideal
+sources and holds E and F at 0.7 V. VCM is the gate of an lvt replica of M1 fed by an ideal
+5 uA, so Vov1 follows the temperature as the plan's reference would make it. VCN comes from a
+1/8 lvt diode at 5.5 uA, and VCP sits 0.3 V under the gate of a degenerated load replica at
+13 uA. IREF is an ideal 2 uA. These bias sources belong to the bias block of step 2.
+
+The first bench took VCP from a pMOS diode at 3 uA. At ss, 1.4 V, -20 C it left M19 0.11 V from
+source to drain against a VDSAT of 0.17 V, and M19 in triode pulled the diode node down by about
+0.1 V. A bench source that followed the mirror's own gate settled in spurious states (see
+finding 18). The replica has neither fault.
+
+### What the analysis computes
+
+`python -m noalay.fdccii.hand` runs one ngspice session a process corner on the kit's
+continuous models, alters the supply and temperature inside it and prints every device's
+operating point. For each device it takes K = gm^2 / (2 ID) and VT = VGS - 2 ID / gm, the
+square-law device with the same current and gm. A series string of fingers is folded into one
+device by solving its inner nodes.
+
+- Gm by the paper's Eq. 18, K VB; by K Vs; and from the devices, (gm1 + gm2) / 2 - (eta5 gm5 +
+  eta6 gm6) / 2 per half, with each follower's gain eta = gm / (gm + gmbs + gds + gds of its
+  sink). All three are compared with the slope of If - Ie over VY12 = +-10 mV.
+- Vs from the node voltages, the least M5-M8 overdrive (VGS - VTH of the model) with VY12 and
+  VX12 both at +200 and at -200 mV, and every DDT device's saturation margin.
+- Vcmirror by Eq. 20 on one supply, with Keff by Eq. 21, and Ve - Vf at the DDT drains.
+- R_ef from the devices' gds through the cascode formula, against the slope of the held
+  output's current over +-10 mV.
+- Offset sigma per matched group from the kit's matching constants (`noalay/fdccii/mismatch.py`),
+  referred through each device's gm over the halves' Gm, and checked against 40 mismatch samples.
+- The cell's current summed over the devices, against the supply source less the bench's own.
+- The followers' pole, the mirror pole, and the window of E and F inside which both of the
+  output's cascodes stay saturated.
+
+Every figure that rests on a resistor is printed twice: as simulated, and with each resistor's
+body length scaled by the kit's own tc1 and tc2 (tc1 = -2.47e-3/K at the nominal sheet
+resistance), because ngspice applies none (finding F9). A third pass feeds IREF with the current
+a beta multiplier would give, scaled by K R_s^2 at the typical point over K R_s^2 at each point.
+
+### Choices
+
+1. **Vs is 138 mV at tt** (2 uA into R_s). Over the 27 points the servo holds Vs between 115 and
+   161 mV, because R_s follows the kit's resistor corner. The first sizing, at 170 mV, left M5-M8
+   at 2 mV of overdrive at ss, 1.6 V, -20 C, where Vov1 falls to 286 mV.
+2. **M20/M21 (M38/M39) leave the cell.** The cascodes hold the DDT drains alike: without the
+   composite shift Ve - Vf stays within 10.9 mV at every point. With two native diodes in the
+   mirror's diode branch, the branch drops about 0.1 V more, and at ss, 1.4 V, -20 C Ve - Vf
+   is -73.5 mV and a DDT device leaves saturation by 4.5 mV (`make hand`, section "With the
+   composite shift"). The paper needs the composite because it has no cascodes.
+3. **Load degeneration of 0.14 V at 0.14 V of overdrive.** The mismatch of a degenerated load goes
+   as sigma VT / (Vov / 2 + I R), so the voltage is spent on the resistor rather than the
+   overdrive. The diode branch is the tight path at 1.4 V: VDD - I R - VSG(M19) must clear the
+   diode-side cascode and the DDT drain, and at ss, 1.4 V, -20 C it leaves Vcmirror at 0.487 V,
+   with the diode-side cascode near the edge of saturation (Ve - Vf -10.9 mV at ss 1.4 V 27 C).
+   Each load sits in its own n-well tied to its source, which takes the body effect out of that
+   path.
+4. **Offset budget.** By hand the untrimmed sigma is 7.8 mV at tt (M1-M8 4.1, bias pairs 3.8,
+   loads 5.4 mV), and 40 mismatch samples give 7.65 mV about a mean of 0.95 mV. The worst point is
+   ff, 1.4 V, 85 C at 11.4 mV, over the 10 mV budget, where Gm is lowest. The trim range of
+   -38..+36 mV reaches 3.2 sigma there and 4.6 sigma at tt, on its shorter side.
+5. **The reference current for R_s must follow 1/K.** With a flat IREF, Gm per half runs from
+   8.81 to 18.17 uS (spread 2.06, or 2.55 with the resistor's TC). With a beta-multiplier current
+   the spread is 1.51 as simulated and 1.63 with the TC, the least M5-M8 overdrive rises to
+   59.2 mV, and the worst sigma is 10.3 mV at ss, 1.4 V, -20 C. The rest of the spread is the
+   resistor's own corner and TC, since Gm then follows 1 / R. Step 2 builds that multiplier.
+
+Three sizings were run through `make hand`'s analysis (scratch runs on 2026-12-24, flat IREF):
+
+| sizing | DDT | natives | loads, degeneration | Vs at tt | least M5-M8 overdrive | worst sigma | least Gm R_ef |
+|---|---|---|---|---|---|---|---|
+| 1 (first bench VCP) | 3/8 | 16 x 1/0.5 in series, 2 strings | 40/2, L 40 | 170 mV | 2.2 mV | 11.4 mV | 33 |
+| 2 (first bench VCP) | 3/8, Icm 6.5 uA | 32 x 4/0.5 in series | 40/1, L 32 | 137 mV | 80.6 mV | 16.2 mV | 13 |
+| 3 (the cell) | 3/8 | 32 x 4/0.5 in series | 50/2 in own wells, L 30 | 138 mV | 36.9 mV | 11.4 mV | 57 |
+
+### Measured
+
+`make hand` on f738237 (2026-12-24, cores 2 to 5, three sessions at once) wrote
+doc/hand_analysis.md. Its figures:
+
+| figure | tt 1.5 V 27 C | worst | worst at | plan's target |
+|---|---|---|---|---|
+| Gm per half, simulated | 12.71 uS | 8.81 / 18.17 uS | ff 1.4 V 85 C / ss 1.6 V -20 C | spread <= 1.4 |
+| Gm from the devices against the .dc slope | +0.4 % | 0.7 % | ss 1.4 V -20 C | |
+| K Vs, K VB against the slope | -11.5 %, -41.5 % | 13.4 %, 46.3 % | | |
+| Vs | 137.8 mV | 114.9 / 161.4 mV | ff 1.4 V -20 C / ss 1.6 V 85 C | 100 to 200 mV |
+| least M5-M8 overdrive at +-100 mV an input | 95.6 mV | 36.9 mV | ss 1.6 V -20 C | >= 50 mV |
+| Vcmirror | 0.751 V | 0.487 V | ss 1.4 V -20 C | |
+| Ve - Vf at the DDT drains | 0.7 mV | 10.9 mV | ss 1.4 V 27 C | |
+| R_ef, simulated (hand within 1.0 %) | 15.45 MOhm | 6.52 MOhm | ff 1.4 V 85 C | |
+| Gm R_ef | 196 | 57 | ff 1.4 V 85 C | >= 33 |
+| offset sigma | 7.8 mV (40 samples: 7.65) | 11.4 mV | ff 1.4 V 85 C | <= 10 mV |
+| current of the cell | 72.5 uA | 84.6 uA | ff 1.6 V 85 C | 30 + 12 uA in the plan |
+| followers' pole | 11.5 MHz | 8.0 MHz | ss 1.4 V -20 C | above the loop |
+| mirror pole | 12.7 MHz | 11.2 MHz | ss 1.4 V 85 C | above the loop |
+
+The cell's 72.5 uA includes 54 uA in M1-M8 (the plan had 30) and 9.5 uA in the four pairs and the
+replica, 16.9 uA at ff 85 C. pytest runs the tt point and 16 mismatch samples on every CI run.
+
+### Findings
+
+18. **The resistor model admits spurious operating points.** res_xhigh_po's body resistance is
+    rbody (1 - bp2 + bp2 sqrt(1 + (bq2 V Efac)^2)) with bp2 = -0.1228, so it falls through zero
+    at about 155 V across R_s and 185 V across a degeneration resistor, and turns negative.
+    ngspice settled in such states at a few points (a degeneration node at -6e7 V, or 6.4 kV
+    across R_s). The analysis
+    refuses any point or step with a node more than 50 mV outside the rails, or a slope of the
+    wrong sign, and runs that point again alone with other convergence options. The sign-off's
+    benches in step 2 meet the same model.
+19. **The native's mismatch is larger than the plan's 6 mV um.** The kit's nfet_03v3_nvt scales
+    the constant by 1.37 x (0.26/W + 0.974), 8.5 mV um at W 4 and 10.1 mV um at W 1.
+20. **Eq. 21 as printed is the square root of the composite K.** Two square-law diodes in series
+    act as one device with 1/sqrt(Keff) = 1/sqrt(K20) + 1/sqrt(K21). Eq. 20 with that Keff gives
+    the simulated Vcmirror to 0.1 mV at every point of the composite variant.
+21. **Gm is K (Vov1 - eta Vov5), not K Vs.** The followers' gain is about 0.93, so K Vs reads
+    11.5 % low at tt and up to 13.4 % low. Eq. 18 reads 41.5 % low at tt and up to 46.3 %, because
+    the followers' body effect puts Vs 47 mV above VB at tt.
+22. **Two poles sit inside a 15 MHz loop.** The followers' pole is 8.0 MHz at ss, 1.4 V, -20 C
+    (3.8 MHz with the beta-multiplier current, whose lower Vs starves the pairs), and the mirror
+    pole is 11.2 MHz. Step 2's loop budget must carry them, or the pairs' current and the loads'
+    area change.
