@@ -20,6 +20,8 @@ signoff/pending) on a clean clone of main with a copy of the shared folder besid
 | 2026-12-23 | b0cefff | `taskset -c 0,1 bash .ci/run` | 2 | 156.9 s | as 75a5a33, with random sizes for the new generators and rings round tapped blocks; 464 pytest cases and 1 expected failure |
 | 2026-12-23 | dfbbdbd | `taskset -c 0,1 bash .ci/run` | 2 | 122.3 s | as b0cefff, after the review of the diff |
 | 2026-12-24 | aa5e2c5 | `taskset -c 0,1 bash .ci/run` | 2 | 203.8 s | 36 cells (two odd rings added), dummies to 6 um and one SPICE line a gate; 526 pytest cases and 1 expected failure, one of them a tt ngspice run of the context figure; the spec row binding |
+| 2026-12-24 | a67cee4 | `taskset -c 0,1 bash .ci/run` | 2 | 249.7 s | as aa5e2c5, with the transconductor's hand analysis in pytest (its tt point and 16 mismatch samples); 618 pytest cases and 1 expected failure |
+| 2026-12-24 | af8915d | `taskset -c 0,1 bash .ci/run` | 2 | 237.6 s | as a67cee4, with the hand analysis documented |
 
 On 1f718cf pytest took 22 s, most of it drawing a 1010 um test finger at three finger counts;
 from 613cfd5 it is drawn at one, and pytest took 6 s. On ef30e7f pytest took 4 s and the
@@ -34,3 +36,7 @@ pex 20 s and faults 36 s (each fault rebuilds a copy of the project and runs `ma
 On aa5e2c5 pytest took 90.8 s, about 20 s of it the context figure's tt run, and the sign-off
 checks printed spec 13 s, drc 16 s, lvs 17 s, pex 17 s and faults 42 s. `make context` (three
 ngspice runs, one a corner) is not part of `.ci/run`: it took 65 s on 4 cores on d8162f6.
+On af8915d pytest took 116.7 s. The hand analysis's cases run one tt point and 16 mismatch
+samples of the transconductor, about 30 s on one core. `make hand` (27 points, both resistor
+passes, the beta-multiplier and composite variants and 40 mismatch samples) is not part of
+`.ci/run`: it took 677 s on 4 cores, three sessions at once, on f738237.
