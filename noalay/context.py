@@ -16,6 +16,7 @@ from pathlib import Path
 
 from noalay.checks import geometry
 from noalay.checks.spice_netlist import SpiceError, read_subckt, transistors
+from noalay.sim import ngspice
 from noalay.tech.sky130.layers import KitError, kit_file
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -261,15 +262,6 @@ def deck(cells, corner, library):
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
-def ngspice_faults(returncode, stdout, stderr):
-    """ngspice's error lines and a non-zero exit, as texts."""
-    lines = (line.strip() for line in (stdout + "\n" + stderr).splitlines())
-    faults = [line for line in lines if line.lower().startswith("error")]
-    if returncode != 0:
-        faults.append(f"ngspice exited {returncode}")
-    return faults
-
-
 def parse_results(text, names, where):
     """name: value of every wanted 'name = number' line; a missing, doubled or unparsable one fails."""
     wanted, found = {name.lower() for name in names}, {}
@@ -295,21 +287,16 @@ def parse_results(text, names, where):
 
 def run_corner(cells, corner, library, work):
     """Results of one corner's deck, run by ngspice on one thread."""
-    deck_path = Path(work) / f"context_{corner.name}.sp"
-    log_path = deck_path.with_suffix(".log")
-    deck_path.write_text(deck(cells, corner, library))
+    name = f"context_{corner.name}"
+    deck_path, log_path = Path(work) / f"{name}.sp", Path(work) / f"{name}.log"
     print(f"context {corner.name}: ngspice -b {deck_path}", flush=True)
     start = time.monotonic()
-
-    # A local .spiceinit could change the models' behaviour, so none is read (-n).
-    done = subprocess.run(["ngspice", "-n", "-b", deck_path.name], cwd=work, capture_output=True, text=True,
-                          env=dict(os.environ, OMP_NUM_THREADS="1"))
-    log_path.write_text(done.stdout + "\n* stderr\n" + done.stderr)
-    faults = ngspice_faults(done.returncode, done.stdout, done.stderr)
-    if faults:
-        raise ContextError(f"{deck_path}: {'; '.join(faults)} (log {log_path})")
+    try:
+        text = ngspice.run(deck(cells, corner, library), work, name)
+    except ngspice.SimError as error:
+        raise ContextError(str(error)) from None
     names = [result_name(c, v, p) for c in cells for v in VARIANTS for p in measured(c)]
-    results = parse_results(done.stdout, names, f"{deck_path} (log {log_path})")
+    results = parse_results(text, names, f"{deck_path} (log {log_path})")
     print(f"context {corner.name}: done in {time.monotonic() - start:.0f} s", flush=True)
     return results
 

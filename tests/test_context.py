@@ -139,13 +139,6 @@ def test_bad_results_fail(text, message):
         context.parse_results(text, ["c_drawn_out", "c_bare_out"], "deck")
 
 
-def test_ngspice_errors_are_faults():
-    assert context.ngspice_faults(0, "c = 1\n", "") == []
-    assert context.ngspice_faults(0, "", "Error: &i(vnone): no such variable.\n") == [
-        "Error: &i(vnone): no such variable."]
-    assert context.ngspice_faults(1, "", "") == ["ngspice exited 1"]
-
-
 # one simulated point
 def test_tt_shift_of_built_and_one_dummy_mirror(built, tmp_path, monkeypatch):
     # draw a copy with one dummy gate at each row end

@@ -4,7 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from noalay.fdccii.hand import (STEP, Device, HandError, Point, SpuriousPoint, check_rails, keff, monte_carlo,
+from noalay.fdccii.hand import (CONVERGENCE, STEP, Device, HandError, Point, SpuriousPoint, check_rails, keff,
+                                monte_carlo, with_retries,
                                 run_corner, sample_sigma, slope, spec_corners, stack, value, vcmirror,
                                 vector, worst)
 from noalay.fdccii.sizing import FIRST
@@ -293,3 +294,28 @@ def test_sample_sigma_by_hand():
     assert sample_sigma([1, 2, 3]) == pytest.approx(1.0)
     with pytest.raises(HandError):
         sample_sigma([1])
+
+
+def test_a_spurious_point_runs_again_with_the_next_options():
+    reruns = []
+
+    def accept(op):
+        if op == "bad":
+            raise SpuriousPoint("spurious")
+        return op
+
+    def rerun(options, attempt):
+        reruns.append(options)
+        return "good"
+
+    assert with_retries("bad", accept, rerun) == ("good", CONVERGENCE[1])
+    assert reruns == [CONVERGENCE[1]]
+    assert with_retries("good", accept, rerun) == ("good", CONVERGENCE[0])
+
+
+def test_a_point_spurious_with_every_option_fails():
+    def accept(op):
+        raise SpuriousPoint("spurious")
+
+    with pytest.raises(SpuriousPoint):
+        with_retries("bad", accept, lambda options, attempt: "bad")

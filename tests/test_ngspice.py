@@ -183,3 +183,12 @@ def test_run_without_ngspice_fails(tmp_path, monkeypatch):
     with pytest.raises(SimError, match="ngspice is not on PATH"):
         run(DIVIDER.format(extra=""), tmp_path)
     assert not (tmp_path / "run.sp").exists()
+
+
+def test_ngspice_errors_are_faults():
+    assert ngspice.faults(0, "c = 1\n", "") == []
+    assert ngspice.faults(0, "", "Error: &i(vnone): no such variable.\n") == [
+        "Error: &i(vnone): no such variable."]
+    assert ngspice.faults(0, "Warning from checkvalid: vector nonode is not available\n", "") == [
+        "Warning from checkvalid: vector nonode is not available"]
+    assert ngspice.faults(1, "", "") == ["ngspice exited 1"]

@@ -16,7 +16,7 @@ import numpy
 from noalay.export.spice import render
 from noalay.fdccii import mismatch
 from noalay.fdccii.netlist import devices, netlist
-from noalay.fdccii.sizing import CELL, DDT_GATES, FIRST, PAIRS, Size
+from noalay.fdccii.sizing import CELL, DDT_GATES, FIRST, MIRRORS, PAIRS, Size
 from noalay.sim import ngspice
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -196,8 +196,7 @@ def deck(sizing, corner, points, netlist_path, tc=True, bench=BENCH, options=Non
         passes = [p for p in passes if p["name"] == only]
     sources = [d.s for d in devices(sizing) if d.kind == "res" and d.d == "VDD"]
     nodeset = [(node, NODESET) for node in sources] + [(f"p{node[1:]}", NODESET_CASCODE) for node in sources]
-    gates = ("cma", "cmb") if sizing.composite else ("ea", "fb")
-    nodeset += [(node, NODESET_GATE) for node in gates]
+    nodeset += [(m.gate if sizing.composite else m.diode_node, NODESET_GATE) for m in MIRRORS.values()]
     return render("ddt_bench.sp.j2", process=corner.process, res=corner.res or "nom",
                   header=ngspice.header(corner.process, corner.res, corner.cap, mismatch=bool(seeds)),
                   netlist=netlist_path, points=points, temps=temps, vdds=vdds, passes=passes, vout=VOUT, bench=bench,
@@ -332,11 +331,6 @@ def cascode_resistance(bottom, cascode):
     return bottom + r + (cascode.gm + cascode.gmbs) * r * bottom
 
 
-def degenerated_resistance(device, resistor):
-    r = 1 / device.gds
-    return resistor + r + (device.gm + device.gmbs) * r * resistor
-
-
 def follower_gain(follower, sink):
     return follower.gm / (follower.gm + follower.gmbs + follower.gds + sink.gds)
 
@@ -469,41 +463,44 @@ def analyse(op, sizing, corner, point, pass_name="flat", bench=BENCH, pdk_root=N
     f.overdrive_swing, f.overdrive_device = least, name
     f.ddt_margin = min(margins + [d.margin for half in ddt.values() for d in half.values()])
 
+    # each load's degeneration resistance and its gm with it
+    loads = {}
+    for m in MIRRORS.values():
+        for name in (m.diode, m.copy):
+            device = dev(name)
+            r = (vdd - value(op, f"v(xddt.{m.source(name)})")) / device.id
+            loads[name] = (device, r, device.gm / (1 + (device.gm + device.gmbs) * r))
+
     # mirrors: Vcmirror by Eq. 20 against the simulated gate, Ve - Vf at the DDT drains and the cascode tops
-    mirrors = {"a": ("m19", "m18", "mc19", "mc18", "m20", "m21", "cma", "ea", "f", "s19", "de_a", "df_a", "mcfa"),
-               "b": ("m37", "m17", "mc37", "mc17", "m38", "m39", "cmb", "fb", "e", "s37", "df_b", "de_b", "mceb")}
-    for half, (diode, copy, cdiode, ccopy, up, low, gate, top, out, source, dd, do, cout) in mirrors.items():
-        d19 = dev(diode)
-        gate_node = gate if sizing.composite else top
-        f.vcm_sim[half] = value(op, f"v(xddt.{gate_node})")
-        out_level = value(op, f"v({out})")
-        top_level = value(op, f"v(xddt.{top})")
+    for half, m in MIRRORS.items():
+        d19 = loads[m.diode][0]
+        drain_diode, drain_output = f"d{m.diode_side}_{half}", f"d{m.output_side}_{half}"
+        f.vcm_sim[half] = value(op, f"v(xddt.{m.gate if sizing.composite else m.diode_node})")
+        out_level = value(op, f"v({m.output.lower()})")
+        top_level = value(op, f"v(xddt.{m.diode_node})")
         composite = ()
         if sizing.composite:
-            c20, c21 = dev(up), dev(low)
+            c20, c21 = dev(m.upper), dev(m.lower)
             composite = (keff(c20.k, c21.k), c20.vt, c21.vt)
-        source_level = value(op, f"v(xddt.{source})")
+        source_level = value(op, f"v(xddt.{m.source(m.diode)})")
         f.vcm_eq20[half] = vcmirror(d19.k, d19.vt, source_level, out_level, *composite)
         f.vcm_eq20_at_ve[half] = vcmirror(d19.k, d19.vt, source_level, top_level, *composite)
-        f.ve_vf[half] = value(op, f"v(xddt.{dd})") - value(op, f"v(xddt.{do})")
+        f.ve_vf[half] = value(op, f"v(xddt.{drain_diode})") - value(op, f"v(xddt.{drain_output})")
         f.ve_vf_top[half] = top_level - out_level
 
         # output resistance at the copy's node
-        side = "f" if half == "a" else "e"
-        n_bottom = 1 / sum(ddt[half][n].gds for n, (_, s) in DDT_GATES.items() if s == side)
-        n_side = cascode_resistance(n_bottom, dev(cout))
-        d_copy = dev(copy)
-        r_copy = (vdd - value(op, f"v(xddt.s{copy[1:]})")) / d_copy.id
-        p_side = cascode_resistance(degenerated_resistance(d_copy, r_copy), dev(ccopy))
-        f.ref_hand[half] = 1 / (1 / n_side + 1 / p_side)
+        n_cascode, p_cascode = dev(f"mc{m.output_side}{half}"), dev(m.copy_cascode)
+        n_bottom = 1 / sum(ddt[half][n].gds for n, (_, s) in DDT_GATES.items() if s == m.output_side)
+        copy, r_copy, _ = loads[m.copy]
+        p_side = cascode_resistance(cascode_resistance(r_copy, copy), p_cascode)
+        f.ref_hand[half] = 1 / (1 / cascode_resistance(n_bottom, n_cascode) + 1 / p_side)
         conductance, spread_ref = slope(op, "gef", half, f.where)
         f.ref_sim[half] = 1 / conductance
         f.step_difference = max(f.step_difference, spread_ref)
 
         # window of the output node: both cascodes saturated
-        c_low, c_high = dev(cout), dev(ccopy)
-        f.window[half] = (value(op, f"v(xddt.{do})") + c_low.vdsat,
-                          value(op, f"v(xddt.p{copy[1:]})") - c_high.vdsat)
+        f.window[half] = (value(op, f"v(xddt.{drain_output})") + n_cascode.vdsat,
+                          value(op, f"v(xddt.p{m.copy[1:]})") - p_cascode.vdsat)
 
     # offset sigma of each matched group, referred to the input
     gm_total = f.gm_hand["a"] + f.gm_hand["b"]
@@ -524,23 +521,21 @@ def analyse(op, sizing, corner, point, pass_name="flat", bench=BENCH, pdk_root=N
         gate = [n for n, (g, _) in DDT_GATES.items() if g == names[3]][0]
         pair_terms.append(node_error * (ddt["a"][gate].gm + ddt["b"][gate].gm) / gm_total)
     f.sigma["bias pairs"] = math.sqrt(sum(t * t for t in pair_terms))
-    loads = []
-    for half, names in mirrors.items():
-        diode, copy = dev(names[0]), dev(names[1])
-        r = (vdd - value(op, f"v(xddt.s{names[1][1:]})")) / copy.id
-        g_eff = copy.gm / (1 + (copy.gm + copy.gmbs) * r)
-        resistor = table[f"r{names[1][1:]}"]
+    load_terms = []
+    for m in MIRRORS.values():
+        copy, r, g_eff = loads[m.copy]
+        resistor = table[f"r{m.copy[1:]}"]
         sigma_r = mismatch.sigma_resistor(resistor.w, resistor.l, pdk_root=pdk_root)
-        loads.append(math.hypot(g_eff * math.hypot(sigma_vt(names[0]), sigma_vt(names[1])),
-                                g_eff * copy.id * r * math.sqrt(2) * sigma_r))
-    f.sigma["loads"] = math.sqrt(sum(t * t for t in loads)) / gm_total
+        load_terms.append(math.hypot(g_eff * math.hypot(sigma_vt(m.diode), sigma_vt(m.copy)),
+                                     g_eff * copy.id * r * math.sqrt(2) * sigma_r))
+    f.sigma["loads"] = math.sqrt(sum(t * t for t in load_terms)) / gm_total
 
     # poles that enter the loop
     f.follower_pole = min((p[0].gm + p[0].gmbs) / (TWO_PI * (ddt["a"][g].cgg + ddt["b"][g].cgg))
                           for g, p in ((n, pairs[driven[DDT_GATES[n][0]]]) for n in ("m5", "m6", "m7", "m8")))
-    d19 = dev("m19")
-    r19 = (vdd - value(op, "v(xddt.s19)")) / d19.id
-    f.mirror_pole = d19.gm / (1 + (d19.gm + d19.gmbs) * r19) / (TWO_PI * (d19.cgg + dev("m18").cgg))
+    m = MIRRORS["a"]
+    diode, _, g_eff = loads[m.diode]
+    f.mirror_pole = g_eff / (TWO_PI * (diode.cgg + loads[m.copy][0].cgg))
 
     # current of the cell from the supply, against the simulated supply current less the bench's
     supplied = {"VDD"} | {d.s for d in devices(sizing) if d.kind == "res" and d.d == "VDD"}
@@ -560,6 +555,21 @@ def point_op(found, corner, point, pass_name, where):
     return found[match[0]]
 
 
+def with_retries(op, accept, rerun):
+    """accept(op) on the session's result; a point refused as spurious runs again alone, rerun(options, attempt),
+    with each next set of convergence options. Returns accept's result and the options that gave it."""
+    for attempt, options in enumerate(CONVERGENCE):
+        if attempt:
+            op = rerun(options, attempt)
+        try:
+            return accept(op), options
+        except SpuriousPoint as error:
+            last = attempt + 1 == len(CONVERGENCE)
+            print(f"hand: {error}; {'no options left' if last else 'runs again'}", flush=True)
+            if last:
+                raise
+
+
 def run_corner(corner, points, sizing, work, tc=True, only=None):
     """One session for the corner; a point refused as spurious runs again alone with the next options."""
     folder = Path(work) / corner.name
@@ -572,25 +582,16 @@ def run_corner(corner, points, sizing, work, tc=True, only=None):
         for pass_name in (("flat", "tc") if tc else ("flat",)):
             if only and pass_name != only:
                 continue
-            op = point_op(found, corner, point, pass_name, f"{folder}/hand.log")
-            for attempt, options in enumerate(CONVERGENCE):
-                if attempt:
-                    # run the point alone with the next convergence options
-                    name = f"retry_{point.vdd:g}_{point.temp:g}_{pass_name}_{attempt}"
-                    text = ngspice.run(deck(sizing, corner, [point], netlist_path.name, tc, options=options,
-                                            only=pass_name), folder, name)
-                    op = point_op(ngspice.blocks(text), corner, point, pass_name, f"{folder}/{name}.log")
-                try:
-                    figures = analyse(op, sizing, corner.name, point, pass_name)
-                except SpuriousPoint as error:
-                    print(f"hand: {error}; {'runs again' if attempt + 1 < len(CONVERGENCE) else 'no options left'}",
-                          flush=True)
-                    if attempt + 1 == len(CONVERGENCE):
-                        raise
-                    continue
-                figures.convergence = options
-                out.append(figures)
-                break
+            def rerun(options, attempt):
+                name = f"retry_{point.vdd:g}_{point.temp:g}_{pass_name}_{attempt}"
+                text = ngspice.run(deck(sizing, corner, [point], netlist_path.name, tc, options=options,
+                                        only=pass_name), folder, name)
+                return point_op(ngspice.blocks(text), corner, point, pass_name, f"{folder}/{name}.log")
+
+            figures, options = with_retries(point_op(found, corner, point, pass_name, f"{folder}/hand.log"),
+                                            lambda op: analyse(op, sizing, corner.name, point, pass_name), rerun)
+            figures.convergence = options
+            out.append(figures)
     return out
 
 
@@ -604,24 +605,20 @@ def monte_carlo(corner, point, sizing, work, seeds, gm):
     found = ngspice.blocks(text)
     offsets = []
     for seed in seeds:
-        op = point_op(found, corner, point, f"seed{seed}", f"{folder}/mismatch.log")
-        for attempt, options in enumerate(CONVERGENCE):
-            if attempt:
-                # run the sample alone with the next convergence options
-                name = f"retry_seed{seed}_{attempt}"
-                text = ngspice.run(deck(sizing, corner, [point], netlist_path.name, tc=False, seeds=[seed],
-                                        options=options), folder, name)
-                op = point_op(ngspice.blocks(text), corner, point, f"seed{seed}", f"{folder}/{name}.log")
-            try:
-                check_rails(op, point.vdd, f"{corner.name} seed {seed}")
-                break
-            except SpuriousPoint as error:
-                print(f"hand: {error}; {'runs again' if attempt + 1 < len(CONVERGENCE) else 'no options left'}",
-                      flush=True)
-                if attempt + 1 == len(CONVERGENCE):
-                    raise
-        # If - Ie of half a leaves through F's source, that of half b enters through E's
-        offsets.append((value(op, "i(vhe)") - value(op, "i(vhf)")) / gm)
+        def rerun(options, attempt):
+            name = f"retry_seed{seed}_{attempt}"
+            text = ngspice.run(deck(sizing, corner, [point], netlist_path.name, tc=False, seeds=[seed],
+                                    options=options), folder, name)
+            return point_op(ngspice.blocks(text), corner, point, f"seed{seed}", f"{folder}/{name}.log")
+
+        def accept(op):
+            check_rails(op, point.vdd, f"{corner.name} seed {seed}")
+            # If - Ie of half a leaves through F's source, that of half b enters through E's
+            return (value(op, "i(vhe)") - value(op, "i(vhf)")) / gm
+
+        offset, _ = with_retries(point_op(found, corner, point, f"seed{seed}", f"{folder}/mismatch.log"),
+                                 accept, rerun)
+        offsets.append(offset)
     return offsets
 
 

@@ -2,7 +2,7 @@
 from dataclasses import dataclass
 
 from noalay.export.spice import render
-from noalay.fdccii.sizing import CELL, DDT_GATES, FIRST, PAIRS
+from noalay.fdccii.sizing import CELL, DDT_GATES, FIRST, MIRRORS, PAIRS
 
 
 @dataclass(frozen=True)
@@ -65,30 +65,28 @@ def devices(sizing=FIRST):
                            f"DDT, gate {gate}, drain side {side}", f"ddt_{half}"))
 
     # cascodes on the DDT drains
-    tops = {"a": {"e": "ea", "f": "F"}, "b": {"e": "E", "f": "fb"}}
-    for half in "ab":
+    for half, mirror in MIRRORS.items():
+        tops = {mirror.diode_side: mirror.diode_node, mirror.output_side: mirror.output}
         for side in "ef":
-            out.append(mos(f"mc{side}{half}", sizing.cascode_n, tops[half][side], "VCN",
+            out.append(mos(f"mc{side}{half}", sizing.cascode_n, tops[side], "VCN",
                            f"d{side}_{half}", "VSS", f"cascode on the DDT drain {side}, half {half}"))
 
-    # mirrors: half a takes Ie_a and copies it into F, half b takes If_b and copies it into E
-    mirrors = {"a": ("m19", "m18", "mc19", "mc18", "m20", "m21", "ea", "F", "cma"),
-               "b": ("m37", "m17", "mc37", "mc17", "m38", "m39", "fb", "E", "cmb")}
-    for half, (diode, copy, cdiode, ccopy, comp_n, comp_p, low, out_node, gate) in mirrors.items():
-        top = gate if sizing.composite else low
-        for name, drain in ((diode, top), (copy, out_node)):
-            cascode = cdiode if name == diode else ccopy
-            out.append(resistor(f"r{name[1:]}", sizing.degeneration, "VDD", f"s{name[1:]}",
+    # mirrors, each load degenerated and cascoded
+    for half, m in MIRRORS.items():
+        top = m.gate if sizing.composite else m.diode_node
+        for name, cascode, drain in ((m.diode, m.diode_cascode, top), (m.copy, m.copy_cascode, m.output)):
+            source = m.source(name)
+            out.append(resistor(f"r{name[1:]}", sizing.degeneration, "VDD", source,
                                 f"degeneration of {name}", f"load_{half}"))
-            well = f"s{name[1:]}" if sizing.load_well_at_source else "VDD"
-            out.append(mos(name, sizing.load, f"p{name[1:]}", top, f"s{name[1:]}", well,
-                           "mirror diode" if name == diode else "mirror copy", f"load_{half}"))
+            well = source if sizing.load_well_at_source else "VDD"
+            out.append(mos(name, sizing.load, f"p{name[1:]}", top, source, well,
+                           "mirror diode" if name == m.diode else "mirror copy", f"load_{half}"))
             out.append(mos(cascode, sizing.cascode_p, drain, "VCP", f"p{name[1:]}", "VDD",
                            f"cascode of {name}"))
         if sizing.composite:
-            mid = f"n{comp_n[1:]}"
-            out.append(mos(comp_n, sizing.composite, gate, gate, mid, "VSS", "composite shift, upper"))
-            out.append(mos(comp_p, sizing.composite, mid, mid, low, "VSS", "composite shift, lower"))
+            mid = f"n{m.upper[1:]}"
+            out.append(mos(m.upper, sizing.composite, m.gate, m.gate, mid, "VSS", "composite shift, upper"))
+            out.append(mos(m.lower, sizing.composite, mid, mid, m.diode_node, "VSS", "composite shift, lower"))
 
     # bias pairs
     for pair, (follower, sink, source, node) in PAIRS.items():

@@ -19,6 +19,33 @@ PAIRS = {
 
 
 @dataclass(frozen=True)
+class Mirror:
+    """One half's load mirror: its devices and the nodes it joins."""
+    diode: str
+    copy: str
+    diode_cascode: str
+    copy_cascode: str
+    upper: str           # composite shift, nearer the gate
+    lower: str
+    gate: str            # the mirror's gate when the composite shift is drawn
+    diode_node: str      # the top of the diode side's DDT cascode
+    output: str          # the port the copy drives
+    diode_side: str      # the DDT drain side the diode takes
+    output_side: str
+
+    def source(self, name):
+        """The degenerated source node of a load device."""
+        return f"s{name[1:]}"
+
+
+# half a takes Ie_a and copies it into F, half b takes If_b and copies it into E
+MIRRORS = {
+    "a": Mirror("m19", "m18", "mc19", "mc18", "m20", "m21", "cma", "ea", "F", "e", "f"),
+    "b": Mirror("m37", "m17", "mc37", "mc17", "m38", "m39", "cmb", "fb", "E", "f", "e"),
+}
+
+
+@dataclass(frozen=True)
 class Size:
     model: str
     w: float

@@ -108,15 +108,21 @@ def run(deck, folder, name="run"):
                               capture_output=True, text=True, timeout=TIMEOUT)
     except subprocess.TimeoutExpired:
         raise SimError(f"{folder}/{name}.sp: ngspice ran past {TIMEOUT} s") from None
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise SimError(f"{folder}/{name}.sp: ngspice exited {done.returncode}; see {name}.log")
-    errors = [line for line in (done.stdout + done.stderr).splitlines()
-              if line.lower().startswith("error") or "fatal" in line.lower()
-              or line.startswith("Warning from checkvalid")]
-    if errors:
-        raise SimError(f"{folder}/{name}.sp: {errors[0].strip()}")
+    (folder / f"{name}.log").write_text(done.stdout + "\n* stderr\n" + done.stderr)
+    found = faults(done.returncode, done.stdout, done.stderr)
+    if found:
+        raise SimError(f"{folder}/{name}.sp: {'; '.join(found)} (log {folder}/{name}.log)")
     return done.stdout
+
+
+def faults(returncode, stdout, stderr):
+    """ngspice's error lines, a vector it could not print, and a non-zero exit, as texts."""
+    lines = (line.strip() for line in (stdout + "\n" + stderr).splitlines())
+    found = [line for line in lines if line.lower().startswith("error") or "fatal" in line.lower()
+             or line.startswith("Warning from checkvalid")]
+    if returncode != 0:
+        found.append(f"ngspice exited {returncode}")
+    return found
 
 
 def blocks(text, marker="== point ", end="== end"):
