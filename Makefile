@@ -40,14 +40,15 @@ lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
 # pytest, the geometry checks, then every sign-off configuration, then the open items; fails when any fails.
-test: build
+test: build fdccii
 	$(PY) -m pytest -q
 	$(MAKE) --no-print-directory geometry
 	@status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 signoff:
-	signoff run signoff/primitives.toml
+	@status=0; signoff run signoff/primitives.toml || status=$$?; \
+	signoff run signoff/fdccii.toml || status=$$?; exit $$status
 
 # Random sizes through drc and lvs, a score for review: make random-sizes SEED=N [GENERATORS="mos quad array ring"]
 GENERATORS ?= mos
@@ -56,7 +57,11 @@ random-sizes: install
 	$(PY) -m noalay.random_cells --seed $(SEED) --generators $(GENERATORS) --out build
 	signoff run build/random_$(SEED).toml --only drc,lvs
 
-fdccii views datasheet:
+# The conveyor's schematic netlist: the transconductor, the reference and the top cell
+fdccii: install
+	$(PY) -m noalay.fdccii.netlist --out build/spice/fdccii.spice
+
+views datasheet:
 	@echo "make $@: not built yet (release 0.2; see signoff/pending)" >&2; exit 1
 
 clean:

@@ -95,3 +95,26 @@ def test_open_ring_leaves_no_tap_loop_and_fails_ring_check(tmp_path, cell):
 def test_patch_says_it_is_deliberate():
     for patch in FAULTS.glob("*.patch"):
         assert "deliberate test bug" in patch.read_text().splitlines()[0].lower(), patch.name
+
+
+def netlist_copy(tmp_path, patch):
+    """The conveyor's netlist from a copy of the package, with the patch applied when given."""
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "noalay", copy / "noalay", ignore=shutil.ignore_patterns("__pycache__"))
+    if patch:
+        print(f"applying {patch.name}")
+        subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=copy, check=True)
+    subprocess.run([sys.executable, "-m", "noalay.fdccii.netlist", "--out", "fdccii.spice"], cwd=copy, check=True,
+                   capture_output=True)
+    return (copy / "fdccii.spice").read_text().splitlines()
+
+
+def test_no_startup_drops_the_start_up_device_alone(tmp_path):
+    clean = netlist_copy(tmp_path / "clean", None)
+    broken = netlist_copy(tmp_path / "broken", FAULTS / "no_startup.patch")
+
+    # the device line and its comment go, nothing else changes
+    gone = [line for line in clean if line not in broken]
+    assert gone == ["* mstart: start-up device, lifts rb1", "Xmstart VDD rs rb1 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1"]
+    assert [line for line in broken if line not in clean] == []
+    assert len(broken) == len(clean) - 2

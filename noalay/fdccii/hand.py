@@ -15,7 +15,7 @@ import numpy
 
 from noalay.export.spice import render
 from noalay.fdccii import mismatch
-from noalay.fdccii.netlist import devices, netlist
+from noalay.fdccii.netlist import ddt_netlist as netlist, devices
 from noalay.fdccii.sizing import CELL, DDT_GATES, FIRST, MIRRORS, PAIRS, Size
 from noalay.sim import ngspice
 

@@ -678,3 +678,114 @@ replica, 16.9 uA at ff 85 C. pytest runs the tt point and 16 mismatch samples on
     (3.8 MHz with the beta-multiplier current, whose lower Vs starves the pairs), and the mirror
     pole is 11.2 MHz. Step 2's loop budget must carry them, or the pairs' current and the loads'
     area change.
+
+## Release 0.2, step 2: the whole conveyor on its schematic
+
+### The cell
+
+`python -m noalay.fdccii.netlist` (`make fdccii`) writes build/spice/fdccii.spice from the sizes
+of `noalay/fdccii/sizing.py`. The file holds three subcircuits: `ddt` (step 1's transconductor,
+mirrors and Vs servo), `bias` (the reference) and the top cell `fdccii`, whose ports are those
+of "Noalay architecture", section 2.1. Every device is a kit device, one SPICE line a finger;
+the capacitors are cap_mim_m3_1 and the resistors res_xhigh_po. TRIM4..0 are ports that reach
+nothing yet: the DAC is step 3, so a trim code has no effect on this netlist.
+
+| block | devices | what it does |
+|---|---|---|
+| reference | mp1-mp3, m1, m2, r1 (5 x 34.2 um of res_xhigh_po_1p41), cmr (0.8 pF) | I0 = VGS(m1)/R1 held by m2's common-source feedback, Miller-compensated across m1; 2 uA a unit at tt |
+| start-up | mp6, mn6 (sense), msu (12 x 0.42/8 pMOS, gate at VSS), msense, mstart | while the core draws nothing, rs rises and mstart lifts rb1; once the core runs, msense holds rs low |
+| unit gates | mp4/mn4 (NB), mn5/mp5 (PB) | each gate from its own diode, so the conveyor's gate load stays out of the core loop; units are pfet 8/4 and three nfet 8/4 in series |
+| beta multiplier | mbp1-mbp3, mbn1-mbn3, mbn2 (4x), rbt (2 x 13.7 um), mbsu, mbsense, mbstart | NBB, a current that follows 1 / (K R^2), feeds R_s of the Vs servo through mibb, mpbb, miref |
+| bias lines | micm + mcm (VCM: 5 uA into an lvt 3/8 replica of M1), micn + mcn (VCN: 5.5 uA into lvt 1.46/8), micp + mcp (VCP: 4 uA through pfet 0.6/2) | VCM is the block's output and the Y drivers' common mode |
+| class AB stacks | mivbn, m23n, m24 (VBN); m22, m23p, mivbp (VBP) | translinear replicas of one output finger and one floating device, 2 uA each |
+| class AB stages | mt1/mt2 (top sources, 2 x pfet 48/8), mb1/mb2 (bottom sinks, 2 x nfet 1/8), mfn/mfp (floating nMOS 4/1 and pMOS 8/1), mop/mon (10 x pfet 2/0.5, 10 x nfet 0.5/0.5) | F drives X1's stage and E drives X2's; E and F are the nMOS gates, ET and FT the pMOS gates above them |
+| Z copies | mzp1/mzn1, mzp2/mzn2 | 1:1 with the output devices |
+| Miller compensation | cc1, cc2 (11.5 x 11.5 um MIM) with rc1, rc2 (4 um of res_xhigh_po_1p41) | X to F and X to E |
+| X common-mode feedback | rx1, rx2 (res_xhigh_po_0p35, 35 um, about 240 kOhm each), mq1/mq2 pair, mqd/mqo load, rxz + cxo (2 x 31.5 um MIM, about 4 pF), mie/mif injectors, mse/msf standing sinks | an integrating pair with a zero drives equal pMOS currents into E and F |
+| Z common-mode feedback | mza/mzb pairs against VCM, mzdz/mzdv diodes, mzu/mzd | equal currents into Z1 and Z2, no resistor on Z |
+
+### Choices
+
+1. **Class AB with a floating pair driven from one side.** E and F carry the transconductor's
+   error current and sit at the output nMOS gate. A top source (4 uA) feeds ET above each of
+   them, and a floating nMOS and pMOS pass that current down to E; a bottom sink takes it out
+   again. The pair's gates come from the two stacks, so VGS(mon) + VGS(mfn) equals the n stack
+   and VSG(mop) + VSG(mfp) the p stack, and the quiescent current is ten times the stack's
+   2 uA. The first draft split E into a mirror-side and a DDT-side node around the pair
+   (Monticelli's form); the pMOS gate then had to sit at the mirror copy's ceiling, VDD less
+   0.62 V, which a pMOS output at ff 85 C (VSG 0.36 V) cannot use.
+2. **The floating devices are lvt, not native.** A native floating nMOS at L 0.5 um runs at
+   0.3 V of VDS while its replica in the stack runs at its own VGS; its DIBL put 114 uA into the
+   outputs where the stack asked for 20 uA. lvt devices at L 1 um track their replicas.
+3. **Replicas use the output devices' finger width.** A replica of W 1 um against an output of
+   W 10 um was 28 % off by narrow-width effect alone; every replica is one finger of the device
+   it copies.
+4. **The X common-mode loop integrates.** A one-stage pair into E and F had to trade its error
+   against its crossing: at the gm that holds X within 5 mV of VCM it crossed near 13 MHz with
+   16 to 27 degrees of margin. The pair now drives its own output node xo, which holds 4 pF in
+   series with 35 kOhm to VDD, and xo drives equal pMOS injectors into E and F. The tail of
+   8 uA slews xo fast enough that a release from either rail comes back in about 2 us.
+5. **The loads are 25/1, not 50/2.** The transconductor's common-mode transconductance (4.5 to
+   6.3 x Gm, finding F8) is cancelled only below the mirror pole; above it the common mode feeds
+   back positively into E and F. With 50/2 loads the mirror pole (about 11 MHz) let the X
+   common mode ring and bang between the rails. 25/1 loads raise the pole about fourfold; their
+   offset term roughly doubles (step 3 measures it).
+6. **The Vs servo has a dominant pole.** Without one, the servo oscillated near 170 kHz, VB
+   swung 0.07 to 0.16 V and the X and Z common modes wandered by 0.6 V. A 0.8 pF MIM from its
+   amplifier's output to VDD settles it.
+7. **Miller compensation with a zero.** 11.5 x 11.5 um MIM (about 0.27 pF) with 4 um of
+   res_xhigh_po_1p41 (about 6 kOhm) in series. Without the resistor, a capacitor that holds
+   1 dB of peaking at ff, 1.6 V, -20 C leaves 12.3 MHz at ss, 1.4 V, 85 C; with it both rows hold
+   at those points (scratch runs of benches/ac.sp, 2026-12-24).
+8. **VCN sits lower.** The 1/8 diode of step 1's bench put the DDT drains at 0.47 V and left
+   E at 0.60 V too close to its cascodes; a 1.46/8 diode puts the drains near 0.36 V.
+9. **No overload clamp.** A detector on xs driving pMOS clamps into E and F turned the
+   overload into a relaxation oscillation with the slow common-mode loop; the integrating loop
+   recovers from either rail by itself.
+10. **The benches steer the operating point.** Each bench sets `.nodeset` values for every
+    conveyor's inner nodes, and dc powers each instance down while the other is measured
+    (finding 25).
+
+### Findings
+
+23. **The X common mode latched at VDD on the first drafts.** With X at a rail the DDT asks
+    several times its current, the diode side of each mirror runs out, and E and F fall to
+    0.1 V, which holds X at VDD (the second review's case 2). Only a loop that can inject tens of
+    uA into E and F gets out; the integrating loop's injectors do.
+24. **The VB servo of step 1 oscillates in the whole cell.** Step 1 ran it at DC only.
+25. **Newton fails on the whole cell from an unguided start.** An unguided .op passes through
+    states far outside the rails (the resistor model's power overflows, "out of range for ^",
+    which voids a sign-off run), and a .dc sweep with two conveyors in the deck needed gmin
+    stepping at every step: 80 s a point, 100 CPU minutes for the dc bench over 27 points.
+    With nodesets on the reference's, servo's and stacks' nodes and the other instance powered
+    down, the same sweep takes 21 s.
+26. **The sign-off's ngspice settings change how the cell converges.** Under `ngbehavior=hsa`
+    a .dc sweep of the whole cell fails Newton at every 25 mV step and falls back on gmin
+    stepping, and a transient with `uic` starts from the `.nodeset` values, not from 0 V. So
+    benches/dc.sp measures its sweeps as slow ramps and holds in one transient (20 s a point;
+    at tt, 1.5 V, 27 C its step gains are within 2e-4 of the .dc sweep's, and its IZ/IX and
+    supply current equal them), the nodesets that hang from the supply are written against
+    {vdd}, and benches/startup.sp sets `.ic` of 0 V on every node it steers and takes the .op
+    with a flat supply before it writes the ramp into the source.
+27. **The quiescent current falls at ss, 1.4 V, -20 C.** The p stack (VSG of one output pMOS
+    finger plus the floating pMOS's, about 1.35 V there) leaves VBP at 0.03 V, its sink drops
+    out and the output stages run at 7.4 uA instead of 20 uA. The hand analysis, which counts
+    ten stack currents, is then 34 % over the simulated supply current, and the start-up
+    bench's end-state check fails at that point. Wider floating devices (16/1 and 32/1) raised
+    it to 11.2 uA in a scratch run; that change is not in this netlist.
+28. **The no_startup fault cannot be judged by signoff yet.** Without mstart the reference stays
+    off from a 1 us ramp: the start-up bench prints 20 at tt, 1.5 V, 27 C and at ss, 1.4 V, 85 C
+    (the supply holds at 17 uA; scratch runs of the patched netlist through benches/startup.sp
+    and `python3 -m noalay.fdccii.settle`, 2026-12-24), against 5.52 us on the clean netlist at
+    tt. The .op of the patched netlist still lands in the working state, since the nodesets
+    steer it there; only the transient shows the dead start. signoff refuses the [[fault]] while
+    the clean netlist misses spec:startup at ss, 1.4 V, -20 C.
+
+### Measured
+
+Every row at its worst point is in doc/schematic_results.md (`signoff run signoff/fdccii.toml`
+on the step-2 netlist), and the whole cell's hand analysis in doc/cell_hand.md. The reference
+alone (a scratch study of four candidates over the 27 points, both ways of the resistor) moves its
+unit current 1.47 times as simulated and 1.49 times with the TC restored; with `mstart` deleted it
+starts at none of the 27 points, and with it every unit current is within 1 % of its DC value by
+3.3 us.
