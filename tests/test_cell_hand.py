@@ -1,5 +1,6 @@
 """Hand analysis of the conveyor"""
 import math
+import re
 import shutil
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -236,3 +237,13 @@ def test_blocks_add_up_to_the_meter(simulated):
     # every device that takes current from VDD is in some block
     assert sum(simulated.blocks.values()) == pytest.approx(simulated.current, rel=0.005)
     assert simulated.blocks.get("other", 0.0) == 0.0
+
+
+def test_floating_pair_row_against_the_output_gates(simulated):
+    # the pair's voltage is read as a node difference; VDD less both output gates' VGS must give it again
+    row = simulated.rows["class AB gates: floating pair's voltage"]
+    found = re.search(r"VSG ([\d.]+) \+ VGS ([\d.]+) \+ pair ([\d.]+) V", row.where)
+    assert found, row.where
+    vsg, vgs, pair = (float(x) for x in found.groups())
+    print(f"pair {row.figure:.4f} V from the nodes, {1.5 - vsg - vgs:.4f} V from the gates")
+    assert abs((1.5 - vsg - vgs) / row.figure - 1) <= 0.10

@@ -40,3 +40,9 @@ On af8915d pytest took 116.7 s. The hand analysis's cases run one tt point and 1
 samples of the transconductor, about 30 s on one core. `make hand` (27 points, both resistor
 passes, the beta-multiplier and composite variants and 40 mismatch samples) is not part of
 `.ci/run`: it took 677 s on 4 cores, three sessions at once, on f738237.
+On cf3b9b3 (release 0.2 step 2) `signoff run signoff/fdccii.toml` took 726 s on 6 cores (cores 2 to
+7, 2026-12-24): spec 530 s (27 points each of dc, ac and startup, 3 of apps) and faults 195 s (the
+no_startup copy's start-up bench at 27 points). Single-core runs of one point under the sign-off's
+ngspice settings: dc 20.5 s, ac 7.4 s, startup 25.5 s. `python -m noalay.fdccii.cell_hand` is not part
+of `.ci/run`: it took 695 s on 2 cores. The 2-core `.ci/run` of this step ran after this page was
+written; its wall time goes into the next row.
