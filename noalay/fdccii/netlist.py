@@ -153,7 +153,8 @@ def reference_devices(ref=FIRST_REFERENCE):
     out.append(mos("mn5", ref.diode_n, "PB", "NB", "VSS", "VSS", "NB copy feeding the PB diode"))
     out.append(mos("mp5", ref.source, "PB", "PB", "VDD", "VDD", "diode, sets PB"))
 
-    # start-up: while the core is off, rs rises through msu and mstart lifts rb1; msense then holds rs low
+    # start-up
+    # While the core draws nothing, msu pulls rs up and mstart lifts rb1; once the core runs, msense holds rs low.
     out.append(mos("mp6", ref.sense_source, "ns", "PC", "VDD", "VDD", "core copy feeding the start-up sense diode"))
     out.append(mos("mn6", ref.sense_diode, "ns", "ns", "VSS", "VSS", "start-up sense diode"))
     out.append(mos("msu", ref.pullup, "rs", "VSS", "VDD", "VDD", "start-up pull-up"))
