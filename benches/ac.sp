@@ -1,4 +1,4 @@
-* FDCCII ac: X resistance, follower bandwidth and peaking, supply rejection, noise
+* FDCCII ac: X resistance, follower bandwidth and peaking, noise, supply rejection
 
 * Every instance has its trim at mid-scale (code 16): TRIM4 at its own supply, TRIM3..0 at VSS.
 
@@ -11,7 +11,8 @@ Vz1_r cm_r z1_r 0
 Vz2_r cm_r z2_r 0
 
 * follower: Y1, Y2 = VCM +- VY12/2, 2 pF on each X, 10 kOhm across X, Z held at VCM
-Vdd_f vdd_f 0 {vdd}
+* Its supply takes the AC drive after the noise analysis, for the supply rejection.
+Vdd_f vdd_f 0 dc {vdd} ac 0
 Xf vdd_f 0 y1_f y2_f x1_f x2_f z1_f z2_f vcm_f vdd_f 0 0 0 0 fdccii
 Ecm_f cm_f 0 vcm_f 0 1
 Vy12 vy12 0 dc 0 ac 1
@@ -22,17 +23,6 @@ Cx1_f x1_f 0 2p
 Cx2_f x2_f 0 2p
 Vz1_f cm_f z1_f 0
 Vz2_f cm_f z2_f 0
-
-* supply rejection: the same follower at VY12 = 0, 1 V AC on its supply
-Vdd_p vdd_p 0 dc {vdd} ac 1
-Xp vdd_p 0 cm_p cm_p x1_p x2_p z1_p z2_p vcm_p vdd_p 0 0 0 0 fdccii
-Ecm_p cm_p 0 vcm_p 0 1
-Rx_p x1_p x2_p 10k
-Cx1_p x1_p 0 2p
-Cx2_p x2_p 0 2p
-Vz1_p cm_p z1_p 0
-Vz2_p cm_p z2_p 0
-
 
 * starting values for each conveyor's operating point
 * Unguided, the .op wanders far outside the rails, where the degeneration resistors' model turns
@@ -46,10 +36,6 @@ Vz2_p cm_p z2_p 0
 .nodeset v(xf.xddt.ea)=0.6 v(xf.xddt.fb)=0.6 v(xf.xddt.s17)={vdd-0.15} v(xf.xddt.s18)={vdd-0.15} v(xf.xddt.s19)={vdd-0.15} v(xf.xddt.s37)={vdd-0.15} v(xf.xddt.vb)=0.1 v(xf.xddt.oa)={vdd-0.57}
 .nodeset v(xf.xref.pc)={vdd-0.67} v(xf.xref.rb1)={vdd-0.68} v(xf.xref.ra)=0.5 v(xf.xref.rs)=0 v(xf.xref.ns)=0.46 v(xf.xref.pbb)={vdd-0.67} v(xf.xref.nbi)=0.58
 .nodeset v(xf.nb)=0.58 v(xf.pb)={vdd-0.67} v(xf.nbb)=0.58 v(xf.pt)={vdd-0.57} v(xf.nt)=0.82 v(xf.vbn)=1.22 v(xf.vbp)={vdd-1.13} v(xf.vcn)=0.96 v(xf.vcp)={vdd-1.14}
-.nodeset v(xp.e)=0.6 v(xp.f)=0.6 v(xp.et)={vdd-0.50} v(xp.ft)={vdd-0.50} v(xp.xs)=0.77 v(xp.xo)={vdd-0.65}
-.nodeset v(xp.xddt.ea)=0.6 v(xp.xddt.fb)=0.6 v(xp.xddt.s17)={vdd-0.15} v(xp.xddt.s18)={vdd-0.15} v(xp.xddt.s19)={vdd-0.15} v(xp.xddt.s37)={vdd-0.15} v(xp.xddt.vb)=0.1 v(xp.xddt.oa)={vdd-0.57}
-.nodeset v(xp.xref.pc)={vdd-0.67} v(xp.xref.rb1)={vdd-0.68} v(xp.xref.ra)=0.5 v(xp.xref.rs)=0 v(xp.xref.ns)=0.46 v(xp.xref.pbb)={vdd-0.67} v(xp.xref.nbi)=0.58
-.nodeset v(xp.nb)=0.58 v(xp.pb)={vdd-0.67} v(xp.nbb)=0.58 v(xp.pt)={vdd-0.57} v(xp.nt)=0.82 v(xp.vbn)=1.22 v(xp.vbp)={vdd-1.13} v(xp.vcn)=0.96 v(xp.vcp)={vdd-1.14}
 
 .control
 * sweep from 1 kHz, the low-frequency point (index 0)
@@ -71,14 +57,25 @@ echo "f3db_mhz = $&f3db_mhz"
 let peak_db = vecmax(rise_db)
 echo "peak_db = $&peak_db"
 
-* supply to VX12 at 1 kHz, against the follower's own gain
-let psrr_db = gain_db[0] - db(v(x1_p) - v(x2_p))[0]
-echo "psrr_db = $&psrr_db"
-
 * input-referred noise at 100 kHz, VX12 out, VY12 in
 noise v(x1_f, x2_f) Vy12 lin 1 100k 100k
 setplot noise1
 let vn_100k_nv = 1e9 * inoise_spectrum
 echo "vn_100k_nv = $&vn_100k_nv"
+
+* move the AC drive from VY12 to the follower's supply
+* One instance gives both the gain and the supply rejection, so a mismatch sample's psrr is taken
+* against its own gain rather than another instance's.
+alter @vy12[acmag] = 0
+alter @vdd_f[acmag] = 1
+ac lin 1 1k 1k
+
+* supply to VX12 at 1 kHz, against the follower's gain at 1 kHz
+let psrr_db = ac1.gain_db[0] - db(v(x1_f) - v(x2_f))
+echo "psrr_db = $&psrr_db"
+
+* supply to the X common mode at 1 kHz, positive when rejected
+let psrr_xcm_db = -db((v(x1_f) + v(x2_f)) / 2)
+echo "psrr_xcm_db = $&psrr_xcm_db"
 .endc
 .end

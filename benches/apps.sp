@@ -7,7 +7,15 @@
 * transimpedance figure takes IX as the drive current, drawn out of X1 and pushed into X2; with
 * R from Z1 to Z2, an ideal conveyor gives VZ12 = +R IX, and an inverted one -R IX (200 %).
 
+* Loads: every amplifier carries the bandwidth row's X load, 2 pF from each X to VSS with R_X across X,
+* and 2 pF from each Z to VSS besides R_Z. The Z capacitance stands for the next stage of a detector
+* front end. A 10-bit differential SAR ADC samples on 1024 unit capacitors of 1 to 2 fF, so 1 to 2 pF
+* a side, and a shaper's conveyor input with its wiring is less. The upper end is taken, the same figure
+* as the X load. The transimpedance stage carries the same 2 pF on each Z besides its res_xhigh_po load,
+* and its X sees only the drive current.
 .param r_x = 10k
+.param c_x = 2p
+.param c_z = 2p
 .param l_load = 7
 
 * differential Y drive, shared by the amplifiers
@@ -20,7 +28,11 @@ Ecm_a1 cm_a1 0 vcm_a1 0 1
 Ey1_a1 y1_a1 cm_a1 vy12 0 0.5
 Ey2_a1 cm_a1 y2_a1 vy12 0 0.5
 Rx_a1 x1_a1 x2_a1 {r_x}
+Cx1_a1 x1_a1 0 {c_x}
+Cx2_a1 x2_a1 0 {c_x}
 Rz_a1 z1_a1 z2_a1 {r_x}
+Cz1_a1 z1_a1 0 {c_z}
+Cz2_a1 z2_a1 0 {c_z}
 
 * gain 2: R_Z = 2 R_X
 Vdd_a2 vdd_a2 0 {vdd}
@@ -29,7 +41,11 @@ Ecm_a2 cm_a2 0 vcm_a2 0 1
 Ey1_a2 y1_a2 cm_a2 vy12 0 0.5
 Ey2_a2 cm_a2 y2_a2 vy12 0 0.5
 Rx_a2 x1_a2 x2_a2 {r_x}
+Cx1_a2 x1_a2 0 {c_x}
+Cx2_a2 x2_a2 0 {c_x}
 Rz_a2 z1_a2 z2_a2 {2 * r_x}
+Cz1_a2 z1_a2 0 {c_z}
+Cz2_a2 z2_a2 0 {c_z}
 
 * gain 4: R_Z = 4 R_X
 Vdd_a4 vdd_a4 0 {vdd}
@@ -38,7 +54,11 @@ Ecm_a4 cm_a4 0 vcm_a4 0 1
 Ey1_a4 y1_a4 cm_a4 vy12 0 0.5
 Ey2_a4 cm_a4 y2_a4 vy12 0 0.5
 Rx_a4 x1_a4 x2_a4 {r_x}
+Cx1_a4 x1_a4 0 {c_x}
+Cx2_a4 x2_a4 0 {c_x}
 Rz_a4 z1_a4 z2_a4 {4 * r_x}
+Cz1_a4 z1_a4 0 {c_z}
+Cz2_a4 z2_a4 0 {c_z}
 
 * transimpedance: Y at VCM, IX = 1 A AC drawn out of X1 and pushed into X2, res_xhigh_po from Z1 to Z2
 Vdd_t vdd_t 0 {vdd}
@@ -46,6 +66,8 @@ Xt vdd_t 0 cm_t cm_t x1_t x2_t z1_t z2_t vcm_t vdd_t 0 0 0 0 fdccii
 Ecm_t cm_t 0 vcm_t 0 1
 Iin x1_t x2_t dc 0 ac 1
 Xr_load z1_t z2_t 0 sky130_fd_pr__res_xhigh_po_1p41 l = {l_load}
+Cz1_t z1_t 0 {c_z}
+Cz2_t z2_t 0 {c_z}
 
 * copy of the load, 5 uA from VCM upwards, to read R at this corner
 * The kit's resistor moves with its voltage to the substrate, so the copy sits at VCM as the load does.
@@ -79,6 +101,12 @@ Xr_copy r_copy cm_t 0 sky130_fd_pr__res_xhigh_po_1p41 l = {l_load}
 op
 let r_ohm = (v(r_copy) - v(cm_t)) / 5e-6
 echo "r_load_ohm = $&r_ohm"
+
+* print the capacitive loads as simulated
+let c_x_pf = 1e12 * @cx1_a1[capacitance]
+let c_z_pf = 1e12 * @cz1_a1[capacitance]
+echo "c_x_pf = $&c_x_pf"
+echo "c_z_pf = $&c_z_pf"
 
 * sweep from 1 kHz, the low-frequency point (index 0)
 ac dec 50 1k 1g

@@ -16,10 +16,11 @@ Cx1 x1 0 2p
 Cx2 x2 0 2p
 Rz z1 z2 10k
 
-* force both X to the supply from 10.0 to 10.5 us and to VSS from 20.5 to 21.0 us
-* The controls switch inside each interval, so every switch is open again by 10.5 and 21.0 us.
-Vhigh high 0 dc 0 pwl(0 0 10u 0 10.001u 1 10.499u 1 10.5u 0)
-Vlow low 0 dc 0 pwl(0 0 20.5u 0 20.501u 1 20.999u 1 21u 0)
+* force both X to the supply from 12.0 to 12.5 us and to VSS from 24.5 to 25.0 us
+* The controls switch inside each interval, so every switch is open again by 12.5 and 25.0 us.
+* Each window (the ramp from 0, each release) then runs 12 us before the next event.
+Vhigh high 0 dc 0 pwl(0 0 12u 0 12.001u 1 12.499u 1 12.5u 0)
+Vlow low 0 dc 0 pwl(0 0 24.5u 0 24.501u 1 24.999u 1 25u 0)
 Shigh1 x1 vdd high 0 force
 Shigh2 x2 vdd high 0 force
 Slow1 x1 0 low 0 force
@@ -49,20 +50,40 @@ set wr_vecnames
 set wr_singlescale
 
 * end state
+* Each DDT half's current is read as the drop across its load's degeneration resistor (r19, r37),
+* each output pMOS gate's drive from VDD.
 op
 let vcm_v = v(vcm)
 let xcm_v = (v(x1) + v(x2)) / 2
 let zcm_v = (v(z1) + v(z2)) / 2
+let vx12_v = v(x1) - v(x2)
 let idd_ua = 1e6 * i(Vmeter)
-wrdata startup_op.txt vcm_v xcm_v zcm_v idd_ua
+let nb_v = v(xdut.nb)
+let nbb_v = v(xdut.nbb)
+let load_a_v = v(vdd_cell) - v(xdut.xddt.s19)
+let load_b_v = v(vdd_cell) - v(xdut.xddt.s37)
+let e_v = v(xdut.e)
+let f_v = v(xdut.f)
+let drive_et_v = v(vdd_cell) - v(xdut.et)
+let drive_ft_v = v(vdd_cell) - v(xdut.ft)
+wrdata startup_op.txt vcm_v xcm_v zcm_v vx12_v idd_ua nb_v nbb_v load_a_v load_b_v e_v f_v drive_et_v drive_ft_v
 
-* starts at 0, 10.5 and 21.0 us, every node from 0 V
+* starts at 0, 12.5 and 25.0 us, every node from 0 V
 let supply = @Vdd[dc]
 alter @Vdd[pwl] = [ 0 0 1u $&supply ]
-tran 10n 31u 0 10n uic
+tran 10n 37u 0 10n uic
 let xcm_v = (v(x1) + v(x2)) / 2
 let zcm_v = (v(z1) + v(z2)) / 2
+let vx12_v = v(x1) - v(x2)
 let idd_ua = 1e6 * i(Vmeter)
-wrdata startup_tran.txt xcm_v zcm_v idd_ua
+let nb_v = v(xdut.nb)
+let nbb_v = v(xdut.nbb)
+let load_a_v = v(vdd_cell) - v(xdut.xddt.s19)
+let load_b_v = v(vdd_cell) - v(xdut.xddt.s37)
+let e_v = v(xdut.e)
+let f_v = v(xdut.f)
+let drive_et_v = v(vdd_cell) - v(xdut.et)
+let drive_ft_v = v(vdd_cell) - v(xdut.ft)
+wrdata startup_tran.txt xcm_v zcm_v vx12_v idd_ua nb_v nbb_v load_a_v load_b_v e_v f_v drive_et_v drive_ft_v
 .endc
 .end

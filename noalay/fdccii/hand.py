@@ -119,7 +119,7 @@ class Device:
 # ---------------------------------------------------------------- corners and points
 
 def spec_corners(path=SPEC):
-    """The specification's corners and the supply and temperature list of its binding rows."""
+    """The corners of gain_xy and the supply and temperature list of its binding rows."""
     try:
         spec = tomllib.loads(Path(path).read_text())
     except OSError as error:
@@ -134,6 +134,14 @@ def spec_corners(path=SPEC):
     if "vdd" not in at or "temp" not in at:
         raise HandError(f"{path}: gain_xy gives no supply or no temperature list")
     points = [Point(float(v), float(t)) for v in at["vdd"] for t in at["temp"]]
+
+    # keep the corners gain_xy names, so crossings with rows of their own stay out
+    named = rows[0].get("corners")
+    if named is not None:
+        unknown = [name for name in named if name not in {c.name for c in corners}]
+        if unknown:
+            raise HandError(f"{path}: gain_xy names corner {', '.join(unknown)}, which the table lacks")
+        corners = [c for c in corners if c.name in named]
     return corners, points
 
 

@@ -14,18 +14,45 @@ TRACE_FILE = "startup_tran.txt"
 
 # starts of benches/startup.sp: name, start and end of the window in s, side of the .op that X starts on
 # A window ends where the next force begins, so the forced interval is never judged.
-STARTS = (("power", 0.0, 10.0e-6, -1), ("high", 10.5e-6, 20.5e-6, 1), ("low", 21.0e-6, 31.0e-6, -1))
+STARTS = (("power", 0.0, 12.0e-6, -1), ("high", 12.5e-6, 24.5e-6, 1), ("low", 25.0e-6, 37.0e-6, -1))
 
-BAND = 0.010             # V around the .op's X and Z common modes
-TAIL = 1.0e-6            # s at a window's end that must lie wholly in the band
-VCM_TOLERANCE = 0.020    # V of the .op's VCM from the table
-CURRENT_TOLERANCE = 0.20 # of the .op's supply current from the table, and at each window's end from the .op
-MISSED = 20              # us, printed for a wrong end state or a missed start
-SLACK = 1.0e-9           # s by which the trace may stop short of the last window's end
+BAND = 0.010              # V around the .op's X and Z common modes
+TAIL = 2.0e-6             # s at a window's end that must lie wholly in the band
+MISSED = 20               # us, printed for a wrong end state or a missed start
+SLACK = 1.0e-9            # s by which the trace may stop short of the last window's end
 
-OP_COLUMNS = ("vcm_v", "xcm_v", "zcm_v", "idd_ua")
-TRACE_COLUMNS = ("time", "xcm_v", "zcm_v", "idd_ua")
-TABLE_COLUMNS = ("process", "vdd", "temp", "vcm_v", "idd_ua")
+# end state at the .op against the hand analysis's table
+VCM_TOLERANCE = 0.020     # V of VCM from the table
+CURRENT_TOLERANCE = 0.20  # of the supply current from the table
+BIAS_TOLERANCE = 0.020    # V of NB and NBB from the table
+
+# The supply current is averaged over the window's last 0.5 us because trapezoidal integration makes the
+# source's current alternate from step to step (about 2 % either way at tt, 1.4 V, -20 C) around the .op's.
+AVERAGE = 0.5e-6
+
+# state at each window's end against the .op: column, name, tolerance, relative or absolute
+HELD = (
+    # a few percent of the current, read on the supply
+    ("idd_ua", "supply current", 0.03, "relative"),
+    # diode gates: gm/I of 15 to 25 /V makes 1.5 mV about 2 to 4 % of the current
+    ("nb_v", "NB", 0.0015, "absolute"),
+    ("nbb_v", "NBB", 0.0015, "absolute"),
+    # the drop across a load's degeneration resistor is proportional to that half's current
+    ("load_a_v", "half a's current (VDD - s19)", 0.03, "relative"),
+    ("load_b_v", "half b's current (VDD - s37)", 0.03, "relative"),
+    # output gate drives: 1.5 mV stands for 2 to 4 % of the quiescent current
+    ("e_v", "E", 0.0015, "absolute"),
+    ("f_v", "F", 0.0015, "absolute"),
+    ("drive_et_v", "ET's drive (VDD - ET)", 0.0015, "absolute"),
+    ("drive_ft_v", "FT's drive (VDD - FT)", 0.0015, "absolute"),
+    # zero by symmetry in a working and a latched part alike, so only held close
+    ("vx12_v", "VX12", 0.001, "absolute"),
+)
+
+OP_COLUMNS = ("vcm_v", "xcm_v", "zcm_v", "vx12_v", "idd_ua", "nb_v", "nbb_v", "load_a_v", "load_b_v",
+              "e_v", "f_v", "drive_et_v", "drive_ft_v")
+TRACE_COLUMNS = ("time",) + OP_COLUMNS[1:]
+TABLE_COLUMNS = ("corner", "vdd", "temp", "vcm_v", "idd_ua", "nb_v", "nbb_v")
 
 
 class SettleError(Exception):
@@ -86,8 +113,8 @@ def read_trace(path):
     return trace
 
 
-def read_expected(path, process, vdd, temp):
-    """The table's VCM (V) and supply current (uA) at one point"""
+def read_expected(path, corner, vdd, temp):
+    """The table's row at one point: VCM, NB and NBB in V, the supply current in uA"""
     try:
         text = Path(path).read_text()
     except OSError as error:
@@ -100,6 +127,8 @@ def read_expected(path, process, vdd, temp):
     missing = [name for name in TABLE_COLUMNS if name not in header]
     if missing:
         raise SettleError(f"{path}: no column {', '.join(missing)}")
+    if tuple(header) != TABLE_COLUMNS:
+        raise SettleError(f"{path}: columns {','.join(header)}, not {','.join(TABLE_COLUMNS)}")
 
     found = []
     for line_number, line in lines[1:]:
@@ -108,14 +137,14 @@ def read_expected(path, process, vdd, temp):
         if len(words) != len(header):
             raise SettleError(f"{where}: {len(words)} values under {len(header)} columns")
         row = dict(zip(header, words))
-        point = (row["process"], number(row["vdd"], where), number(row["temp"], where))
-        values = (number(row["vcm_v"], where), number(row["idd_ua"], where))
-        if values[1] <= 0:
+        values = {name: number(row[name], where) for name in TABLE_COLUMNS[1:]}
+        if values["idd_ua"] <= 0:
             raise SettleError(f"{where}: supply current {row['idd_ua']} uA is not positive")
-        if point[0] == process and math.isclose(point[1], vdd, abs_tol=1e-6) and math.isclose(point[2], temp, abs_tol=1e-6):
+        if (row["corner"] == corner and math.isclose(values["vdd"], vdd, abs_tol=1e-6)
+                and math.isclose(values["temp"], temp, abs_tol=1e-6)):
             found.append(values)
 
-    name = f"{process} {vdd:g} V {temp:g} C"
+    name = f"{corner} {vdd:g} V {temp:g} C"
     if not found:
         raise SettleError(f"{path}: no row for {name}")
     if len(found) > 1:
@@ -123,13 +152,15 @@ def read_expected(path, process, vdd, temp):
     return found[0]
 
 
-def op_faults(op, vcm_expected, idd_expected):
-    """Reasons why the .op is not the end state of a working part"""
+def op_faults(op, expected):
+    """Reasons why the .op is not the end state of a working part at the table's point"""
     faults = []
-    if abs(op["vcm_v"] - vcm_expected) > VCM_TOLERANCE:
-        faults.append(f"VCM {op['vcm_v']:.4f} V at the .op, {vcm_expected:.4f} V expected")
-    if abs(op["idd_ua"] / idd_expected - 1) > CURRENT_TOLERANCE:
-        faults.append(f"supply current {op['idd_ua']:.4g} uA at the .op, {idd_expected:.4g} uA expected")
+    for name, label, tolerance in (("vcm_v", "VCM", VCM_TOLERANCE), ("nb_v", "NB", BIAS_TOLERANCE),
+                                   ("nbb_v", "NBB", BIAS_TOLERANCE)):
+        if abs(op[name] - expected[name]) > tolerance:
+            faults.append(f"{label} {op[name]:.4f} V at the .op, {expected[name]:.4f} V expected")
+    if abs(op["idd_ua"] / expected["idd_ua"] - 1) > CURRENT_TOLERANCE:
+        faults.append(f"supply current {op['idd_ua']:.4g} uA at the .op, {expected['idd_ua']:.4g} uA expected")
     for name, label in (("xcm_v", "X"), ("zcm_v", "Z")):
         if abs(op[name] - op["vcm_v"]) > BAND:
             faults.append(f"{label} common mode {op[name]:.4f} V at the .op, VCM {op['vcm_v']:.4f} V")
@@ -148,8 +179,38 @@ def value_at(times, values, moment):
     return values[-1]
 
 
+def mean_over(times, values, first, last):
+    """Time average of a piecewise linear trace from first to last"""
+    points = [(first, value_at(times, values, first))]
+    points += [(moment, value) for moment, value in zip(times, values) if first < moment < last]
+    points.append((last, value_at(times, values, last)))
+    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    return area / (last - first)
+
+
+def state_faults(trace, op, end):
+    """Reasons why the trace at a window's end is not the .op's state"""
+    faults = []
+    times = trace["time"]
+    for name, label, tolerance, kind in HELD:
+        if name == "idd_ua":
+            value = mean_over(times, trace[name], end - AVERAGE, end)
+        else:
+            value = value_at(times, trace[name], end)
+        off = value - op[name]
+        unit = "uA" if name.endswith("_ua") else "V"
+        if kind == "relative":
+            if abs(off) > tolerance * abs(op[name]):
+                faults.append(f"{label} {value:.5g} {unit} at {end * 1e6:g} us, {off / op[name] * 100:+.2f} % from the "
+                              f".op's {op[name]:.5g} {unit} (tolerance {tolerance * 100:g} %)")
+        elif abs(off) > tolerance:
+            faults.append(f"{label} {value:.5g} V at {end * 1e6:g} us, {off * 1e3:+.2f} mV from the .op's "
+                          f"{op[name]:.5g} V (tolerance {tolerance * 1e3:g} mV)")
+    return faults
+
+
 def settle(trace, op, name, start, end, side):
-    """Settle time of one start in s, and None with the reason when it missed"""
+    """Settle time of one start in s, or None and every reason it missed"""
     times = trace["time"]
     inside = [index for index, moment in enumerate(times) if start <= moment <= end]
     if not inside:
@@ -166,63 +227,73 @@ def settle(trace, op, name, start, end, side):
                           f"instead of more than {BAND * 1e3:g} mV {where} it, so the bench did not force it there")
 
     # last sample out of the band
+    reasons = []
     outside = [position for position, pair in enumerate(deviations) if max(map(abs, pair)) > BAND]
     last = outside[-1]
+    crossing = None
     if last == len(inside) - 1:
         labels = [label for label, deviation in zip("XZ", deviations[last]) if abs(deviation) > BAND]
-        return None, f"{' and '.join(labels)} still outside the band at {end * 1e6:g} us"
+        reasons.append(f"{' and '.join(labels)} common mode still outside the band at {end * 1e6:g} us")
+    else:
+        # crossing into the band, interpolated between that sample and the next
+        before, after = times[inside[last]], times[inside[last + 1]]
+        crossing = before
+        for out, back in zip(deviations[last], deviations[last + 1]):
+            if abs(out) > BAND:
+                edge = math.copysign(BAND, out)
+                crossing = max(crossing, before + (after - before) * (out - edge) / (out - back))
+        if crossing > end - TAIL:
+            reasons.append(f"inside the band only from {crossing * 1e6:.3f} us, less than {TAIL * 1e6:g} us before "
+                           "the window's end")
 
-    # crossing into the band, interpolated between that sample and the next
-    before, after = times[inside[last]], times[inside[last + 1]]
-    crossing = before
-    for out, back in zip(deviations[last], deviations[last + 1]):
-        if abs(out) > BAND:
-            edge = math.copysign(BAND, out)
-            crossing = max(crossing, before + (after - before) * (out - edge) / (out - back))
-    if crossing > end - TAIL:
-        return None, f"inside the band only from {crossing * 1e6:.3f} us, less than {TAIL * 1e6:g} us before the window's end"
-
-    # supply current at the window's end
-    current = value_at(times, trace["idd_ua"], end)
-    if abs(current / op["idd_ua"] - 1) > CURRENT_TOLERANCE:
-        return None, f"supply current {current:.4g} uA at {end * 1e6:g} us against {op['idd_ua']:.4g} uA at the .op"
-    return crossing - start, ""
+    # the rest of the state at the window's end, named even when the common modes missed
+    reasons += state_faults(trace, op, end)
+    if reasons:
+        return None, reasons
+    return crossing - start, []
 
 
-def measure(op_path, trace_path, table_path, process, vdd, temp):
+def measure(op_path, trace_path, table_path, corner, vdd, temp):
     """Lines to print: figures for stdout, reasons for stderr"""
     op = read_op(op_path)
     trace = read_trace(trace_path)
-    vcm_expected, idd_expected = read_expected(table_path, process, vdd, temp)
-    figures = [f"op_vcm_v = {op['vcm_v']:.5f}", f"op_idd_ua = {op['idd_ua']:.4g}"]
+    expected = read_expected(table_path, corner, vdd, temp)
+    figures = [f"op_vcm_v = {op['vcm_v']:.5f}", f"op_idd_ua = {op['idd_ua']:.4g}", f"op_nb_v = {op['nb_v']:.5f}",
+               f"op_nbb_v = {op['nbb_v']:.5f}"]
+    names = [f"settle_{name}_us" for name, *_ in STARTS] + ["startup_us", "recovery_us", "settle_us"]
 
-    faults = op_faults(op, vcm_expected, idd_expected)
+    # no start is judged against a wrong end state
+    faults = op_faults(op, expected)
     if faults:
-        return figures + [f"settle_us = {MISSED}"], [f"settle: wrong end state: {fault}" for fault in faults]
+        return figures + [f"{name} = {MISSED}" for name in names], [f"settle: wrong end state: {fault}" for fault in faults]
 
     # each start against the .op
-    reasons, worst = [], 0.0
+    reasons, times = [], {}
     for name, start, end, side in STARTS:
-        seconds, reason = settle(trace, op, name, start, end, side)
-        if seconds is None:
-            figures.append(f"settle_{name}_us = {MISSED}")
-            reasons.append(f"settle: {name} start missed: {reason}")
-            worst = MISSED
-        else:
-            figures.append(f"settle_{name}_us = {seconds * 1e6:.3f}")
-            worst = max(worst, seconds * 1e6)
-    figures.append(f"settle_us = {MISSED}" if worst == MISSED else f"settle_us = {worst:.3f}")
+        seconds, missed = settle(trace, op, name, start, end, side)
+        times[name] = MISSED if seconds is None else seconds * 1e6
+        reasons += [f"settle: {name} start missed: {reason}" for reason in missed]
+    times["startup"] = times["power"]
+    times["recovery"] = max(times["high"], times["low"])
+    times["settle"] = max(times["power"], times["high"], times["low"])
+
+    # a miss prints as the bare MISSED
+    def text(value):
+        return f"{MISSED}" if value == MISSED else f"{value:.3f}"
+
+    figures += [f"settle_{name}_us = {text(times[name])}" for name, *_ in STARTS]
+    figures += [f"{name}_us = {text(times[name])}" for name in ("startup", "recovery", "settle")]
     return figures, reasons
 
 
 def arguments(argv):
     parser = argparse.ArgumentParser(prog="python3 -m noalay.fdccii.settle", description=(
         "Settle time of the startup bench. Each argument left out is taken from signoff's environment: "
-        "the files from SIGNOFF_DIR, the point from SIGNOFF_PROCESS, SIGNOFF_VDD and SIGNOFF_TEMP."))
+        "the files from SIGNOFF_DIR, the point from SIGNOFF_CORNER, SIGNOFF_VDD and SIGNOFF_TEMP."))
     parser.add_argument("--op", help=f"the .op values (default: $SIGNOFF_DIR/{OP_FILE})")
     parser.add_argument("--trace", help=f"the transient (default: $SIGNOFF_DIR/{TRACE_FILE})")
-    parser.add_argument("--table", default=str(TABLE), help=f"expected VCM and supply current (default: {TABLE})")
-    parser.add_argument("--process")
+    parser.add_argument("--table", default=str(TABLE), help=f"the expected end state (default: {TABLE})")
+    parser.add_argument("--corner", help="the sign-off corner's name, as in the table")
     parser.add_argument("--vdd")
     parser.add_argument("--temp")
     given = parser.parse_args(argv)
@@ -240,7 +311,7 @@ def arguments(argv):
     given.trace = given.trace or (folder and str(Path(folder) / TRACE_FILE))
     if not given.op or not given.trace:
         raise SettleError("neither --op and --trace nor $SIGNOFF_DIR is given")
-    given.process = from_environment(given.process, "SIGNOFF_PROCESS")
+    given.corner = from_environment(given.corner, "SIGNOFF_CORNER")
     given.vdd = number(from_environment(given.vdd, "SIGNOFF_VDD"), "vdd")
     given.temp = number(from_environment(given.temp, "SIGNOFF_TEMP"), "temp")
     return given
@@ -249,7 +320,7 @@ def arguments(argv):
 def main(argv=None):
     try:
         given = arguments(argv)
-        figures, reasons = measure(given.op, given.trace, given.table, given.process, given.vdd, given.temp)
+        figures, reasons = measure(given.op, given.trace, given.table, given.corner, given.vdd, given.temp)
     except SettleError as error:
         print(f"settle: cannot measure: {error}", file=sys.stderr)
         return 1
