@@ -4,7 +4,6 @@ import datetime
 import math
 import sys
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -13,7 +12,7 @@ import numpy
 
 from noalay.export.spice import render
 from noalay.fdccii import settle
-from noalay.fdccii.hand import (CONVERGENCE, RAIL_SLACK, SPEC, Corner, HandError, Point, SpuriousPoint, git_commit,
+from noalay.fdccii.hand import (CONVERGENCE, read_table, RAIL_SLACK, SPEC, Corner, HandError, Point, SpuriousPoint, git_commit,
                                 value, worst)
 from noalay.fdccii.netlist import conveyor_devices, copies, devices, mos, netlist, reference_devices
 from noalay.fdccii.sizing import CONVEYOR, FIRST, FIRST_CONVEYOR, UNIT_P, Size
@@ -176,12 +175,7 @@ def chunks(names, size=8):
 
 def table_points(path=SPEC):
     """Every corner of the table with the supply and temperature points where its rows hold."""
-    try:
-        spec = tomllib.loads(Path(path).read_text())
-    except OSError as error:
-        raise HandError(f"{path}: {error.strerror or error}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise HandError(f"{path}: {error}") from None
+    spec = read_table(path)
     entries, rows = spec.get("corner", []), spec.get("spec", [])
     if not entries or not rows:
         raise HandError(f"{path}: no corners or no rows")

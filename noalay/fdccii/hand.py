@@ -118,14 +118,19 @@ class Device:
 
 # ---------------------------------------------------------------- corners and points
 
-def spec_corners(path=SPEC):
-    """The corners of gain_xy and the supply and temperature list of its binding rows."""
+def read_table(path=SPEC):
+    """The specification table as TOML."""
     try:
-        spec = tomllib.loads(Path(path).read_text())
+        return tomllib.loads(Path(path).read_text())
     except OSError as error:
         raise HandError(f"{path}: {error.strerror or error}") from None
     except tomllib.TOMLDecodeError as error:
         raise HandError(f"{path}: {error}") from None
+
+
+def spec_corners(path=SPEC):
+    """The corners of gain_xy and the supply and temperature list of its binding rows."""
+    spec = read_table(path)
     corners = [Corner(c["name"], c["process"], c.get("res"), c.get("cap")) for c in spec.get("corner", [])]
     rows = [row for row in spec.get("spec", []) if row.get("name") == "gain_xy"]
     if not corners or not rows or "at" not in rows[0]:

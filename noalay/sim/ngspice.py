@@ -6,6 +6,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from noalay.sim.bench import length_scale  # noqa: F401 (shared with the tc bench)
 from noalay.tech.sky130.layers import kit_file
 
 MODELS = ("sky130A", "libs.tech", "combined")
@@ -79,13 +80,6 @@ def resistor_tc(res=None, kit="sky130"):
         raise SimError(f"{root}/models_resistors.spice: no temperature coefficients of res_xhigh_po's body")
     tc1 = float(found.group(1)) + float(found.group(2)) * rs
     return tc1, float(found.group(3)), float(found.group(4))
-
-
-def length_scale(temp, tc):
-    """Body length factor that gives a flat-simulated resistor its temperature coefficients."""
-    tc1, tc2, tnom = tc
-    delta = temp - tnom
-    return 1 + tc1 * delta + tc2 * delta * delta
 
 
 def read(path):

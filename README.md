@@ -127,17 +127,32 @@ supply; it makes its own reference, with a start-up circuit, and its own VCM.
 | TRIM4..0 | in | trim code, tie to 16 (TRIM4 high); not connected until the trim DAC exists |
 
 `signoff run signoff/fdccii.toml` runs the benches of the locked table on the schematic at the
-27 points: `benches/dc.sp` (gain of every step, IZ/IX, supply current), `benches/ac.sp` (RX,
-bandwidth, peaking, PSRR, noise), `benches/startup.sp` (power-up and recovery from each rail,
-judged by `python3 -m noalay.fdccii.settle` against `benches/startup_expected.csv`) and
-`benches/apps.sp` (gain-1, 2 and 4 amplifiers, transimpedance). The results, each row at its
-worst point, are in `doc/schematic_results.md`; the layout, and so every extracted item, is
-step 4 and stands in signoff/pending.
+27 points, at the crossings (ss_rclow and ff_rchigh at 1.4 V, -20 and 85 C) and, for psrr, on 40
+mismatch samples at tt:
+
+| bench | what you get |
+|---|---|
+| `benches/dc.sp` | the gain of every 25 mV step with VY12 held at each level, IZ/IX at +-100 uA, supply current |
+| `benches/ac.sp` | RX, bandwidth and peaking with 2 pF on each X, PSRR to VX12 and to X's common mode, noise |
+| `benches/startup.sp` | power-up and recovery from each rail, 12 us a window, judged by `python3 -m noalay.fdccii.settle` |
+| `benches/apps.sp` | gain-1, 2 and 4 amplifiers with 2 pF on each X and Z, transimpedance |
+| `python3 -m noalay.fdccii.tc` | dc and ac again with every res_xhigh_po body length scaled by sky130.lib.spice's TC |
+
+The start-up bench's end state is a .op at full supply. It must agree with the hand analysis's
+VCM, supply current, NB and NBB at the same corner and point (`benches/startup_expected.csv`), and
+each window must end on that state: supply current, bias lines, both half currents, E, F, the
+output gate drives and VX12. The sign-off's models hold res_xhigh_po flat over temperature, so
+the tc bench stands in for the TC at -20 and 85 C. The results, each row at its worst point, are
+in `doc/schematic_results.md`. The layout, and so every extracted item, is step 4 and stands in
+signoff/pending.
 
 `python -m noalay.fdccii.cell_hand --work build/cell_hand --doc doc/cell_hand.md --expected
 benches/startup_expected.csv` is the whole cell's hand analysis: supply current by branch, the
-headroom table, the X common-mode loop and the start-up bench's expected end state, at the 27
-points. It takes about 12 minutes on 2 cores and is not part of CI; pytest runs its tt point.
+headroom table, the X common-mode loop and the start-up bench's expected end state, at the 31
+points of the locked table (crossings included), with the resistors flat, with sky130.lib.spice's
+TC and, for the supply current, with the combined model's tc1. It takes about 8 minutes on 2 cores
+and is not part of CI; pytest runs its tt point. Add `--expected-only` to rewrite only
+`benches/startup_expected.csv`, in seconds, after a change to the reference or the bias lines.
 
 Code: `noalay/tech/sky130/` (layer map read from the kit's Magic technology file, device-size
 rules read from the kit's model files, drawing rules, laygo2 grids, device templates),

@@ -22,6 +22,9 @@ signoff/pending) on a clean clone of main with a copy of the shared folder besid
 | 2026-12-24 | aa5e2c5 | `taskset -c 0,1 bash .ci/run` | 2 | 203.8 s | 36 cells (two odd rings added), dummies to 6 um and one SPICE line a gate; 526 pytest cases and 1 expected failure, one of them a tt ngspice run of the context figure; the spec row binding |
 | 2026-12-24 | a67cee4 | `taskset -c 0,1 bash .ci/run` | 2 | 249.7 s | as aa5e2c5, with the transconductor's hand analysis in pytest (its tt point and 16 mismatch samples); 618 pytest cases and 1 expected failure |
 | 2026-12-24 | af8915d | `taskset -c 0,1 bash .ci/run` | 2 | 237.6 s | as a67cee4, with the hand analysis documented |
+| 2026-12-24 | f2eea8d | `taskset -c 0,1 bash .ci/run` | 2 | 1643.8 s | release 0.2 step 2: the conveyor's sign-off (dc, ac, startup at 27 points, apps at 3, the no_startup fault); 693 pytest cases and 1 expected failure |
+| 2026-12-24 | c045e59 | `taskset -c 0,1 bash .ci/run` | 2 | 1425.1 s | as f2eea8d, after the review of the diff |
+| 2026-12-24 | 55fca71 | `taskset -c 0,1 bash .ci/run` | 2 | 1268 s | the bench repair: dc by held levels, crossings (4 points of dc, ac, startup), tc bench (18 points), psrr on 40 samples; 960 pytest cases and 3 expected failures |
 
 On 1f718cf pytest took 22 s, most of it drawing a 1010 um test finger at three finger counts;
 from 613cfd5 it is drawn at one, and pytest took 6 s. On ef30e7f pytest took 4 s and the
@@ -46,3 +49,14 @@ no_startup copy's start-up bench at 27 points). Single-core runs of one point un
 ngspice settings: dc 20.5 s, ac 7.4 s, startup 25.5 s. `python -m noalay.fdccii.cell_hand` is not part
 of `.ci/run`: it took 695 s on 2 cores. The 2-core `.ci/run` of this step ran after this page was
 written; its wall time goes into the next row.
+
+On 55fca71 (the bench repair) pytest took 190.5 s, the primitives' sign-off about 70 s, and the
+conveyor's sign-off printed spec 828 s and faults 181 s on 2 cores, which leaves 32 minutes under
+the limit. The same `signoff run signoff/fdccii.toml` took 477 s on 6 cores (cores 2 to 7). Single-core
+times of one point under the sign-off's settings, measured by `signoff sim` on 2026-12-24 with other
+runs on the machine: the held dc bench 15.1 s at tt 1.5 V 27 C and 15.8 s at ss 1.4 V -20 C (the step-2
+ramp 7.6 s at tt), ac 3.2 s at tt and 8.3 s on a mismatch sample, startup 16.7 s at tt and 59 s at
+ss_rclow 1.4 V -20 C (the .op falls back on the transient there), tc 18.5 s at tt 1.5 V 85 C.
+`python -m noalay.fdccii.cell_hand` (31 points, three resistor passes) took 471 s on 2 cores, and its
+`--expected-only` mode 7 s.
+

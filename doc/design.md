@@ -789,3 +789,49 @@ alone (a scratch study of four candidates over the 27 points, both ways of the r
 unit current 1.47 times as simulated and 1.49 times with the TC restored; with `mstart` deleted it
 starts at none of the 27 points, and with it every unit current is within 1 % of its DC value by
 3.3 us.
+
+## Release 0.2, step 2 repair: benches that can fail
+
+The netlist is unchanged. The benches were rewritten so that every figure of the conveyor's
+sign-off can fail when the part is wrong, and the locked table gained the crossings, the tc rows
+and psrr on 40 samples. The figures below come from `signoff run signoff/fdccii.toml` on 6 cores,
+2026-12-24, on the tree of 55fca71 ("the repair run"), unless a row names another run.
+
+| bench | what changed |
+|---|---|
+| dc | VY12 is held at each of the 17 levels in one transient (Gear, 100 ns steps, 1.5 us a level, 2 us for the first), so each step gain is read on a settled level. A 1 TOhm shunt on every node lets the two conveyors' .op converge at ss, 1.4 V, -20 C. |
+| ac | Supply rejection is measured on the follower that gives the gain (a last one-point .ac with the supply driven), so each mismatch sample is held against its own gain. psrr_xcm_db gives the supply's reach to X's common mode. |
+| startup | Windows of 12 us. The .op is checked against the hand analysis's VCM, supply current, NB and NBB at the same corner and point, and each window's end against the .op on the supply current, NB, NBB, both half currents, E, F, the output gate drives and VX12. startup_us and recovery_us are printed beside settle_us. |
+| apps | 2 pF on each X and on each Z. |
+| tc | New command bench: dc and ac on a copy of the netlist with every res_xhigh_po body length scaled by sky130.lib.spice's TC. |
+
+### Findings
+
+29. **The crossings break the X common-mode loop.** At ss with low passives, 1.4 V, -20 C, X's
+    common mode cycles at 10.4 MHz in the start-up bench, the .op reaches only the transient
+    fallback, and the ac bench peaks 4.31 dB. The dc bench, with no 2 pF on X, stays quiet there
+    (0.98022), and its worst crossing step, 0.9799999869 at 85 C, misses by 1.3e-8. The
+    ff_rchigh points pass all three crossing rows. The bandwidth row is not held at the crossings,
+    but the step-2 ac bench gave 13.0 MHz at ff_rchigh 1.4 V 85 C (a scratch `signoff sim`).
+30. **The held gain clears the ramp's miss, and the TC takes it back.** Held levels give
+    0.98005 at ff 1.4 V 85 C where the ramp gave 0.97978. With the resistors' TC restored the
+    same point gives 0.97874 and RX 150.55 Ohm, both over their limits.
+31. **The combined models' res_xhigh_po is not sky130.lib.spice's even at 27 C.** A w 0.35, l 35
+    resistor reads 257.9 kOhm at tt in the sign-off's models, against 200.6 kOhm through
+    sky130.lib.spice; the 219.25 kOhm of the plan is its value at the low resistor corner. The tc
+    bench therefore scales by the ratio to 27 C, which agrees within 0.04 % at -20 and 85 C
+    (tests/test_tc.py). Scaling the length also scales the body's capacitance (-7.3 % at 85 C),
+    a listed miss of that test.
+32. **Supply rejection is poor on real samples.** psrr_db is 37.36 to 90.09 dB over 40 samples,
+    median 51.39, with 32 under 60 dB. Three samples are voided by the sign-off because the
+    kit resistor's body prints "out of range for ^" while the .op is searched.
+33. **The X resistance has two states on some samples.** RX reads 612 and 578 Ohm on samples 5
+    and 10 at tt, and 78.5 and 89.4 Ohm when ngspice takes another convergence path. No row
+    runs RX on samples, so this is the project's own pending item.
+34. **A dead beta multiplier hides from the common modes.** Without its start-up device the
+    multiplier stays off, yet X and Z settle and the supply is only 4.6 % low. NBB (17 mV), the
+    half currents (+27 %) and the supply current show it, which is why the start-up bench now
+    holds them (a scratch run of tests/test_startup_bench.py's patched netlist).
+35. **Resistor TC by the library.** With sky130.lib.spice's TC the supply current reaches
+    291.5 uA at ff 1.6 V 85 C (doc/cell_hand.md) and the tc bench 291.1 uA there, both under
+    300 uA. The combined model's tc1, kept as a sensitivity, gives 310.1 uA.

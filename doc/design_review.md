@@ -15,13 +15,13 @@ start-up, and benches/dc.sp, ac.sp, startup.sp on it at 27 points;
 
 | # | finding | test or run that must show it fixed | state | built in |
 |---|---|---|---|---|
-| R1 | Uncascoded loads and DDT drains leave about 0.28 MOhm at e and f, so Gm R_ef is near 7 and both RX and gain rows fail. | `make hand`: doc/hand_analysis.md prints R_ef from simulated gds and Gm R_ef gm_out (>= 20 mS) at 27 points; benches/dc.sp (dc.gain) and benches/ac.sp (ac.rx12_ohm) on the schematic at 27 points | fixed on the schematic: signoff run on the step-2 netlist (doc/schematic_results.md, 2026-12-24) gives rx12 at most 143.05 Ohm (ff 1.4 V 85 C) and every step's gain 0.9798 to 0.9927; one step misses 0.98 by 2e-5 (pending fdccii:spec:gain_xy/schematic). Extracted: step 4 | 0.2 step 1 (hand), step 2 (benches) |
+| R1 | Uncascoded loads and DDT drains leave about 0.28 MOhm at e and f, so Gm R_ef is near 7 and both RX and gain rows fail. | `make hand`: doc/hand_analysis.md prints R_ef from simulated gds and Gm R_ef gm_out (>= 20 mS) at 27 points; benches/dc.sp (dc.gain) and benches/ac.sp (ac.rx12_ohm) on the schematic at 27 points | fixed on the schematic: signoff run on the step-2 netlist (doc/schematic_results.md, 2026-12-24) gives rx12 at most 143.05 Ohm (ff 1.4 V 85 C) and every step's gain 0.9798 to 0.9927 by ramp; held levels give 0.98005 to 0.99272 in the repair run (section 5), so gain_xy is met on the schematic, while gain_xy_tc misses at 0.97874 and rx12_tc at 150.55 Ohm (ff 1.4 V 85 C). Extracted: step 4 | 0.2 step 1 (hand), step 2 (benches) |
 | R2 | Without a mirror per half, a common X move feeds back positively through the tail-less DDT and can latch X at a rail; Vcmirror must have a single owner. | benches/ac.sp X common-mode loop .ac at 27 points (gain and phase printed); benches/startup.sp from X = 0 and from X = VDD at 27 points; `make hand` prints Ve - Vf | open: cell_hand on the step-2 netlist (doc/cell_hand.md) prints the X common-mode loop at 27 points (phase margin 37 deg at tt, 24.9 deg at worst, pending noalay:design:xcm_loop_margin); benches/startup.sp recovers from both rails at 26 points in 4.35 to 6.38 us and prints 20 at ss 1.4 V -20 C (pending fdccii:spec:startup/schematic) | 0.2 step 1 (Ve - Vf), step 2 |
 | R3 | The followers' body effect lifts Vs above VB, and a free native VGS swings about 3 x over corners and may change sign, taking Gm with it. | `make hand`: doc/hand_analysis.md prints Vs, Gm and the M5-M8 overdrive at +-100 mV at 27 points | open, unmet: `make hand` on f738237 (doc/hand_analysis.md, 2026-12-24) gives Vs 115 to 161 mV (138 mV at tt) and Gm by three forms against the .dc slope. The least M5-M8 overdrive is 36.9 mV at ss, 1.6 V, -20 C against 50 mV with a flat reference current, and 59.2 mV with a beta-multiplier current, which step 2 builds | 0.2 step 1 |
 | R4 | The offset budget left out its two largest terms, the load mirrors and the near-minimum natives, so about half the samples fall outside the trim range. | `make hand` prints offset sigma per matched group with the kit's slopes; 40-sample Monte Carlo on the schematic (`python3 -m noalay.fdccii.calibrate`, trim.offset_raw_mv) with its worst sample inside -38..+36 mV | open, unmet: `make hand` on f738237 (doc/hand_analysis.md, 2026-12-24) gives the untrimmed sigma by group, 7.8 mV at tt (M1-M8 4.1, bias pairs 3.8, loads 5.4 mV), against 7.65 mV from 40 mismatch samples of the cell. The worst is 11.4 mV at ff, 1.4 V, 85 C, over 10 mV (10.3 mV with a beta-multiplier current). The conveyor's 40-sample Monte Carlo is step 3 | 0.2 step 1, step 3 |
 | R5 | A beta-multiplier reference grows 1.5 to 2 x at 85 C, taking the supply current past 300 uA. | `make hand` prints supply current at 27 points; dc.idd_ua from benches/dc.sp at 27 points | open: signoff run on the step-2 netlist (doc/schematic_results.md, 2026-12-24) gives dc.idd_ua 149.7 to 268.7 uA (met, as simulated); cell_hand on the step-2 netlist (doc/cell_hand.md) gives 310 uA at ff 1.6 V 85 C with the resistor TC restored (pending noalay:review:F5_reference_spread) | 0.2 step 1 (reference chosen), step 2 |
 | R6 | One Miller capacitor cannot hold 15 MHz and 1 dB peaking across a 3 x Gm spread once C_ef (~0.2 pF) is counted. | benches/ac.sp on the schematic at 27 points: ac.f3db_mhz (worst at ss 85 C) and ac.peak_db (worst at ff -20 C, 1.6 V) | fixed on the schematic: signoff run on the step-2 netlist (doc/schematic_results.md, 2026-12-24) gives f3db 15.57 MHz at ss 1.4 V 85 C and peaking 0.87 dB at ff 1.6 V -20 C, with a Miller capacitor and a series resistor (doc/design.md, step 2, choice 7). Extracted: step 4 | 0.2 step 2 |
-| R7 | settle_us judged against the run's own end, and an offset read from a latched .op, both pass a dead part. | benches/startup.sp case from a latched start; tests/test_calibrate.py dead .op case (must exit non-zero); the no_startup [[fault]] | open: benches/startup.sp judges the end state from a .op against benches/startup_expected.csv and prints 20 on a miss; tests/test_settle.py has latched and dead traces that must give 20; the no_startup [[fault]] (tests/faults/no_startup.patch, tests/test_faults.py); calibrate is step 3 | 0.2 step 2 (startup, no_startup), step 3 (calibrate) |
+| R7 | settle_us judged against the run's own end, and an offset read from a latched .op, both pass a dead part. | benches/startup.sp case from a latched start; tests/test_calibrate.py dead .op case (must exit non-zero); the no_startup [[fault]] | open: benches/startup.sp judges the .op against the hand analysis's VCM, supply current, NB and NBB at every point and crossing, and each window's end against the .op (section 5, B5 and P5); tests/test_settle.py has latched and dead traces that must give 20, and tests/test_startup_bench.py a netlist without the beta multiplier's start-up device; the no_startup [[fault]] (tests/faults/no_startup.patch, tests/test_faults.py); calibrate is step 3 | 0.2 step 2 (startup, no_startup), step 3 (calibrate) |
 | R8 | The drop_dummy and sign-flip faults were judged by references their own patches could move. | tests/faults/drop_dummy.patch with its pytest (GDS changes; dummy count from the check's fixed rule); tests/faults/calibration_sign_flip.patch with its pytest (chosen code changes); both [[fault]] entries | drop_dummy fixed: the patch changes only the row drawing, and tests/test_faults.py shows each mirror's GDS one gate short a row with its SPICE unchanged and the dummies check failing; `make geometry` takes the count it asks (two a row, rows counted in the GDS) from its own rule; the [[fault]] drop_dummy was caught in `.ci/run` on ad8866c. Sign flip: open, not built yet | drop_dummy: release 0.1 part 2; sign flip: 0.2 step 3 |
 | R9 | The CI estimate rested on concurrency and transient times that had not been measured. | `taskset -c 0,1` timing of a whole `signoff run` (.ci/run), written into doc/ci_budget.md with its command | open: timed with the first bench, ad8866c: 63.6 s on 2 cores (doc/ci_budget.md); at the last part of release 0.1, b4d47c6: 154.5 s on 2 cores with 34 cells and both faults; benches/mirror.sp is one .op a corner, so the plan's estimate for the conveyor's transient benches is still not measured | first bench (release 0.1, benches/mirror.sp), then 0.2 step 2 and each release |
 
@@ -62,7 +62,7 @@ runs and hand estimates on the plan (see "Design review of the plan", section "R
 | F6 | The transconductor's tightest headroom points are set by temperature: M5-M8 starve at -20 C and the e/f floor rises near 0.55 V at 85 C. | `make hand` headroom table at 27 points, each row at its own worst point, with Vov1 >= Vs + 0.15 at -20 C | open, unmet: `make hand` on f738237 (doc/hand_analysis.md, 2026-12-24) prints each headroom row at its worst point. Least M5-M8 overdrive 36.9 mV at ss, 1.6 V, -20 C (target 50), DDT saturation margin at least 72.5 mV, Vcmirror 0.487 V at ss, 1.4 V, -20 C with the diode-side cascode at its edge | 0.2 step 1 |
 | F7 | The native followers' pole (14 MHz at ss, 22 MHz at tt with 32 um2 M5-M8 gates) sits inside a 15 MHz loop. | `make hand` prints the followers' pole at 27 points; benches/ac.sp at 27 points | open, unmet: `make hand` on f738237 (doc/hand_analysis.md, 2026-12-24) gives the followers' pole 8.0 MHz at ss, 1.4 V, -20 C, 3.8 MHz with a beta-multiplier current. The ac bench is step 2 | 0.2 step 1, step 2 |
 | F8 | The input common-mode transconductance is 4.5 to 6.3 x Gm, and the gain moves 0.15 to 0.17 % per mV of X-to-Y common-mode difference. | benches/dc.sp with Y driven from VCM; `make hand` prints the X common-mode error, held within +-5 mV of VCM at every point | open, unmet: cell_hand on the step-2 netlist (doc/cell_hand.md) gives X common mode - VCM at most 5.7 mV (ff 1.5 V 85 C, TC) against +-5 mV | 0.2 step 1, step 2 |
-| F9 | ngspice applies no temperature coefficient to res_xhigh_po, so every simulation sees a flat resistor. | every resistor-based figure of `make hand`, and the reference's current ratio, printed both as simulated and with each resistor's length scaled by the model's tc1 and tc2 for the run's temperature | fixed: cell_hand on the step-2 netlist (doc/cell_hand.md) prints the supply current, the headroom and the X common-mode loop both as simulated and with each resistor's length scaled by tc1 and tc2; the reference's unit current moves 1.47 and 1.49 (doc/design.md, step 2) | 0.2 step 1 (and each later resistor-based figure) |
+| F9 | ngspice applies no temperature coefficient to res_xhigh_po, so every simulation sees a flat resistor. | every resistor-based figure of `make hand`, and the reference's current ratio, printed both as simulated and with each resistor's length scaled by the model's tc1 and tc2 for the run's temperature | fixed: cell_hand (doc/cell_hand.md, regenerated 2026-12-24) prints the supply current, the headroom and the X common-mode loop both as simulated and with each resistor's length scaled by sky130.lib.spice's tc1 and tc2, and the supply current with the combined model's tc1 as a sensitivity; F9's wording was wrong for sky130.lib.spice, which applies the TC (review 4, B4), and the tc bench now carries it into the sign-off; the reference's unit current moves 1.47 and 1.49 (doc/design.md, step 2) | 0.2 step 1 (and each later resistor-based figure) |
 
 ## 4. Review 3 findings
 
@@ -75,3 +75,27 @@ repair".
 |---|---|---|---|---|
 | L1 | The mirror's input and output units sit in different drawn contexts, and the sign-off's extraction carries no sa or sb, so its ratio figure cannot see the stress (-1.32 % at tt with one dummy a side). | `make context` (doc/context.md): every matched cell with and without its drawn sa and sb at tt, ss and ff, target 0.2 %; tests/test_context.py, whose tt point compares a one-dummy mirror_1to4_s with the review's second simulation (-1.32 %); `make geometry`'s dummy rule and the drop_dummy [[fault]] | fixed: every gate's SPICE line carries its drawn sa and sb, checked against the GDS; dummies hold every active gate 6 um in. On d8162f6 (2026-12-24) the worst shifts are mirror_1to4_s -0.003 %, mirror_1to4_m 0.044 %, mirror_1to4_l -0.115 %, every pair and quad 0.000 %, array_s -0.108 %, array_m -0.186 % (B0 at ss) and array_l -0.155 %. The one-dummy copy gives -1.323 % at tt. drop_dummy was caught in `.ci/run` on aa5e2c5. Rows of p devices now sit in one n-well each, so every matched gate's mean distance to its well's nearest edge is 1.320 um (`make geometry`, well) | release 0.1 repair |
 | L2 | The guard ring's corner contacts lose li1's 80 nm enclosure (li.5) at some ring lengths. | `ptap_ring_odd` and `nwell_ring_odd` as listed cells of signoff/primitives.toml (drc in every CI run); tests/test_ring.py scans the corner enclosure over hole lengths on the 5 nm grid for both kinds, read from the drawn shapes; a random draw at each review | fixed: the bottom and top contact lines keep 140 nm from the tap's end. The 8 rings of the review and the 2 listed ones failed li.5 before the fix and pass drc and lvs after it (a scratch `signoff run --only drc,lvs`, 16 of 16, 2026-12-24). Both listed cells passed drc, lvs and pex in `.ci/run` on aa5e2c5 | release 0.1 repair |
+
+## 5. Review 4 findings
+
+The step-2 conveyor was run at the crossings of its corners and its benches were read against each
+row's text (B1 to B8); a second reading of the changes followed (P1 to P6). The runs named below are
+the repair of the benches: a `signoff run signoff/fdccii.toml` on 6 cores on 2026-12-24 of the tree
+that became 55fca71 ("the repair run"), and the scratch runs of the same day named in each row.
+
+| # | finding | test or run that must show it fixed | state | built in |
+|---|---|---|---|---|
+| B1 | The part oscillates at a crossing of the specification's corners. | the crossing rows crossing_startup, crossing_gain and crossing_peaking in every sign-off run | open, unmet: the step-2 start-up bench at ss_rclow 1.4 V -20 C (a scratch run with the kit's ss models and low passives) shows X's common mode cycling at 10.4 MHz between 0.716 and 0.928 V, Z's between 0.016 and 1.35 V, and the supply between 166 and 242 uA. In the repair run crossing_startup prints 20 there, crossing_peaking 4.31 dB, and crossing_gain 0.9799999869 at ss_rclow 1.4 V 85 C. The ff_rchigh points pass all three rows. The loop is redesigned in the next issue | 0.2 step 2 repair (rows), common-mode repair (design) |
+| B2 | The X common-mode loop's margin is misread, and its tail is out of saturation. | the project's own common-mode figure at every point (closed-loop poles or a common-mode step), the loop gain by double injection compared once with the L-C break, the tail in saturation | open: doc/cell_hand.md still reads the L-C break (37.1 deg at tt, 25.1 deg at ff 1.4 V -20 C with the TC) and finds the tails 66 to 87 mV short of saturation. Pending noalay:design:xcm_loop_margin and xcm_tail_saturation | common-mode repair |
+| B3 | psrr cannot fail on a symmetric schematic. | the psrr row on 40 mismatch samples in every sign-off run; the bench also prints supply to X's common mode | built: benches/ac.sp measures supply rejection on the follower that gives the gain, so each sample is judged against its own gain, and prints psrr_xcm_db. The repair run gives psrr_db 37.36 least, 51.39 median and 90.09 greatest, 32 of 40 under 60 dB, so the stretch row is missed (pending noalay:stretch:psrr). psrr_xcm_db is about 40 dB on every sample, and tests/test_ac_bench.py holds it at tt within 1 dB of a transient with a 10 mV supply ripple (39.909 against 39.909 dB) | 0.2 step 2 repair |
+| B4 | The sign-off's models drop res_xhigh_po's TC, so supply_current passes where silicon would not. | the tc rows in every sign-off run; the scaled resistor against sky130.lib.spice within 1 % | built: the tc bench (`python3 -m noalay.fdccii.tc`) scales every res_xhigh_po body length by sky130.lib.spice's TC and runs dc and ac on the copy. tests/test_tc.py gives R(T)/R(27 C) 1.07511 against 1.07483 at -20 C and 0.92370 against 0.92405 at 85 C. The repair run gives supply_current_tc 291.1 uA at ff 1.6 V 85 C (met), gain_xy_tc 0.97874 and rx12_tc 150.55 Ohm at ff 1.4 V 85 C (missed, pending) | 0.2 step 2 repair |
+| B5 | The start-up figure is decided by a loose end-state check. | settle tests with a state off by 5 %, a beta multiplier left off, and a settle at 9.5 us | built: the expected state covers the 31 points of the table, crossings included, with NB and NBB. The .op is checked against it, and each window's end against the .op on supply current, NB, NBB, both half currents, E, F, the output gate drives and VX12. tests/test_settle.py fails every quantity 5 % off in each window. tests/test_startup_bench.py fails the netlist without the beta multiplier's start-up device (NBB 17 mV). ff_rchigh 1.4 V 85 C now passes (5.79 us) | 0.2 step 2 repair |
+| B6 | gain_xy is read from a ramp whose error exceeds the row's margin. | dc.gain against a .dc sweep at one point, within 2e-5 | built: benches/dc.sp holds each of the 17 levels in one Gear transient. tests/test_dc_bench.py compares every step with a .dc sweep at tt 1.5 V 27 C within 2e-5. The ramp was off by up to 2.0e-4 there. In the repair run gain_xy is met on the schematic at 0.98005 (ff 1.4 V 85 C), where the ramp gave 0.97978 | 0.2 step 2 repair |
+| B7 | The amplifier bench is unloaded, so bandwidth_spread says little. | the apps bench's text and its printed load | built: 2 pF on each X and 2 pF on each Z (the sampling capacitance of a 10-bit SAR ADC's input), printed as c_x_pf and c_z_pf. The repair run gives bw_spread_pct 86.4 to 88.1 % (pending noalay:stretch:bandwidth_spread) | 0.2 step 2 repair |
+| B8 | The transimpedance error is Z's output resistance, not the bench. | apps.zt_error_pct | open, unmet: 5.66 to 5.88 % in the repair run (pending noalay:stretch:transimpedance_error) | later design work |
+| P1 | A 'tool:' row cannot gate the TC, and a subcircuit parameter is missing from a flat extracted netlist. | the tc rows in every sign-off run | built: the tc bench rewrites lengths, in the schematic's braced form and in the extracted forms of Magic's ext2spice (tests/cases/tc/extracted.spice). The tc rows are judged, so no 'tool:' row stands | 0.2 step 2 repair |
+| P2 | The CI budget left out the new benches. | doc/ci_budget.md after each issue | built: the 2-core `.ci/run` of this repair is in doc/ci_budget.md | each issue |
+| P3 | The 300 uA budget no longer follows the reference. | supply_current_tc and bandwidth rows, a branch budget | open: supply_current_tc is met (291.1 uA); the branch budget is the next issue (pending noalay:review:F5_reference_spread) | common-mode repair |
+| P4 | The overload windows keep B5's blind spot. | a settle test at 9.5 us in each window | built: every window is 12 us (force at 12.0 and 24.5 us, 37 us in all); tests/test_settle.py passes 9.5 and 9.95 us and misses 10.05 us in each window | 0.2 step 2 repair |
+| P5 | VX12 in the end-state check measures nothing. | settle tests with a state 5 % off in each of e and f, the output stages' quiescent current and the transconductor's half current | built: VX12 is held to 1 mV, and the state rests on E, F, the output gate drives (1.5 mV) and the half currents (3 %) | 0.2 step 2 repair |
+| P6 | The trim DAC's step allowed a residual over the row. | the DAC's transfer and DNL at tt and its worst corner | not built yet: step 3 (pending noalay:review:P6_trim_step) | 0.2 step 3 |
