@@ -168,11 +168,12 @@ def test_step_gains_match_a_dc_sweep(cells_text, tmp_path):
     errors = printed(output, "iz_error_pct", 4)
     print(f"idd_ua {idd[0]}, iz_error_pct {errors}")
 
-    # The sweep runs on ngspice's defaults (ngspice -n reads no .spiceinit). Under the sign-off's
-    # ngbehavior=hsa every point of this sweep fails Newton and restarts through gmin stepping, about
-    # 1.5 s a point, and a restart at -200 mV settled in a second state with VX12 near 0. At 27 C the
-    # two settings' sweeps of the follower differed by at most 2e-6 in these gains, well inside the
-    # tolerance; at -20 C they differ by about 1e-4, so this comparison holds at 27 C only.
+    # The sweep runs on ngspice's defaults (ngspice -n reads no .spiceinit) and without the bench's
+    # shunts. Under the sign-off's ngbehavior=hsa every point of this sweep fails Newton and restarts
+    # through gmin stepping, about 1.2 s a point, and a restart at -200 mV settled in a second state
+    # with VX12 near 0. At 27 C the two settings' sweeps of the follower differed by at most 2e-6 in
+    # these gains, well inside the tolerance. At ss, 1.4 V, -20 C they differ by about 1e-4, so the
+    # comparison holds at 27 C only.
     print("dc sweeps of VY12 from 0 to +200 mV and to -200 mV on the same netlist")
     deck = bench.compose(sweep_deck(DC_BENCH.read_text()), point_header(), cells)
     sweep = sweep_gains(ngspice.run(deck, tmp_path / "sweep", "sweep"))

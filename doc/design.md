@@ -743,8 +743,7 @@ nothing yet: the DAC is step 3, so a trim code has no effect on this netlist.
    overload into a relaxation oscillation with the slow common-mode loop; the integrating loop
    recovers from either rail by itself.
 10. **The benches steer the operating point.** Each bench sets `.nodeset` values for every
-    conveyor's inner nodes, and dc powers each instance down while the other is measured
-    (finding 25).
+    conveyor's inner nodes (finding 25).
 
 ### Findings
 
@@ -766,7 +765,8 @@ nothing yet: the DAC is step 3, so a trim code has no effect on this netlist.
     at tt, 1.5 V, 27 C its step gains are within 2e-4 of the .dc sweep's, and its IZ/IX and
     supply current equal them), the nodesets that hang from the supply are written against
     {vdd}, and benches/startup.sp sets `.ic` of 0 V on every node it steers and takes the .op
-    with a flat supply before it writes the ramp into the source.
+    with a flat supply before it writes the ramp into the source. The repair replaced the ramp by
+    held levels (finding 30).
 27. **The quiescent current falls at ss, 1.4 V, -20 C.** The p stack (VSG of one output pMOS
     finger plus the floating pMOS's, about 1.35 V there) leaves VBP at 0.03 V, its sink drops
     out and the output stages run at 7.4 uA instead of 20 uA. The hand analysis, which counts
@@ -835,3 +835,12 @@ and psrr on 40 samples. The figures below come from `signoff run signoff/fdccii.
 35. **Resistor TC by the library.** With sky130.lib.spice's TC the supply current reaches
     291.5 uA at ff 1.6 V 85 C (doc/cell_hand.md) and the tc bench 291.1 uA there, both under
     300 uA. The combined model's tc1, kept as a sensitivity, gives 310.1 uA.
+36. **The dc bench has a second state and leans on a fallback at one crossing.** Solved as a cold
+    .op at VY12 = -200 mV under the sign-off's settings, the follower twice settled with VX12
+    near 0, which is why the dc bench holds its levels in one transient. At ss_rclow, 1.4 V, -20 C
+    the bench's .op still needs ngspice's transient fallback, whose state is right today but not
+    guaranteed (a listed miss of tests/test_dc_bench.py). The sign-off's `ngbehavior=hsa` and
+    ngspice's defaults give step gains 2e-6 apart at 27 C but about 1e-4 apart at ss, 1.4 V, -20 C,
+    so the .dc comparison of the test holds at 27 C only. The bench's own accuracy is about 1e-6
+    (against 3 us holds and 20 ns steps), so crossing_gain's 1.3e-8 miss at ss_rclow, 1.4 V, 85 C
+    is within it; the row stays listed as missed.
