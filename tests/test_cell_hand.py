@@ -138,7 +138,7 @@ def test_tc_pass_of_the_kit():
     assert combined[0] == pytest.approx(-1.47e-3 - 5e-7 * 2300)
     found = dict(passes(SS, [85.0], ("tc", "combined")))
     assert found["tc"][85.0] == pytest.approx(1 - 1.47e-3 * 58 + 2.7e-6 * 58 ** 2)
-    assert found["combined"][85.0] == pytest.approx(ngspice.length_scale(85.0, combined))
+    assert found["combined"][85.0] == pytest.approx(bench.length_scale(85.0, combined))
 
 
 def test_sessions_run_the_sensitivity_in_the_operating_points_only():

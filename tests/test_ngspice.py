@@ -5,7 +5,8 @@ from pathlib import Path
 import pytest
 
 from noalay.sim import ngspice
-from noalay.sim.ngspice import SimError, blocks, header, length_scale, resistor_tc, run
+from noalay.sim.bench import length_scale
+from noalay.sim.ngspice import SimError, blocks, header, resistor_tc, run
 
 CASES = Path(__file__).parent / "cases" / "hand"
 POINTS = (CASES / "points.txt").read_text()

@@ -17,7 +17,7 @@ from noalay.export.spice import render
 from noalay.fdccii import mismatch
 from noalay.fdccii.netlist import ddt_netlist as netlist, devices
 from noalay.fdccii.sizing import CELL, DDT_GATES, FIRST, MIRRORS, PAIRS, Size
-from noalay.sim import ngspice
+from noalay.sim import bench, ngspice
 
 ROOT = Path(__file__).resolve().parents[2]
 SPEC = ROOT / "signoff" / "fdccii.limits.toml"
@@ -204,7 +204,7 @@ def deck(sizing, corner, points, netlist_path, tc=True, bench=BENCH, options=Non
     passes = [{"name": "flat", "rscale": {t: 1 for t in temps}}]
     if tc:
         coefficients = ngspice.resistor_tc(corner.res)
-        passes.append({"name": "tc", "rscale": {t: f"{ngspice.length_scale(t, coefficients):.6f}" for t in temps}})
+        passes.append({"name": "tc", "rscale": {t: f"{bench.length_scale(t, coefficients):.6f}" for t in temps}})
     if only:
         passes = [p for p in passes if p["name"] == only]
     sources = [d.s for d in devices(sizing) if d.kind == "res" and d.d == "VDD"]

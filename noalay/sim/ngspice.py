@@ -6,7 +6,6 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from noalay.sim.bench import length_scale  # noqa: F401 (shared with the tc bench)
 from noalay.tech.sky130.layers import kit_file
 
 MODELS = ("sky130A", "libs.tech", "combined")
