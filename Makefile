@@ -5,7 +5,7 @@ PY := $(VENV)/bin/python
 export PDK_ROOT ?= /opt/pdk
 export OMP_NUM_THREADS := 1
 
-.PHONY: all install build lock primitives geometry context hand fdccii views test signoff datasheet random-sizes clean
+.PHONY: all install build lock primitives geometry context hand fdccii nodesets views test signoff datasheet random-sizes clean
 
 all: install build
 
@@ -40,7 +40,7 @@ lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
 # pytest, the geometry checks, then every sign-off configuration, then the open items; fails when any fails.
-test: build fdccii
+test: build fdccii nodesets
 	$(PY) -m pytest -q
 	$(MAKE) --no-print-directory geometry
 	@status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
@@ -60,6 +60,10 @@ random-sizes: install
 # The conveyor's schematic netlist: the transconductor, the reference and the top cell
 fdccii: install
 	$(PY) -m noalay.fdccii.netlist --out build/spice/fdccii.spice
+
+# Starting values for calibrate's ops: every node of benches/trim.sp at tt 1.5 V 27 C that does not follow the code
+nodesets: fdccii
+	$(PY) -m noalay.fdccii.calibrate --nodesets benches/trim_nodeset.spice
 
 views datasheet:
 	@echo "make $@: not built yet (release 0.2; see signoff/pending)" >&2; exit 1

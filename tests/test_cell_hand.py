@@ -16,7 +16,7 @@ from noalay.fdccii.cell_hand import (EXPECTED_COLUMNS, Bias, Figures, Loop, Miss
                                      spread, summary_rows, table_points, write_expected)
 from noalay.fdccii.hand import Corner, HandError, Point, SpuriousPoint
 from noalay.fdccii.netlist import mos
-from noalay.fdccii.sizing import Size
+from noalay.fdccii.sizing import PORTS, Size
 from noalay.sim import bench, ngspice
 
 CASES = Path(__file__).parent / "cases" / "cell_hand"
@@ -447,17 +447,73 @@ def test_hand_blocks_count_every_unit():
     # VCM source 20/8, VCN 8/8, bottom-diode feed, tail-diode feed; VCP 1, top diode 1, n stack 1, p stack 1;
     # beta diode and IREF
     assert blocks["bias lines"] == pytest.approx((2.5 + 1 + 2) * u + 4 * n + 2 * b)
-    assert blocks["Vs servo"] == pytest.approx(3 * b + pair)
+    # p diode and R_s one beta unit each, the amplifier's tail 1/2 over 2/2 of the IREF diode
+    assert blocks["Vs servo"] == pytest.approx(2.5 * b + pair)
     assert blocks["bias pairs"] == pytest.approx(5 * pair)
     # 8 devices at K/2 0.3^2 = 4.5 uA and 8 at K/2 0.2^2 = 2 uA
     assert blocks["DDT through the loads"] == pytest.approx(8 * 4.5e-6 + 8 * 2e-6)
     # two top sources of 1 unit, two output pMOS of 10 replica fingers
     assert blocks["class AB stages"] == pytest.approx(2 * n + 20 * n)
     assert blocks["Z copies"] == pytest.approx(20 * n)
-    # a tail of 6 copies of the PB-fed tail diode, two injectors at the standing sinks' unit
-    assert blocks["X common-mode feedback"] == pytest.approx(6 * u + 2 * n)
+    # M19 at 2 x (4.5 + 2) = 13 uA, its copy at 1.56/2 over 25/1 = 0.0312 of it, 0.4056 uA, a unit 1/9 of that
+    unit = 13e-6 * 0.0312 / 9
+    # the copy, and 1 + 2 + 4 + 8 = 15 units dumped at code 16
+    assert blocks["trim DAC"] == pytest.approx(0.4056e-6 + 15 * unit)
+    # a tail of 6 copies of the PB-fed tail diode; two injectors, each at a standing sink of 4.8/8 of an NB
+    # unit and the DAC's 16 units on its side
+    assert blocks["X common-mode feedback"] == pytest.approx(6 * u + 2 * 0.6 * n + 32 * unit)
     # two tails of half a unit, each diode at one tail, and the copies into Z1 and Z2
     assert blocks["Z common-mode feedback"] == pytest.approx(2 * n)
+
+
+@pytest.mark.parametrize("code, units", [(16, 16), (0, 0), (31, 31), (5, 5)])
+def test_hand_dac_blocks_follow_the_code(code, units):
+    bias = Bias(vcm=0.8, unit_p=1e-6, unit_n=2e-6, unit_beta=4e-6, vs=0.1, pair=8e-6, k=100e-6, vt=0.5, nb=0.6,
+                nbb=0.58)
+    unit = 13e-6 * 0.0312 / 9
+    blocks = hand_blocks(bias, code=code)
+    assert blocks["trim DAC"] == pytest.approx(9 * unit + (31 - units) * unit)
+    assert blocks["X common-mode feedback"] == pytest.approx(6e-6 + 2.4e-6 + (units + 16) * unit)
+
+
+@pytest.mark.parametrize("code, nodes", [
+    (16, ["vdd_cell", "0", "0", "0", "0"]),
+    (1, ["0", "0", "0", "0", "vdd_cell"]),
+    (31, ["vdd_cell"] * 5),
+    (0, ["0"] * 5),
+])
+def test_trim_nodes_of_a_code(code, nodes):
+    assert cell_hand.trim_nodes(code) == nodes
+
+
+@pytest.mark.parametrize("code", [-1, 32])
+def test_trim_code_just_outside_fails(code):
+    with pytest.raises(HandError, match=f"trim code {code} lies outside 0 to 31"):
+        cell_hand.trim_nodes(code)
+    with pytest.raises(HandError, match=f"code {code} lies outside 0 to 31"):
+        hand_blocks(Bias(0.8, 1e-6, 2e-6, 4e-6, 0.1, 8e-6, 100e-6, 0.5, 0.6, 0.58), code=code)
+
+
+def test_follower_bench_holds_the_trim_at_mid_scale():
+    line = [line for line in cell_hand.follower_lines().splitlines() if line.startswith("Xdut")][0]
+    words = line.split()
+    assert words[-2] == "fdccii"
+    pins = dict(zip(PORTS, words[1:-2]))
+    assert len(words) - 3 == len(PORTS)
+    assert pins["VDD"] == "vdd_cell" and pins["TRIM4"] == "vdd_cell"
+    assert [pins[f"TRIM{k}"] for k in range(4)] == ["0"] * 4
+    assert cell_hand.trim_text() == "TRIM4 at VDD, TRIM3 to TRIM0 at VSS"
+    assert cell_hand.trim_text(17) == "TRIM4 at VDD, TRIM3 to TRIM1 at VSS, TRIM0 at VDD"
+
+
+def test_every_device_on_the_supply_has_a_block():
+    # the trim copy's source is degenerated from VDD, the dump pMOS sit on VDD, the bit switches on neither
+    found = {(p.path, p.name): cell_hand.block_of(p) for p in cell_hand.supply_places(cell_hand.places())}
+    print(sorted(name for (path, name), block in found.items() if block == "trim DAC"))
+    assert [key for key, block in found.items() if block == "other"] == []
+    assert {name for (path, name), block in found.items() if block == "trim DAC"} == {
+        "mtc", "mtp0", "mtp1", "mtp2", "mtp3", "mtp4"}
+    assert not any(name.startswith("mts") or name == "mtd" for _, name in found)
 
 
 # ---------------------------------------------------------------- worst and ratio
@@ -573,6 +629,135 @@ def test_floating_pair_row_against_the_output_gates(simulated):
     assert abs((1.5 - vsg - vgs) / row.figure - 1) <= 0.10
 
 
+# ---------------------------------------------------------------- offset by matched group
+
+def offset_reading_set(input_gm=30e-6, shifted_gm=10e-6):
+    """Folded readings of every device the offset groups read: M1, M2 at input_gm, the rest at 10 uS."""
+    levels = {f"xdut.xddt.m{k}{half}": gm for half in "ab" for k, gm in ((1, input_gm), (2, input_gm),
+                                                                        (5, shifted_gm), (6, shifted_gm))}
+    return {f"{path}.{name}": cell_hand.Small(2e-6, levels.get(f"{path}.{name}", 10e-6), 1e-7, 0.0)
+            for path, name in cell_hand.offset_names()}
+
+
+LOAD_NODES = {"v(vdd_cell)": 1.5, **{f"v(xdut.xddt.s{k})": 1.4 for k in (17, 18, 19, 37)}}
+
+
+def handmade_offset():
+    groups = [cell_hand.Group(name, (f_side, e_side), 10e-6 * (k + 1), 2e-3, 0.5e-3 * (k + 1))
+              for k, (name, f_side, e_side) in enumerate(cell_hand.TOP_GROUPS)]
+    ddt = {name: 1e-3 * (k + 1) for k, name in enumerate(cell_hand.DDT_GROUPS)}
+    return cell_hand.Offset(groups, ddt, 25e-6)
+
+
+def with_offset(f):
+    f.offset = handmade_offset()
+    f.nodes = {**(f.nodes or {}), "v(x1)": 0.77002, "v(x2)": 0.77}
+    return f
+
+
+def test_offset_term_by_hand():
+    # sqrt(2) x 10 uS x 5 mV over 24 uS
+    assert cell_hand.group_term(10e-6, 5e-3, 24e-6) == pytest.approx(2.9463e-3, rel=1e-4)
+
+
+@pytest.mark.parametrize("gm_total", [0.0, -1e-6])
+def test_offset_term_without_a_positive_gm_fails(gm_total):
+    with pytest.raises(HandError, match="refers no current to the input"):
+        cell_hand.group_term(10e-6, 5e-3, gm_total)
+
+
+def test_offset_of_the_whole_cell_by_hand():
+    offset = cell_hand.offset_sigma(offset_reading_set(), LOAD_NODES)
+    # each half: (30 + 30) / 2 - (eta 10 + eta 10) / 2, eta = 10 / (10 + 0.1 + 0.1)
+    eta = 10 / 10.2
+    assert offset.gm_total == pytest.approx(2 * (30e-6 - eta * 10e-6))
+    found = {g.name: g for g in offset.groups}
+    sinks = found["bottom sinks"]
+    # mb is 1 x 8 um of nfet_01v8_lvt: 5.456 mV um over sqrt(8 um^2)
+    assert sinks.sigma_vt == pytest.approx(5.456e-3 / math.sqrt(8))
+    assert sinks.term == pytest.approx(math.sqrt(2) * 10e-6 * sinks.sigma_vt / offset.gm_total)
+    print({g.name: round(g.term * 1e3, 3) for g in offset.groups}, {k: round(v * 1e3, 3) for k, v in offset.ddt.items()})
+    assert list(offset.ddt) == list(cell_hand.DDT_GROUPS)
+    assert offset.total == pytest.approx(math.hypot(offset.top, offset.ddt_sum))
+
+
+def test_offset_with_a_device_missing_fails():
+    readings = offset_reading_set()
+    del readings["xdut.mb2"]
+    with pytest.raises(HandError, match="no operating point of xdut.mb2"):
+        cell_hand.offset_sigma(readings, LOAD_NODES)
+    with pytest.raises(HandError, match="no operating point of xdut.mse"):
+        cell_hand.offset_readings({}, [p for p in cell_hand.places() if p.name != "mse"])
+
+
+def test_offset_with_a_finger_missing_fails():
+    place = [p for p in cell_hand.places() if p.path == "xdut" and p.name == "msf"][0]
+    op = {n: 1e-6 for n in cell_hand.small_signal_vectors(place)[:-1]}
+    with pytest.raises(HandError, match=r"no @m.xdut.xmsf_1_3.msky130_fd_pr__nfet_01v8_lvt\[gmbs\]"):
+        cell_hand.fold(op, place)
+
+
+def test_offset_without_a_positive_gm_of_the_halves_fails():
+    # the shifted devices outweigh the inputs, so neither half has a Gm
+    with pytest.raises(HandError, match="refers no current to the input"):
+        cell_hand.offset_sigma(offset_reading_set(input_gm=10e-6, shifted_gm=20e-6), LOAD_NODES)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_offset_group_in_both_orders(order):
+    offset = handmade_offset()
+    offset.groups = offset.groups[::order]
+    assert cell_hand.largest_group(offset).name == cell_hand.TOP_GROUPS[-1][0]
+
+
+def test_operating_points_read_every_finger_of_the_offset_devices():
+    text = cell_hand.op_deck(TT, [TYPICAL], cell_hand.places(), ("flat",))
+    for name in ("@m.xdut.xmsf_1_2.msky130_fd_pr__nfet_01v8_lvt[gds]",
+                 "@m.xdut.xddt.xm13_1_32.msky130_fd_pr__nfet_03v3_nvt[gmbs]",
+                 "@m.xdut.xddt.xmtd_18_1.msky130_fd_pr__nfet_01v8_lvt[gm]",
+                 "@m.xdut.xmie.msky130_fd_pr__pfet_01v8_lvt[gm]"):
+        assert name in text, name
+    assert "[gmbs]" not in cell_hand.op_deck(TT, [TYPICAL], [], ("flat",))
+
+
+def test_whole_cell_offset_within_a_factor_of_the_samples(simulated):
+    offset = simulated.offset
+    for line in cell_hand.offset_lines([simulated]):
+        print(line)
+    ratio = offset.total / cell_hand.SAMPLES_SIGMA
+    assert 1 / cell_hand.SAMPLES_FACTOR <= ratio <= cell_hand.SAMPLES_FACTOR
+
+
+def test_document_of_the_offset(tmp_path, monkeypatch):
+    monkeypatch.setattr(cell_hand, "git_commit", lambda: "c0ffee1")
+    f = with_offset(figures_at("tt", 200e-6, 205e-6, 0.1, 1e4, 7e6, 40.0))
+    f.blocks, f.hand_blocks = {"reference": 200e-6}, {"reference": 205e-6}
+    path = tmp_path / "cell_hand.md"
+    cell_hand.write_doc(path, [f], [], [], [(TT, [TYPICAL])], "python -m noalay.fdccii.cell_hand", 1.0, False)
+    text = path.read_text()
+    section = text[text.index("## Offset sigma by matched group of the whole cell"):text.index("## Headroom")]
+    print(section)
+    assert "| bottom sinks | mb1, mb2 | 10.00 | 2.000 | 0.50 |" in section
+    assert "| standing sinks | msf, mse | 40.00 | 2.000 | 2.00 |" in section
+    assert "| trim DAC units | 4.00 |" in section
+    # top level sqrt(0.25 + 1 + 2.25 + 4), transconductor sqrt(1 + 4 + 9 + 16)
+    assert "| top level, root-sum-square of its pairs | 2.74 | mV |" in section
+    assert "| transconductor, root-sum-square of its groups | 5.48 | mV |" in section
+    assert "| whole cell by hand, both together | 6.12 | mV |" in section
+    assert "| whole cell, 39 mismatch samples (sigma, not rerun) | 10.67 | mV |" in section
+    assert "`python -m noalay.fdccii.samples --samples 40 --jobs 2 --trim`" in section
+    # join the wrapped lines before the sentences are looked for
+    words = " ".join(section.split())
+    assert "cell_hand does not rerun it" in words and "VX12 = +0.020 mV" in words
+
+
+def test_document_without_the_offset_fails(tmp_path):
+    f = figures_at("tt", 200e-6, 205e-6, 0.1, 1e4, 7e6, 40.0)
+    f.blocks, f.hand_blocks = {"reference": 200e-6}, {"reference": 205e-6}
+    with pytest.raises(HandError, match="no offset figures"):
+        cell_hand.write_doc(tmp_path / "cell_hand.md", [f], [], [], [(TT, [TYPICAL])], "cell_hand", 1.0, False)
+
+
 # ---------------------------------------------------------------- document
 
 def test_document_of_every_pass(tmp_path, monkeypatch):
@@ -582,7 +767,7 @@ def test_document_of_every_pass(tmp_path, monkeypatch):
     for corner, points in table:
         for point in points:
             for pass_name, current in (("flat", 200e-6), ("tc", 210e-6), ("combined", 230e-6)):
-                f = figures_at(corner.name, current, 205e-6, 0.1, 1e4, 7e6, 40.0, pass_name)
+                f = with_offset(figures_at(corner.name, current, 205e-6, 0.1, 1e4, 7e6, 40.0, pass_name))
                 f.vdd, f.temp = point.vdd, point.temp
                 f.blocks, f.hand_blocks = {"reference": current}, {"reference": 205e-6}
                 (extra if pass_name == "combined" else figures).append(f)
@@ -906,6 +1091,7 @@ def test_document_of_the_budget_and_the_bandwidth(tmp_path, monkeypatch):
         f.hand, f.vcm, f.vcm_hand, f.nb, f.nbb = f.current, 0.77, 0.77, 0.6, 0.58
         f.rows = {"E and F inside their window": Row(0.1, 0.0, f.corner)}
         f.loop = Loop(1e4, 7e6, 40.0)
+        with_offset(f)
     points[3].quiescent = 41e-6
     table = [(TT, [TYPICAL]), (SS, [Point(1.4, -20.0)]), (Corner("ff", "ff", "low", "low"), [Point(1.6, 85.0)])]
     found = {"flat": {"f3db_mhz": 15.6, "peak_db": 0.0}, "tc": {"f3db_mhz": 14.9, "peak_db": 0.0}}
@@ -1155,7 +1341,7 @@ def typical_figures():
     f = figures_at("tt", 200e-6, 205e-6, 0.1, 1e4, 7e6, 30.0)
     f.blocks, f.hand_blocks = {"reference": 200e-6}, {"reference": 205e-6}
     f.step_refused = "tt 1.5 V 27 C (step): still ringing, 0.3 mV either side"
-    return f
+    return with_offset(f)
 
 
 def test_refused_step_is_listed_and_fails_the_command(tmp_path, monkeypatch, capsys):

@@ -118,3 +118,74 @@ def test_no_startup_drops_the_start_up_device_alone(tmp_path):
     assert gone == ["* mstart: start-up device, lifts rb1", "Xmstart VDD rs rb1 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1"]
     assert [line for line in broken if line not in clean] == []
     assert len(broken) == len(clean) - 2
+
+
+def trim_deck(netlist, codes):
+    """A follower at VY12 = 0 on the given netlist, VX12 in mV printed at each trim code."""
+    from noalay.sim import ngspice
+
+    nodesets = [line for line in (ROOT / "benches" / "dc.sp").read_text().splitlines()
+                if line.startswith(".nodeset") and "xf." in line]
+    lines = ["* trim fault check", ngspice.header("tt", "nom", "nom"), ".temp 27", ".param vdd=1.5",
+             f".include {netlist}",
+             "Vdd_f vdd_f 0 {vdd}",
+             "Xf vdd_f 0 cm_f cm_f x1_f x2_f z1_f z2_f vcm_f t4 t3 t2 t1 t0 fdccii",
+             *(f"Vt{bit} t{bit} 0 0" for bit in range(5)),
+             "Ecm_f cm_f 0 vcm_f 0 1", "Rx_f x1_f x2_f 10k", "Vz1_f cm_f z1_f 0", "Vz2_f cm_f z2_f 0",
+             *nodesets, ".option rshunt=1e12", ".control", "set numdgt=8"]
+    for code in codes:
+        lines += [f"alter Vt{bit} dc={1.5 if code >> bit & 1 else 0}" for bit in range(5)]
+        lines += ["op", "let vx_mv = 1000 * (v(x1_f) - v(x2_f))", f'echo "code {code} vx_mv $&vx_mv"']
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def trim_readings(tmp_path, patch, codes):
+    """VX12 in mV at each code, on the netlist of a copy with the patch applied."""
+    from noalay.sim import ngspice
+
+    lines = netlist_copy(tmp_path, patch)
+    path = tmp_path / "fdccii.spice"
+    path.write_text("\n".join(lines) + "\n")
+    out = ngspice.run(trim_deck(path, codes), tmp_path / "run", "trim")
+    found = {}
+    for line in out.splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0] == "code" and words[2] == "vx_mv":
+            found[int(words[1])] = float(words[3])
+    assert sorted(found) == sorted(codes), f"readings for codes {sorted(found)} of {sorted(codes)}"
+    print(", ".join(f"code {code}: {found[code]:.2f} mV" for code in codes))
+    return found
+
+
+def test_m3_double_width_doubles_m3_alone_and_leaves_the_trim_range(tmp_path):
+    clean = netlist_copy(tmp_path / "clean", None)
+    broken = netlist_copy(tmp_path / "broken", FAULTS / "m3_double_width.patch")
+
+    # M3 of both halves at W = 6, every other line as it was
+    changed = [line for line in broken if line not in clean]
+    assert sorted(line.split()[0] for line in changed) == ["Xm3a", "Xm3b"]
+    assert all("W=6 L=8" in line for line in changed)
+    assert len(broken) == len(clean)
+
+    # VX12 beyond the DAC's reach at both ends of the code
+    readings = trim_readings(tmp_path / "sim", FAULTS / "m3_double_width.patch", [0, 31])
+    assert min(abs(readings[0]), abs(readings[31])) > 30
+    assert readings[0] * readings[31] > 0
+
+
+def test_trim_msb_open_cuts_b4_and_leaves_the_upper_codes_short(tmp_path):
+    clean = netlist_copy(tmp_path / "clean", None)
+    broken = netlist_copy(tmp_path / "broken", FAULTS / "trim_msb_open.patch")
+
+    # only the array's instance changes, its B4 drain on a node nothing else touches
+    changed = [line for line in broken if line not in clean]
+    assert [line.split()[0] for line in changed] == ["Xtrim"]
+    assert changed[0].split()[5] == "uB4_open"
+    assert sum(line.split().count("uB4_open") for line in broken if not line.startswith("*")) == 1
+
+    # TRIM4 moves VX12 by the MSB on the clean part, by nothing on the broken one
+    good = trim_readings(tmp_path / "good", None, [15, 16, 31])
+    bad = trim_readings(tmp_path / "bad", FAULTS / "trim_msb_open.patch", [15, 16, 31])
+    assert 1.5 < good[16] - good[15] < 2.5
+    assert abs(bad[31] - bad[15]) < 0.1
+    assert bad[16] < bad[15] - 25

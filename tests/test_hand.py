@@ -6,10 +6,10 @@ from pathlib import Path
 import pytest
 
 from noalay.fdccii import cell_hand, devop
-from noalay.fdccii.hand import (CONVERGENCE, QUANTITIES, STEP, Device, HandError, Point, SpuriousPoint, check_rails,
-                                device_op, keff, monte_carlo, with_retries,
-                                run_corner, sample_sigma, slope, spec_corners, stack, value, vcmirror,
-                                vector, worst)
+from noalay.fdccii.hand import (CONVERGENCE, QUANTITIES, STEP, TRIM_LSB_SIM, Device, Figures, HandError, Point,
+                                SpuriousPoint, check_rails, code_units, device_op, keff, mirror_pole, monte_carlo,
+                                with_retries, run_corner, sample_sigma, slope, spec_corners, stack, strength,
+                                trim_lsb, trim_rows, trim_sigma, trim_unit, value, vcmirror, vector, worst)
 from noalay.fdccii.netlist import mos
 from noalay.fdccii.sizing import FIRST, Size
 
@@ -150,6 +150,90 @@ def test_stack_of_three_fingers_folds_in_pairs():
     assert stack([c, B, A]) != pytest.approx(by_low, rel=1e-3)
 
 
+# ---------------------------------------------------------------- trim DAC and mirror pole
+
+def test_strength_of_strings():
+    # 2/0.5 in 3 strings of 2 fingers: 4 x 3 / 2
+    assert strength(Size("pfet_01v8_lvt", 2, 0.5, series=2, parallel=3)) == pytest.approx(6.0)
+
+
+def test_trim_unit_and_lsb_by_hand():
+    # 12.5 uA x (1.56/2) / (25/1) = 0.39 uA over 9 units = 43.33 nA; over 10 + 15 uS it is 1.7333 mV
+    unit = trim_unit(12.5e-6)
+    assert unit == pytest.approx(0.39e-6 / 9, rel=1e-12)
+    assert trim_lsb(unit, 10e-6, 15e-6) == pytest.approx(1.73333e-3, rel=1e-5)
+    assert trim_lsb(unit, 15e-6, 10e-6) == trim_lsb(unit, 10e-6, 15e-6)
+
+
+@pytest.mark.parametrize("i19", [0.0, -1e-6, float("nan")])
+def test_trim_unit_without_a_current_fails(i19):
+    with pytest.raises(HandError, match="no trim unit current"):
+        trim_unit(i19)
+
+
+@pytest.mark.parametrize("gm_a, gm_b", [(0.0, 10e-6), (10e-6, 0.0), (-1e-6, 10e-6), (10e-6, float("nan"))])
+def test_trim_lsb_without_gm_fails(gm_a, gm_b):
+    with pytest.raises(HandError, match="no LSB"):
+        trim_lsb(40e-9, gm_a, gm_b)
+
+
+@pytest.mark.parametrize("code, units", [(16, 16), (0, 0), (31, 31), (5, 5), (1, 1)])
+def test_code_units_of_the_binary_groups(code, units):
+    assert code_units(code) == units
+
+
+def test_code_units_weigh_each_group_by_its_bit():
+    # groups of unequal, non-binary sizes, so a bit read against the wrong group shows
+    groups = (("B0", 3), ("B1", 5), ("B2", 7), ("F", 11))
+    assert code_units(1, groups) == 3 and code_units(4, groups) == 7 and code_units(6, groups) == 12
+
+
+@pytest.mark.parametrize("code", [-1, 32])
+def test_code_just_outside_the_dac_fails(code):
+    with pytest.raises(HandError, match=f"code {code} lies outside 0 to 31"):
+        code_units(code)
+
+
+def test_trim_sigma_by_hand():
+    # 1 uS x 2 mV x sqrt(16 + 16) / 25 uS = 0.45255 mV
+    assert trim_sigma(1e-6, 2e-3, 16, 16, 25e-6) == pytest.approx(0.452548e-3, rel=1e-5)
+    with pytest.raises(HandError):
+        trim_sigma(1e-6, 2e-3, 16, 16, 0.0)
+
+
+def test_mirror_pole_by_hand():
+    # 100 uS over 2 pi x (0.9 + 0.9 + 0.2) pF = 7.9577 MHz; without the 0.2 pF 8.8419 MHz
+    assert mirror_pole(100e-6, [0.9e-12, 0.9e-12, 0.2e-12]) == pytest.approx(7.9577e6, rel=1e-4)
+    assert mirror_pole(100e-6, [0.9e-12, 0.9e-12]) == pytest.approx(8.8419e6, rel=1e-4)
+    for g, caps in ((0.0, [1e-12]), (100e-6, []), (100e-6, [0.0])):
+        with pytest.raises(HandError, match="no mirror pole"):
+            mirror_pole(g, caps)
+
+
+def trim_figures(corner, temp, lsb):
+    f = Figures(corner, 1.5, temp, "flat")
+    f.i19, f.trim_copy, f.trim_copy_sim, f.trim_unit = 13e-6, 0.41e-6, 0.43e-6, 45e-9
+    f.gm_hand = {"a": 12e-6, "b": 13e-6}
+    f.lsb = lsb
+    return f
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_trim_rows_pick_the_least_and_greatest_lsb_in_both_orders(order):
+    points = [trim_figures("tt", 27, 1.8e-3), trim_figures("ff", -20, 1.3e-3), trim_figures("ss", 85, 2.6e-3)]
+    rows = trim_rows(points[::order])
+    assert [row[:2] for row in rows] == [("typical", "tt 1.5 V 27 C"), ("least LSB", "ff 1.5 V -20 C"),
+                                         ("greatest LSB", "ss 1.5 V 85 C")]
+    # 31 steps of 2.6 mV
+    assert rows[2][-2:] == ("2.600", "80.6")
+    assert rows[0][6] == "12.50"
+
+
+def test_trim_rows_without_the_typical_point_fail():
+    with pytest.raises(HandError, match="no typical point"):
+        trim_rows([trim_figures("ff", -20, 1.3e-3)])
+
+
 # ---------------------------------------------------------------- worst
 
 @pytest.mark.parametrize("items", [[("m5a", 0.12), ("m6a", 0.31)], [("m6a", 0.31), ("m5a", 0.12)]])
@@ -245,6 +329,23 @@ def test_output_resistance_by_hand_against_the_dc_slope(tt_point, half):
 def test_cell_current_by_hand_against_the_supply(tt_point):
     assert tt_point.current > 0
     assert tt_point.current == pytest.approx(tt_point.current_sim, rel=0.02)
+
+
+def test_trim_lsb_by_hand_against_the_transfer_run(tt_point):
+    # the transfer run's 2.04 mV is a scratch figure; 25 % still catches a factor of 2
+    print(f"LSB {tt_point.lsb * 1e3:.3f} mV by hand, {TRIM_LSB_SIM * 1e3:.2f} mV simulated; copy "
+          f"{tt_point.trim_copy * 1e6:.3f} uA by W/L, mtc {tt_point.trim_copy_sim * 1e6:.3f} uA simulated")
+    assert tt_point.lsb == pytest.approx(TRIM_LSB_SIM, rel=0.25)
+    assert tt_point.trim_copy == pytest.approx(tt_point.trim_copy_sim, rel=0.15)
+
+
+def test_trim_gate_loads_the_mirror_pole(tt_point):
+    share = tt_point.trim_gate / tt_point.mirror_node
+    print(f"trim gate {tt_point.trim_gate * 1e15:.1f} fF, {100 * share:.1f} % of the node; pole "
+          f"{tt_point.mirror_pole_bare * 1e-6:.1f} MHz without, {tt_point.mirror_pole * 1e-6:.1f} MHz with it")
+    # a 1.56/2 gate against two 25/1 gates: about 3.1 / 50 of the area
+    assert 0.02 < share < 0.15
+    assert tt_point.mirror_pole == pytest.approx(tt_point.mirror_pole_bare * (1 - share), rel=1e-9)
 
 
 def test_offset_sigma_is_sane(tt_point):

@@ -12,12 +12,13 @@ from pathlib import Path
 import numpy
 
 from noalay.export.spice import render
-from noalay.fdccii import devop, settle
+from noalay.fdccii import devop, mismatch, settle
 from noalay.fdccii.devop import HandError, SquareLaw, columns, value, vector
-from noalay.fdccii.hand import (CONVERGENCE, read_table, RAIL_SLACK, SPEC, Corner, Point, SpuriousPoint, git_commit,
-                                worst)
+from noalay.fdccii.hand import (CONVERGENCE, read_table, RAIL_SLACK, SPEC, TRIM_CODE, Corner, Point, SpuriousPoint,
+                                code_units, follower_gain, git_commit, stack, trim_sigma, worst)
 from noalay.fdccii.netlist import conveyor_devices, copies, devices, mos, netlist, reference_devices
-from noalay.fdccii.sizing import CONVEYOR, FIRST, FIRST_CONVEYOR, UNIT_N, UNIT_P, Size
+from noalay.fdccii.sizing import (CONVEYOR, DDT_GATES, FIRST, FIRST_CONVEYOR, MIRRORS, PAIRS, TRIM, TRIM_PINS, UNIT_N,
+                                  UNIT_P, Size)
 from noalay.fdccii.tc import TcError, scale_lengths
 from noalay.sim import bench, ngspice
 
@@ -35,7 +36,7 @@ PASS_MARKS = {"flat": "", "tc": " (TC)", "combined": " (combined TC)"}
 
 # starting values of the follower's operating point, for an instance Xdut; the sense node xs starts at VCM
 NODESET = (("e", 0.6), ("f", 0.6), ("et", 1.0), ("ft", 1.0), ("xddt.ea", 0.6), ("xddt.fb", 0.6),
-           ("xddt.s17", 1.35), ("xddt.s18", 1.35), ("xddt.s19", 1.35), ("xddt.s37", 1.35))
+           ("xddt.s17", 1.35), ("xddt.s18", 1.35), ("xddt.s19", 1.35), ("xddt.s37", 1.35), ("xddt.stc", 1.35))
 VCM_START = 0.77           # V where xs starts when no simulation of the bias lines gives VCM
 # V a node of the loop's analysis copy may differ from the follower's at DC. A latched X or Z sits hundreds
 # of mV away, while Z of the same state can settle about 10 mV apart in the two runs.
@@ -45,7 +46,7 @@ STATE_MATCH = 0.050
 TOP_NODES = ("e", "f", "et", "ft", "vcn", "vcp", "vbn", "vbp", "pb", "nb", "nbb", "xs", "xo", "xz", "pt", "nt",
              "nmid", "pmid", "qt", "qd", "pbb", "iref", "zpz", "zpv", "znb")
 DDT_NODES = ("ea", "fb", "de_a", "df_a", "de_b", "df_b", "s17", "s18", "s19", "s37", "p17", "p18", "p19", "p37",
-             "a", "b", "c", "d", "vb", "sr", "t", "oa", "ob", "tail", "pb")
+             "a", "b", "c", "d", "vb", "sr", "t", "oa", "ob", "tail", "pb", "stc", "tg")
 REF_NODES = ("pc", "rb1", "ra", "ns", "rs", "nbi", "pbb", "rbt", "rsb")
 BENCH_NODES = ("vdd_cell", "vcm", "x1", "x2", "z1", "z2")
 
@@ -235,13 +236,33 @@ def follower_lines(vcm=VCM_START, seeds=None, loop=False):
     nodeset = " ".join(f"{name}={volts:.6g}" for name, volts in levels.items())
     return f"""Vdd vdd 0 {{vdd}}
 Vmeter vdd vdd_cell 0
-Xdut vdd_cell 0 vcm vcm x1 x2 z1 z2 vcm vdd_cell 0 0 0 0 {CONVEYOR} rscale={{rscale}}
+Xdut vdd_cell 0 vcm vcm x1 x2 z1 z2 vcm {" ".join(trim_nodes())} {CONVEYOR} rscale={{rscale}}
 Rx x1 x2 10k
 Cx1 x1 0 2p
 Cx2 x2 0 2p
 Rz z1 z2 10k
 .nodeset {nodeset}
 """
+
+
+def trim_nodes(code=TRIM_CODE, high="vdd_cell"):
+    """The nodes of TRIM4 to TRIM0 for a code: the cell's supply for a 1, VSS for a 0."""
+    if not 0 <= code < 2 ** len(TRIM_PINS):
+        raise HandError(f"trim code {code} lies outside 0 to {2 ** len(TRIM_PINS) - 1}")
+    return [high if code >> int(pin[-1]) & 1 else "0" for pin in TRIM_PINS]
+
+
+def trim_text(code=TRIM_CODE):
+    """The trim pins of a code in words, such as TRIM4 at VDD, TRIM3 to TRIM0 at VSS."""
+    runs = []
+    for pin, node in zip(TRIM_PINS, trim_nodes(code)):
+        level = "VSS" if node == "0" else "VDD"
+        if runs and runs[-1][2] == level:
+            runs[-1][1] = pin
+        else:
+            runs.append([pin, pin, level])
+    return ", ".join(f"{first} at {level}" if first == last else f"{first} to {last} at {level}"
+                     for first, last, level in runs)
 
 
 def point_label(corner, point, pass_name):
@@ -262,6 +283,7 @@ def sweep(corner, points, names, body):
 
 def op_deck(corner, points, place_list, names=("flat", "tc"), options=OPTIONS, vcm=VCM_START):
     vectors = rail_vectors() + ["i(vmeter)"] + [n for p in place_list for n in place_vectors(p)]
+    vectors = list(dict.fromkeys(vectors + offset_vectors(place_list)))
     prints = [f"print {' '.join(c)}" for c in chunks(vectors)]
     control = sweep(corner, points, names, lambda label: ["op"] + prints)
     return deck(f"conveyor follower operating points at {corner.name}", corner, options, NETLIST,
@@ -447,6 +469,7 @@ BLOCKS = {
     "Vs servo": ("xdut.xddt", ("mp0", "mp1", "mla", "mlb", "mvp")),
     "bias pairs": ("xdut.xddt", ("m9", "m10", "m11", "m12", "mrf")),
     "DDT through the loads": ("xdut.xddt", ("m17", "m18", "m19", "m37")),
+    "trim DAC": ("xdut.xddt", ("mtc", "mtp0", "mtp1", "mtp2", "mtp3", "mtp4")),
     "class AB stages": ("xdut", ("mt1", "mt2", "mop1", "mop2")),
     "Z copies": ("xdut", ("mzp1", "mzp2")),
     "X common-mode feedback": ("xdut", ("mqd", "mqo", "mie", "mif")),
@@ -454,11 +477,11 @@ BLOCKS = {
 }
 
 
-def supply_places(place_list):
-    """Devices the supply current passes through: a terminal on VDD, or a degenerated load's source."""
-    loads = {"s17", "s18", "s19", "s37"}
+def supply_places(place_list, sizing=FIRST):
+    """Devices the supply current passes through: a terminal on VDD, or a source degenerated from VDD."""
+    degenerated = {d.s for d in devices(sizing) if d.kind == "res" and d.d == "VDD"}
     return [p for p in place_list if "VDD" in (p.device.d, p.device.s)
-            or (p.path == "xdut.xddt" and p.device.s in loads)]
+            or (p.path == "xdut.xddt" and p.device.s in degenerated)]
 
 
 def block_of(place):
@@ -487,7 +510,7 @@ def ratio(size, unit):
     return strength(size) / strength(unit)
 
 
-def hand_blocks(bias, sizing=FIRST, cell=FIRST_CONVEYOR):
+def hand_blocks(bias, sizing=FIRST, cell=FIRST_CONVEYOR, trim=TRIM, code=TRIM_CODE):
     """Supply current of each block from the unit currents and the hand relations, A."""
     c = cell
     u, n, b = bias.unit_p, bias.unit_n, bias.unit_beta
@@ -497,18 +520,27 @@ def hand_blocks(bias, sizing=FIRST, cell=FIRST_CONVEYOR):
     # DDT: M1-M4 at VCM, M5-M8 at VCM - Vs, square law of the replica
     i1 = bias.k / 2 * (bias.vcm - bias.vt) ** 2
     i5 = bias.k / 2 * max(bias.vcm - bias.vs - bias.vt, 0.0) ** 2
+
+    # trim DAC: M19 carries two devices at VCM and two at VCM - Vs, its copy scales that by W/L
+    copy = 2 * (i1 + i5) * ratio(trim.copy, sizing.load)
+    unit = copy / trim.diode_units
+    drawn = code_units(code, trim.groups)
+    dumped = sum(count for _, count in trim.groups[:-1]) - drawn
     # Z feedback: the tails split evenly, so each diode carries one tail's current
     z_diode = n * ratio(c.z_tail, UNIT_N)
     out = {
         "reference": (3 + 1 + 1 + sense) * u + 3 * b,
         "bias lines": (ratio(c.vcm_source, UNIT_P) + ratio(c.vcn_source, UNIT_P) + 2) * u
                       + (c.vcp_sinks + 3) * n + 2 * b,
-        "Vs servo": 3 * b + bias.pair,
+        "Vs servo": (2 + ratio(sizing.amplifier_tail, sizing.amplifier_n)) * b + bias.pair,
         "bias pairs": BIAS_PARALLEL * bias.pair,
         "DDT through the loads": 2 * 4 * (i1 + i5),
+        "trim DAC": copy + dumped * unit,
         "class AB stages": 2 * c.top_fingers * n + 2 * c.output_p.parallel * n,
         "Z copies": 2 * c.output_p.parallel * n,
-        "X common-mode feedback": c.x_tail * u + 2 * n,
+        # each injector feeds its standing sink and the DAC units on its side
+        "X common-mode feedback": c.x_tail * u + 2 * ratio(c.x_sink, UNIT_N) * n
+                                  + (drawn + trim.groups[-1][1]) * unit,
         "Z common-mode feedback": 2 * z_diode + z_diode * ratio(copies(c.z_load, 2), copies(c.z_load, 2))
                                   + 2 * z_diode * ratio(c.z_load, copies(c.z_load, 2)),
     }
@@ -580,6 +612,220 @@ def headroom(op, ops, vdd):
     rows["common-mode pairs' tails: drain finger's VDS - VDSAT"] = Row(least, 0.0, name)
     rows["E and F inside their window"] = worst(((r, r.margin) for r in window), high=False)[0]
     return rows
+
+
+# ---------------------------------------------------------------- offset by matched group
+
+# top-level pairs whose drain currents land on F and E: (group, F's device, E's device). A top source's current
+# reaches its node through the floating pair, which carries all of it.
+TOP_GROUPS = (
+    ("bottom sinks", "mb1", "mb2"),
+    ("top sources, through the floating pairs", "mt1", "mt2"),
+    ("X common-mode injectors", "mif", "mie"),
+    ("standing sinks", "msf", "mse"),
+)
+DDT_GROUPS = ("M1-M8", "bias pairs", "loads", "trim DAC units")
+SMALL_SIGNAL = ("gm", "gds", "gmbs")
+
+# Sigma and mean of the untrimmed VX12 over 39 mismatch samples at tt 1.5 V 27 C, from
+# python -m noalay.fdccii.samples --samples 40 --jobs 2 --trim (build/samples/mc.md); cell_hand does not rerun it.
+SAMPLES_COMMAND = "python -m noalay.fdccii.samples --samples 40 --jobs 2 --trim"
+SAMPLES_COUNT = 39
+SAMPLES_SIGMA = 10.67e-3
+SAMPLES_MEAN = 3.32e-3
+SAMPLES_FACTOR = 1.5       # the hand total must lie within this factor of the samples' sigma
+
+
+@dataclass
+class Small:
+    """A device's current and small-signal terms, every finger folded in."""
+    id: float
+    gm: float
+    gds: float
+    gmbs: float
+
+
+@dataclass
+class Group:
+    """One matched E/F pair of the top level and its input-referred offset sigma."""
+    name: str
+    devices: tuple
+    gm: float
+    sigma_vt: float
+    term: float
+
+
+@dataclass
+class Offset:
+    """Offset sigma by matched group at one point: the top level's pairs and the transconductor's groups."""
+    groups: list
+    ddt: dict
+    gm_total: float
+
+    @property
+    def top(self):
+        return math.sqrt(sum(g.term ** 2 for g in self.groups))
+
+    @property
+    def ddt_sum(self):
+        return math.sqrt(sum(v * v for v in self.ddt.values()))
+
+    @property
+    def total(self):
+        return math.hypot(self.top, self.ddt_sum)
+
+
+def offset_names():
+    """(path, name) of every device the offset groups read."""
+    top = [("xdut", name) for _, *pair in TOP_GROUPS for name in pair]
+    ddt = [f"{name}{half}" for half in "ab" for name in DDT_GATES]
+    ddt += [name for pair in PAIRS.values() for name in pair[:2]]
+    ddt += [name for m in MIRRORS.values() for name in (m.diode, m.copy)] + ["mtd"]
+    return top + [("xdut.xddt", name) for name in ddt]
+
+
+def small_signal_vectors(place):
+    return [vector(place.path, f.name, place.device.model, q) for f in place.device.fingers for q in SMALL_SIGNAL]
+
+
+def offset_vectors(place_list):
+    wanted = set(offset_names())
+    return [n for p in place_list if (p.path, p.name) in wanted for n in small_signal_vectors(p)]
+
+
+def fold(op, place):
+    """Current and gm, gds, gmbs of a device, each series string solved through its inner nodes."""
+    d = place.device
+    gm = gds = gmbs = 0.0
+    for column in columns(d):
+        found = [{q: abs(v) for q, v in devop.finger_values(op, place.path, f.name, d.model, SMALL_SIGNAL).items()}
+                 for f in column]
+        terms = stack(found)
+        gm, gds, gmbs = gm + terms[0], gds + terms[1], gmbs + terms[2]
+    out = Small(devop.current(op, place.path, d), float(gm), float(gds), 0.0 if d.b == d.s else float(gmbs))
+    if not (out.id > 0 and out.gm > 0):
+        raise HandError(f"{place.path}.{d.name}: no current or no gm at this point")
+    return out
+
+
+def offset_readings(op, place_list):
+    """Folded terms of every device the offset groups read, by path and name."""
+    by_key = {(p.path, p.name): p for p in place_list}
+    missing = [f"{path}.{name}" for path, name in offset_names() if (path, name) not in by_key]
+    if missing:
+        raise HandError(f"no operating point of {', '.join(missing)} for the offset groups")
+    return {f"{path}.{name}": fold(op, by_key[path, name]) for path, name in offset_names()}
+
+
+def group_term(gm, sigma, gm_total):
+    """Input offset sigma of a matched pair, one device on E and one on F: sqrt(2) gm sigma_vt over both halves' Gm."""
+    if not gm_total > 0:
+        raise HandError(f"Gm of both halves {gm_total:.4g} S refers no current to the input")
+    if not (gm >= 0 and sigma >= 0):
+        raise HandError(f"gm {gm:.4g} S and sigma_vt {sigma:.4g} V give no offset term")
+    return math.sqrt(2) * gm * sigma / gm_total
+
+
+def device_sigma(device, pdk_root=None):
+    try:
+        return mismatch.sigma_vt(device.model, device.w, device.l, device.series * device.parallel, pdk_root=pdk_root)
+    except mismatch.MismatchError as error:
+        raise HandError(f"{device.name}: {error}") from None
+
+
+def reading(readings, key):
+    try:
+        return readings[key]
+    except KeyError:
+        raise HandError(f"no operating point of {key} for the offset groups") from None
+
+
+def halves_gm(readings):
+    """Gm of each half by hand from M1, M2, M5 and M6, each shifted gate through its follower's gain."""
+    def ddt(name):
+        return reading(readings, f"xdut.xddt.{name}")
+
+    driven = {node: (follower, sink) for follower, sink, _, node in PAIRS.values()}
+    out = {}
+    for half in "ab":
+        eta = {}
+        for name in ("m5", "m6"):
+            follower, sink = driven[DDT_GATES[name][0]]
+            eta[name] = follower_gain(ddt(follower), ddt(sink))
+        out[half] = (0.5 * (ddt(f"m1{half}").gm + ddt(f"m2{half}").gm)
+                     - 0.5 * (eta["m5"] * ddt(f"m5{half}").gm + eta["m6"] * ddt(f"m6{half}").gm))
+    return out
+
+
+def ddt_groups(readings, nodes, gm_total, sizing=FIRST, pdk_root=None):
+    """The transconductor's groups as noalay.fdccii.hand takes them, at the whole cell's operating point."""
+    drawn = {d.name: d for d in devices(sizing)}
+
+    def ddt(name):
+        return reading(readings, f"xdut.xddt.{name}")
+
+    def sigma(name):
+        return device_sigma(drawn[name], pdk_root)
+
+    if not gm_total > 0:
+        raise HandError(f"Gm of both halves {gm_total:.4g} S refers no current to the input")
+    out = {}
+
+    # inputs and shifted inputs of both halves
+    halves = [math.sqrt(sum((ddt(f"{n}{half}").gm * sigma(f"{n}{half}")) ** 2 for n in DDT_GATES)) for half in "ab"]
+    out["M1-M8"] = math.hypot(*halves) / gm_total
+
+    # each pair's node error moves the gate it drives in both halves
+    terms = []
+    for follower_name, sink_name, _, node in PAIRS.values():
+        follower, sink = ddt(follower_name), ddt(sink_name)
+        error = math.hypot(follower.gm * sigma(follower_name), sink.gm * sigma(sink_name)) / (
+            follower.gm + follower.gmbs + follower.gds + sink.gds)
+        gate = [n for n, (g, _) in DDT_GATES.items() if g == node][0]
+        terms.append(error * (ddt(f"{gate}a").gm + ddt(f"{gate}b").gm) / gm_total)
+    out["bias pairs"] = math.sqrt(sum(t * t for t in terms))
+
+    # each mirror's diode against its copy, degenerated, with the resistors' mismatch
+    terms = []
+    vdd = value(nodes, "v(vdd_cell)")
+    for m in MIRRORS.values():
+        copy = ddt(m.copy)
+        r = (vdd - value(nodes, f"v(xdut.xddt.{m.source(m.copy)})")) / copy.id
+        g_eff = copy.gm / (1 + (copy.gm + copy.gmbs) * r)
+        resistor = drawn[f"r{m.copy[1:]}"]
+        sigma_r = mismatch.sigma_resistor(resistor.w, resistor.l, pdk_root=pdk_root)
+        terms.append(math.hypot(g_eff * math.hypot(sigma(m.diode), sigma(m.copy)), g_eff * copy.id * r * math.sqrt(2)
+                                * sigma_r))
+    out["loads"] = math.sqrt(sum(t * t for t in terms)) / gm_total
+
+    # DAC units at the bench's code against the fixed ones
+    unit_sigma = mismatch.sigma_vt(TRIM.unit.model, TRIM.unit.w, TRIM.unit.l, 2, pdk_root=pdk_root)
+    out["trim DAC units"] = trim_sigma(ddt("mtd").gm / TRIM.diode_units, unit_sigma, code_units(TRIM_CODE),
+                                       TRIM.groups[-1][1], gm_total)
+    return out
+
+
+def offset_sigma(readings, nodes, sizing=FIRST, cell=FIRST_CONVEYOR, pdk_root=None):
+    """Offset sigma by matched group of the whole cell from the folded readings and the node voltages."""
+    halves = halves_gm(readings)
+    gm_total = halves["a"] + halves["b"]
+    if not gm_total > 0:
+        raise HandError(f"Gm of both halves {gm_total:.4g} S refers no current to the input")
+    top = {d.name: d for d in conveyor_devices(cell, sizing)}
+    groups = []
+    for name, f_side, e_side in TOP_GROUPS:
+        sigmas = {device_sigma(top[n], pdk_root) for n in (f_side, e_side)}
+        if len(sigmas) != 1:
+            raise HandError(f"{name}: {f_side} and {e_side} are drawn at different sizes, so they are no matched pair")
+        gm = 0.5 * (reading(readings, f"xdut.{f_side}").gm + reading(readings, f"xdut.{e_side}").gm)
+        sigma = sigmas.pop()
+        groups.append(Group(name, (f_side, e_side), gm, sigma, group_term(gm, sigma, gm_total)))
+    return Offset(groups, ddt_groups(readings, nodes, gm_total, sizing, pdk_root), gm_total)
+
+
+def largest_group(offset):
+    """The top-level group of the greatest term."""
+    return worst(((g, g.term) for g in offset.groups), high=True)[0]
 
 
 # ---------------------------------------------------------------- loop
@@ -667,6 +913,7 @@ class Figures:
     quiescent: float = None
     step: object = None
     step_refused: str = None
+    offset: Offset = None
 
     @property
     def label(self):
@@ -708,6 +955,7 @@ def analyse(op, corner, point, pass_name, place_list, bias):
         raise HandError(f"{f.label}: no {QUIESCENT_DEVICE} among the devices read")
     f.quiescent = ops[QUIESCENT_DEVICE].id
     f.nodes = {name: volts for name, volts in op.items() if name.startswith("v(")}
+    f.offset = offset_sigma(offset_readings(op, place_list), f.nodes)
     return f
 
 
@@ -1563,6 +1811,95 @@ def quiescent_text(figures, keys):
             + "".join(f"- {reason}\n" for reason in reasons))
 
 
+def typical_offset(figures):
+    t = typical(figures)
+    if t.offset is None:
+        raise HandError(f"{t.label}: no offset figures at the typical point")
+    return t.offset
+
+
+def offset_rows(offset):
+    """(group, devices, gm, sigma_vt, term) of each top-level pair, in uS and mV."""
+    return [(g.name, ", ".join(g.devices), f"{g.gm * 1e6:.2f}", f"{g.sigma_vt * 1e3:.3f}", f"{g.term * 1e3:.2f}")
+            for g in offset.groups]
+
+
+def offset_summary_rows(offset):
+    return [("top level, root-sum-square of its pairs", f"{offset.top * 1e3:.2f}", "mV"),
+            ("transconductor, root-sum-square of its groups", f"{offset.ddt_sum * 1e3:.2f}", "mV"),
+            ("whole cell by hand, both together", f"{offset.total * 1e3:.2f}", "mV"),
+            (f"whole cell, {SAMPLES_COUNT} mismatch samples (sigma, not rerun)", f"{SAMPLES_SIGMA * 1e3:.2f}", "mV"),
+            ("hand over samples", f"{offset.total / SAMPLES_SIGMA:.2f}", "")]
+
+
+def offset_lines(figures):
+    offset = typical_offset(figures)
+    out = [f"cell_hand offset {name} ({devices}): gm {gm} uS, sigma_vt {sigma} mV, term {term} mV at tt 1.5 V 27 C"
+           for name, devices, gm, sigma, term in offset_rows(offset)]
+    out += [f"cell_hand offset, transconductor's {name}: {value * 1e3:.2f} mV" for name, value in offset.ddt.items()]
+    out += [f"cell_hand offset, {name}: {found} {unit}".rstrip() for name, found, unit in offset_summary_rows(offset)]
+    return out
+
+
+def offset_text(figures):
+    t = typical(figures)
+    offset = typical_offset(figures)
+    largest = largest_group(offset)
+    standard_error = SAMPLES_SIGMA / math.sqrt(SAMPLES_COUNT)
+    nominal = value(t.nodes, "v(x1)") - value(t.nodes, "v(x2)")
+    return f"""## Offset sigma by matched group of the whole cell
+
+Every device whose drain current lands on E or F adds an error current there, which the
+transconductor's outputs must cancel. A difference dI between the currents at F and at E therefore
+needs an input offset of dI / Gm, where Gm is the two halves' Gm together. Gm is taken by hand from
+M1, M2, M5 and M6 of each half, as noalay.fdccii.hand takes it, on the follower's operating point of
+this run. It is {offset.gm_total * 1e6:.2f} uS at tt 1.5 V 27 C, so {offset.gm_total * 1e6:.1f} nA between F and E is 1 mV.
+
+Each pair of the top level has one device on F and one on E, drawn alike and on the same gate. Its
+term is sqrt(2) gm sigma_VT / Gm, where gm is the mean of the two devices' gm and sigma_VT comes from
+the kit's matching constants (noalay.fdccii.mismatch). The gm of a series string is solved through
+its inner nodes, and its sigma_VT is taken over the area of all its fingers. A top source's current
+reaches E or F through its floating pair, which carries all of it, so the top sources are referred
+one to one. The figures are at tt 1.5 V 27 C, resistors as simulated, trim code {TRIM_CODE}.
+
+{table(("group", "devices (F, E)", "gm (uS)", "sigma_vt (mV)", "term (mV)"), offset_rows(offset))}
+
+The greatest top-level term is that of the {largest.name}.
+
+The transconductor's groups are those of noalay.fdccii.hand (M1 to M8, the bias pairs, the loads
+with their degeneration, and the trim DAC's units at code {TRIM_CODE}), with the same formulas. They are
+computed from the whole cell's operating point of this run, with gds and gmbs read for the devices
+that need them, and not from the transconductor's own bench.
+
+{table(("transconductor group", "term (mV)"), [(name, f"{v * 1e3:.2f}") for name, v in offset.ddt.items()])}
+
+{table(("figure", "tt 1.5 V 27 C", "unit"), offset_summary_rows(offset))}
+
+The samples' sigma is a constant of the generator, not a figure of this run, and cell_hand does not
+rerun it. It comes from `{SAMPLES_COMMAND}`
+(build/samples/mc.md), in which {SAMPLES_COUNT} samples ran at tt 1.5 V 27 C. Their untrimmed VX12 at
+VY12 = 0 and code {TRIM_CODE} has a sigma of {SAMPLES_SIGMA * 1e3:.2f} mV about a mean of {SAMPLES_MEAN * 1e3:+.2f} mV. The standard
+error of that mean is {standard_error * 1e3:.2f} mV, and the follower bench of this run gives
+VX12 = {nominal * 1e3:+.3f} mV without mismatch.
+
+These devices are left out, each for the reason given:
+
+- The diodes and feeds of the gates that both sides share (NT from mnb and minb, PT from mpt and
+  mipt, NB from the reference, xo from the X common-mode pair mq1, mq2 and its loads mqd, mqo).
+  Each moves the currents at E and F alike, and the X common-mode loop takes a common current out
+  through the injectors.
+- The floating pairs mfn and mfp. Each carries its top source's whole current on to E or F, so its
+  threshold moves only the class AB gates.
+- The output devices mop and mon and the Z copies mzp and mzn. Their mismatch reaches E or F only as
+  a voltage, which the transconductor holds with a current of that voltage over R_ef, so it is
+  divided by the transconductor's voltage gain Gm R_ef.
+- The X sense resistors rx1 and rx2, which set the sensed common mode only, and the Miller zero
+  resistors rc1 and rc2, which carry no DC current.
+- The n and p cascodes on E and F (mceb, mcfa, mc17, mc18), whose terms are divided by their own
+  gain, as in noalay.fdccii.hand.
+
+"""
+
 def bandwidth_text(found, limit_table):
     if not found:
         return ("The bandwidth bench was not run in this run (it runs under `--bandwidth`, or alone under "
@@ -1684,7 +2021,7 @@ netlist of noalay.fdccii.netlist.
 The conveyor `{CONVEYOR}` holds the transconductor `ddt`, the reference `bias` and the top level:
 the bias lines, two class AB stages with their Z copies, and the X and Z common-mode feedback. Every
 figure here is taken on a follower bench: Y1 = Y2 = VCM, 10 kOhm between X1 and X2, 2 pF from each X
-to VSS, 10 kOhm between Z1 and Z2, TRIM4 at VDD and TRIM3 to TRIM0 at VSS. The kit's continuous
+to VSS, 10 kOhm between Z1 and Z2, and the trim at code {TRIM_CODE} ({trim_text()}). The kit's continuous
 models are used, and every operating point of a corner starts from the same node set, with the X
 common-mode sense node at the corner's mean VCM from the bias lines alone. A point with any printed
 node more than {RAIL_SLACK * 1e3:.0f} mV outside the rails is refused as spurious.
@@ -1725,16 +2062,26 @@ The blocks outside the bias lines follow their own relations:
 - The bias pairs and the VB diode carry the replica follower's current at VGS = Vs, read from a
   follower of the same size with its gate at VCM and its source at VCM - Vs
   ({b.pair * 1e6:.3f} uA at tt).
+- The Vs servo's p diode and R_s each carry one beta unit, and its amplifier's tail
+  {ratio(FIRST.amplifier_tail, FIRST.amplifier_n):g} of one, since the tail is drawn at that part of the IREF
+  diode's W/L. The servo's feed of the VB diode carries the replica follower's current.
+- The trim DAC's copy mtc carries M19's current, two devices at VCM and two at VCM - Vs, times
+  {ratio(TRIM.copy, FIRST.load):.4f} (its W/L over M19's). Each unit carries 1/{TRIM.diode_units} of that, as
+  the DAC's diode is {TRIM.diode_units} units. The bench's code {TRIM_CODE} dumps
+  {sum(count for _, count in TRIM.groups[:-1]) - code_units(TRIM_CODE)} units from VDD through the bit
+  switches' pMOS.
 - Each output device and Z copy carries {c.output_p.parallel} times the current of the one-finger
   replica in its class AB stack, because the floating pair's devices are drawn as the replicas
   and carry one unit each. Each stack's replica is fed with one unit.
-- The X common-mode injectors each carry what the standing sink of E or F draws (one unit), since
-  the mirrors cancel the DDT's currents at E and F at balance.
+- The X common-mode injectors each carry what the standing sink of E or F draws
+  ({ratio(c.x_sink, UNIT_N):g} of an NB unit) and what the DAC's units draw on that side
+  ({code_units(TRIM_CODE)} on F's and {TRIM.groups[-1][1]} on E's at code {TRIM_CODE}), since the mirrors cancel
+  the DDT's currents at E and F at balance.
 
 {table(("block", "simulated (uA)", "hand (uA)", "hand - simulated (%)"), block_rows(t))}
 
-The simulated column sums the current of every device with a terminal on VDD (or on a degenerated
-load's source), at tt, 1.5 V, 27 C.
+The simulated column sums the current of every device with a terminal on VDD, or with its source
+degenerated from VDD (the loads and mtc), at tt, 1.5 V, 27 C.
 
 ## Expected state of the start-up bench
 
@@ -1789,7 +2136,7 @@ requirement.
 ## Bandwidth at {BANDWIDTH_CORNER} {BANDWIDTH_POINT.vdd:g} V {BANDWIDTH_POINT.temp:g} C
 
 {bandwidth_text(bandwidth, limit_table)}
-## Headroom
+{offset_text(figures)}## Headroom
 
 The rows of the plan's headroom table, each at its own worst point over both resistor passes. All
 values are in mV and come from the follower's operating point (VDS, VDSAT and VGS - VTH of the named
@@ -1932,6 +2279,8 @@ def main(argv=None):
     print_budget(figures, points_table, not args.no_tc, limit_table)
     for name, found, where in step_summary_rows(figures):
         print(f"cell_hand {name}: {found} at {where}")
+    for line in offset_lines(figures):
+        print(line)
 
     # run the double injection once, at tt 1.5 V 27 C
     injection, lost = run_injection(args.work)

@@ -16,16 +16,17 @@ import numpy
 from noalay.export.spice import render
 from noalay.fdccii import devop, mismatch
 from noalay.fdccii.devop import HandError, SquareLaw, value
-from noalay.fdccii.netlist import ddt_netlist as netlist, devices
-from noalay.fdccii.sizing import CELL, DDT_GATES, FIRST, MIRRORS, PAIRS, Size
-from noalay.sim import bench, ngspice
+from noalay.fdccii.netlist import ddt_netlist, devices, trim_array, trim_devices
+from noalay.fdccii.sizing import CELL, DDT_GATES, FIRST, MIRRORS, PAIRS, TRIM, Size
+from noalay.sim import ngspice
+from noalay.sim.bench import length_scale
 
 ROOT = Path(__file__).resolve().parents[2]
 SPEC = ROOT / "signoff" / "fdccii.limits.toml"
 QUANTITIES = ("id", "gm", "gds", "gmbs", "vgs", "vds", "vth", "vdsat", "cgg")
 PATH = "xddt"     # instance of the transconductor in its bench
 NODES = ("a", "b", "c", "d", "de_a", "df_a", "de_b", "df_b", "ea", "fb", "cma", "cmb", "vb", "sr", "t",
-         "oa", "ob", "tail", "pb", "s17", "s18", "s19", "s37", "p17", "p18", "p19", "p37")
+         "oa", "ob", "tail", "pb", "s17", "s18", "s19", "s37", "p17", "p18", "p19", "p37", "stc", "tg")
 BENCH_NODES = ("vdd", "vcm", "vcn", "vcp", "y1", "y2", "x1", "x2", "e", "f", "iref")
 SWING = 0.2       # V of VY12 and VX12 together, so each input moves 100 mV
 STEP = 0.01       # V of the .dc steps for Gm and the output conductance
@@ -45,6 +46,11 @@ GM_SPREAD = 1.4
 OFFSET_SIGMA = 10e-3
 GM_REF = 33
 OVERDRIVE_MIN = 0.05
+
+# trim DAC: the code the bench's TRIM pins set, and the end-point LSB of VX12 at tt 1.5 V 27 C from
+# python3 -m noalay.fdccii.calibrate --corner tt --vdd 1.5 --temp 27 --transfer on this netlist
+TRIM_CODE = 16
+TRIM_LSB_SIM = 2.045e-3
 
 
 class SpuriousPoint(HandError):
@@ -131,6 +137,11 @@ def spec_corners(path=SPEC):
 
 # ---------------------------------------------------------------- deck
 
+def netlist(sizing=FIRST):
+    """The cell, after the trim DAC's unit array that it instantiates."""
+    return trim_array() + ddt_netlist(sizing)
+
+
 def vector(finger, model, quantity):
     return devop.vector(PATH, finger, model, quantity)
 
@@ -183,11 +194,13 @@ def deck(sizing, corner, points, netlist_path, tc=True, bench=BENCH, options=Non
     passes = [{"name": "flat", "rscale": {t: 1 for t in temps}}]
     if tc:
         coefficients = ngspice.resistor_tc(corner.res)
-        passes.append({"name": "tc", "rscale": {t: f"{bench.length_scale(t, coefficients):.6f}" for t in temps}})
+        passes.append({"name": "tc", "rscale": {t: f"{length_scale(t, coefficients):.6f}" for t in temps}})
     if only:
         passes = [p for p in passes if p["name"] == only]
+    # start every degenerated source high, and the loads' cascode sources under them; the trim copy has no cascode
     sources = [d.s for d in devices(sizing) if d.kind == "res" and d.d == "VDD"]
-    nodeset = [(node, NODESET) for node in sources] + [(f"p{node[1:]}", NODESET_CASCODE) for node in sources]
+    loads = [m.source(name) for m in MIRRORS.values() for name in (m.diode, m.copy)]
+    nodeset = [(node, NODESET) for node in sources] + [(f"p{node[1:]}", NODESET_CASCODE) for node in loads]
     nodeset += [(m.gate if sizing.composite else m.diode_node, NODESET_GATE) for m in MIRRORS.values()]
     return render("ddt_bench.sp.j2", process=corner.process, res=corner.res or "nom",
                   header=ngspice.header(corner.process, corner.res, corner.cap, mismatch=bool(seeds)),
@@ -318,6 +331,48 @@ def follower_gain(follower, sink):
     return follower.gm / (follower.gm + follower.gmbs + follower.gds + sink.gds)
 
 
+def strength(size):
+    """W/L of a device, its parallel strings added and its series fingers taken as one."""
+    return size.w / size.l * size.parallel / size.series
+
+
+def trim_unit(i19, copy=TRIM.copy, load=FIRST.load, units=TRIM.diode_units):
+    """Current of one DAC unit: M19's current copied by W/L into a diode of the given units."""
+    if not (i19 > 0 and math.isfinite(i19)):
+        raise HandError(f"I19 of {i19:.4g} A gives no trim unit current")
+    return i19 * strength(copy) / strength(load) / units
+
+
+def trim_lsb(unit, gm_a, gm_b):
+    """Input step of one DAC unit moved between E's and F's sides, against both halves' Gm."""
+    if not (gm_a > 0 and gm_b > 0 and math.isfinite(gm_a + gm_b)):
+        raise HandError(f"Gm of {gm_a:.4g} and {gm_b:.4g} S gives no LSB")
+    return unit / (gm_a + gm_b)
+
+
+def code_units(code, groups=TRIM.groups):
+    """Units the binary groups pass to F's side at a code; group k answers bit k, the last group is fixed."""
+    binary = groups[:-1]
+    if not 0 <= code < 2 ** len(binary):
+        raise HandError(f"code {code} lies outside 0 to {2 ** len(binary) - 1}")
+    return sum(count for k, (_, count) in enumerate(binary) if code >> k & 1)
+
+
+def trim_sigma(gm_unit, sigma_vt_unit, code, fixed, gm_total):
+    """Input offset sigma of the DAC's code units on F's side against its fixed units on E's side."""
+    if code < 0 or fixed < 0 or not gm_total > 0:
+        raise HandError(f"code {code}, {fixed} fixed units and Gm {gm_total:.4g} S give no DAC offset")
+    return gm_unit * sigma_vt_unit * math.sqrt(code + fixed) / gm_total
+
+
+def mirror_pole(g_eff, capacitances):
+    """Pole of a mirror's gate node: the diode's degenerated gm over every gate on the node."""
+    total = sum(capacitances)
+    if not (g_eff > 0 and total > 0):
+        raise HandError(f"gm {g_eff:.4g} S over {total:.4g} F gives no mirror pole")
+    return g_eff / (TWO_PI * total)
+
+
 def worst(values, key=lambda item: item[1], high=True):
     """The item with the greatest (or least) key; a tie keeps the first in order of the points."""
     items = list(values)
@@ -367,6 +422,14 @@ class Figures:
     pair_current: float = 0.0
     follower_pole: float = 0.0
     mirror_pole: float = 0.0
+    mirror_pole_bare: float = 0.0
+    mirror_node: float = 0.0
+    trim_gate: float = 0.0
+    i19: float = 0.0
+    trim_copy: float = 0.0
+    trim_copy_sim: float = 0.0
+    trim_unit: float = 0.0
+    lsb: float = 0.0
     convergence: str = ""
     step_difference: float = 0.0
     shift_resistance: float = 0.0
@@ -513,12 +576,31 @@ def analyse(op, sizing, corner, point, pass_name="flat", bench=BENCH, pdk_root=N
                                      g_eff * copy.id * r * math.sqrt(2) * sigma_r))
     f.sigma["loads"] = math.sqrt(sum(t * t for t in load_terms)) / gm_total
 
+    # DAC at its code: the units passed to F's side against the fixed ones on E's side
+    dac_diode = dev("mtd")
+    f.sigma["trim DAC units"] = trim_sigma(dac_diode.gm / TRIM.diode_units,
+                                           mismatch.sigma_vt(TRIM.unit.model, TRIM.unit.w, TRIM.unit.l, 2,
+                                                             pdk_root=pdk_root),
+                                           code_units(TRIM_CODE), TRIM.groups[-1][1], gm_total)
+
     # poles that enter the loop
     f.follower_pole = min((p[0].gm + p[0].gmbs) / (TWO_PI * (ddt["a"][g].cgg + ddt["b"][g].cgg))
                           for g, p in ((n, pairs[driven[DDT_GATES[n][0]]]) for n in ("m5", "m6", "m7", "m8")))
     m = MIRRORS["a"]
     diode, _, g_eff = loads[m.diode]
-    f.mirror_pole = g_eff / (TWO_PI * (diode.cgg + loads[m.copy][0].cgg))
+    gate = m.gate if sizing.composite else m.diode_node
+    bare = [diode.cgg, loads[m.copy][0].cgg]
+    f.trim_gate = sum(dev(d.name).cgg for d in trim_devices() if d.kind == "mos" and d.g == gate)
+    f.mirror_node = sum(bare) + f.trim_gate
+    f.mirror_pole = mirror_pole(g_eff, bare + [f.trim_gate])
+    f.mirror_pole_bare = mirror_pole(g_eff, bare)
+
+    # trim DAC's LSB from M19's current and the hand's Gm
+    f.i19 = diode.id
+    f.trim_unit = trim_unit(f.i19, TRIM.copy, sizing.load)
+    f.trim_copy = f.trim_unit * TRIM.diode_units
+    f.trim_copy_sim = dev("mtc").id
+    f.lsb = trim_lsb(f.trim_unit, f.gm_hand["a"], f.gm_hand["b"])
 
     # current of the cell from the supply, against the simulated supply current less the bench's
     supplied = {"VDD"} | {d.s for d in devices(sizing) if d.kind == "res" and d.d == "VDD"}
@@ -733,7 +815,14 @@ def summary_rows(figures):
         row("bias pairs and replica current (greatest)", "uA", lambda f: f.pair_current, True, 1e6),
         row("bias pairs and replica current (least)", "uA", lambda f: f.pair_current, False, 1e6),
         row("followers' pole (least)", "MHz", lambda f: f.follower_pole, False, 1e-6),
-        row("mirror pole, half a (least)", "MHz", lambda f: f.mirror_pole, False, 1e-6),
+        row("mirror pole, half a, trim copy's gate counted (least)", "MHz", lambda f: f.mirror_pole, False, 1e-6),
+        row("mirror pole, half a, without the trim copy's gate (least)", "MHz", lambda f: f.mirror_pole_bare, False,
+            1e-6),
+        row("trim copy's gate on the mirror node (greatest)", "fF", lambda f: f.trim_gate, True, 1e15),
+        row("trim copy's gate, part of the mirror node (greatest)", "%", lambda f: f.trim_gate / f.mirror_node, True,
+            100),
+        row("trim LSB of VX12, hand (least)", "mV", lambda f: f.lsb, False, 1e3, 3),
+        row("trim LSB of VX12, hand (greatest)", "mV", lambda f: f.lsb, True, 1e3, 3),
         row("E and F window, floor (greatest)", "V", lambda f: max(w[0] for w in f.window.values()), True, 1, 3),
         row("E and F window, ceiling (least)", "V", lambda f: min(w[1] for w in f.window.values()), False, 1, 3),
     ]
@@ -768,6 +857,62 @@ def sigma_table(figures):
     return "\n".join(lines)
 
 
+def trim_rows(figures):
+    """The trim figures at tt 1.5 V 27 C and at the least and greatest hand LSB, resistor as simulated."""
+    flat = [f for f in figures if f.pass_name == "flat"]
+    typical = [f for f in flat if f.corner == "tt" and f.vdd == 1.5 and f.temp == 27]
+    if not typical:
+        raise HandError("no typical point (tt, 1.5 V, 27 C) for the trim table")
+    picks = [("typical", typical[0]), ("least LSB", worst(((f, f.lsb) for f in flat), high=False)[0]),
+             ("greatest LSB", worst(((f, f.lsb) for f in flat), high=True)[0])]
+    out = []
+    for name, f in picks:
+        span = (2 ** (len(TRIM.groups) - 1) - 1) * f.lsb
+        out.append((name, f.label, micro(f.i19), f"{f.trim_copy * 1e6:.3f}", f"{f.trim_copy_sim * 1e6:.3f}",
+                    f"{f.trim_unit * 1e9:.1f}", micro(0.5 * (f.gm_hand["a"] + f.gm_hand["b"])),
+                    f"{f.lsb * 1e3:.3f}", milli(span)))
+    return out
+
+
+def trim_table(figures):
+    lines = ["| row | point | I19 (uA) | copy by W/L (uA) | mtc as simulated (uA) | unit (nA) "
+             "| Gm per half, hand (uS) | LSB, hand (mV) | span of 31 LSB (mV) |", "|---|---|---|---|---|---|---|---|---|"]
+    lines += ["| " + " | ".join(row) + " |" for row in trim_rows(figures)]
+    return "\n".join(lines)
+
+
+def trim_text(figures):
+    t = [f for f in figures if f.pass_name == "flat" and f.corner == "tt" and f.vdd == 1.5 and f.temp == 27][0]
+    ratio = strength(TRIM.copy) / strength(FIRST.load)
+    return f"""The trim DAC's copy mtc is a pMOS at 1/{1 / ratio:.2f} of M19's W/L with its gate on M19's gate node
+ea and its source degenerated by about 32 times M19's resistance. It feeds the DAC's diode mtd of
+{TRIM.diode_units} units on the line tg, which the unit array shares. The hand unit current is therefore
+I_u = I19 (W/L of mtc / W/L of M19) / {TRIM.diode_units}, with I19 read from M19's operating point. Code c
+passes c units to F's side, while {TRIM.groups[-1][1]} units always draw from E's side, so one code step moves one
+unit between the sides and the input offset by LSB = I_u / (2 Gm), with Gm the hand's Gm per half (Eq. 18).
+The bench holds the code at {TRIM_CODE} (TRIM4 at VDD, TRIM3 to TRIM0 at VSS).
+
+{trim_table(figures)}
+
+At tt 1.5 V 27 C the hand LSB is {t.lsb * 1e3:.3f} mV against {TRIM_LSB_SIM * 1e3:.2f} mV from
+`python3 -m noalay.fdccii.calibrate --corner tt --vdd 1.5 --temp 27 --transfer` on this netlist
+({percent_error(t.lsb, TRIM_LSB_SIM)} %). That run is not part of `make hand`. mtc as simulated carries
+{percent_error(t.trim_copy_sim, t.trim_copy)} % against the W/L copy of I19.
+
+The mirror pole of half a is the diode's degenerated gm over the gates on its gate node: M19, M18 and mtc.
+The DAC's units hang on tg, so mtc is the only trim device that loads the mirror. At tt mtc adds
+{t.trim_gate * 1e15:.1f} fF, {100 * t.trim_gate / t.mirror_node:.1f} % of the node's {t.mirror_node * 1e15:.0f} fF, and
+moves the pole from {t.mirror_pole_bare * 1e-6:.1f} MHz to {t.mirror_pole * 1e-6:.1f} MHz. The summary gives the
+least pole over the points with and without it.
+
+Because mtc follows ea, each unit carries 1/{TRIM.diode_units / ratio:.0f} of the signal in half a's Ie. A step
+of VY12 moves Ie by half of the half's output step, so the {TRIM_CODE} units on F's side take
+{TRIM_CODE} / (2 x {TRIM.diode_units / ratio:.0f}) = {100 * TRIM_CODE / (2 * TRIM.diode_units / ratio):.1f} % of half a's
+output back, and the {TRIM.groups[-1][1]} units on E's side add as much to half b's. The simulated Gm of half a
+therefore falls below the hand's and that of half b rises above it.
+"""
+
+
 def tc_table(figures):
     flat = {(f.corner, f.vdd, f.temp): f for f in figures if f.pass_name == "flat"}
     lines = ["| point | Vs as simulated, TC restored (mV) | Gm as simulated, TC restored (uS) "
@@ -799,13 +944,15 @@ def write_doc(path, figures, composite, command, wall, mismatch_run=None, beta=(
 
 Generated by `make hand` (`{command}`) on {today} from commit {git_commit()}, in {wall:.0f} s.
 Do not edit: rerun `make hand`. The generator is noalay/fdccii/hand.py, its bench
-noalay/templates/ddt_bench.sp.j2 and the cell noalay/templates/ddt.spice.j2.
+noalay/templates/ddt_bench.sp.j2, and the cell comes from noalay.fdccii.netlist (the trim DAC's
+unit array, then `ddt`).
 
 The cell `ddt` holds M1-M8 in halves a and b, the four native bias pairs M9-M16 with their
-VB servo, the two load mirrors with their degeneration and cascodes, and the n cascodes on
-the DDT drains. Its bench drives Y and X about VCM from ideal sources, holds E and F at
+VB servo, the two load mirrors with their degeneration and cascodes, the n cascodes on
+the DDT drains and the 5-bit trim DAC. Its bench drives Y and X about VCM from ideal sources, holds E and F at
 {VOUT} V, and makes VCM, VCN and VCP from diode-connected devices fed by ideal currents. The
-reference current into IREF is an ideal {sizing_iref(figures)} uA, flat over the points.
+reference current into IREF is an ideal {sizing_iref(figures)} uA, flat over the points. The trim
+pins hold the DAC at mid-scale (code {TRIM_CODE}).
 
 Each process corner is one ngspice session on the kit's continuous models, with the
 supply and temperature altered inside it. K and VT of each device are those of the square-law
@@ -826,10 +973,18 @@ Each device's threshold sigma comes from the kit's matching constants. A group's
 referred to the input through its gm over the halves' Gm, and the two halves average.
 The cascodes and the VB servo are left out: the cascodes' terms are divided by their own gain,
 and the servo moves both halves alike, which is a gain error and not an offset.
+The trim DAC's group is its {code_units(TRIM_CODE)} units that code {TRIM_CODE} passes to F's side against the
+{TRIM.groups[-1][1]} units on E's side, each unit's current error taken as gm/I of the diode mtd times the unit's
+threshold sigma. The copy mtc, its resistor and mtd scale both sides alike, so their mismatch moves the LSB and
+not the offset. The groups that code {TRIM_CODE} dumps to VDD reach neither E nor F, so their mismatch is a step
+error of the DAC rather than an input offset.
 
 {sigma_table(figures)}
 {mismatch_text(mismatch_run)}
 
+## Trim DAC
+
+{trim_text(figures)}
 ## Every point, resistor as simulated
 
 Percentages are each hand form of Gm against the simulated slope. Ve - Vf is the DDT drain
@@ -961,6 +1116,10 @@ def main(argv=None):
               f"mean {mismatch_run[2] * 1e3:.2f} mV; by hand {mismatch_run[3] * 1e3:.2f} mV")
     for name, typical, worst_value, where, unit, target in summary_rows(figures):
         print(f"hand {name}: {typical} at tt 1.5 V 27 C, {worst_value} at {where} {unit} {target}".rstrip())
+    for name, point, i19, copy, copy_sim, unit, gm, lsb, span in trim_rows(figures):
+        print(f"hand trim, {name}, at {point}: I19 {i19} uA, copy {copy} uA by W/L, mtc {copy_sim} uA simulated, "
+              f"unit {unit} nA, Gm {gm} uS per half, LSB {lsb} mV by hand ({TRIM_LSB_SIM * 1e3:.2f} mV simulated at "
+              f"tt), span {span} mV")
     if args.doc:
         command = "python -m noalay.fdccii.hand " + " ".join(argv if argv is not None else sys.argv[1:])
         write_doc(args.doc, figures, composite, command, time.time() - started, mismatch_run, beta)

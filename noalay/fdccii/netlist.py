@@ -5,7 +5,10 @@ from pathlib import Path
 
 from noalay.export.spice import render
 from noalay.fdccii.sizing import (CELL, CONVEYOR, DDT_GATES, FIRST, FIRST_CONVEYOR, FIRST_REFERENCE, MIRRORS,
-                                  PAIRS, PORTS, REFERENCE, UNIT_N, UNIT_P, Size)
+                                  PAIRS, PORTS, REFERENCE, TRIM, TRIM_CELL, TRIM_PINS, UNIT_N, UNIT_P, Size)
+from noalay.primitives import array
+
+DDT_PORTS = ["VDD", "VSS", "Y1", "Y2", "X1", "X2", "E", "F", "VCM", "VCN", "VCP", "IREF", *TRIM_PINS]
 
 
 @dataclass(frozen=True)
@@ -31,6 +34,7 @@ class Device:
     series: int = 1
     parallel: int = 1
     nodes: list = field(default_factory=list)
+    scaled: bool = True
 
     @property
     def fingers(self):
@@ -63,8 +67,9 @@ def capacitor(name, size, top, bottom, role):
     return Device(name, "cap", size.model, size.w, size.l, top, "", bottom, "", role, parallel=size.parallel)
 
 
-def instance(name, cell, nodes, role):
-    return Device(name, "sub", cell, 0, 0, "", "", "", "", role, nodes=list(nodes))
+def instance(name, cell, nodes, role, scaled=True):
+    """A subcircuit; scaled passes the resistors' length scale on, which a cell without resistors does not take."""
+    return Device(name, "sub", cell, 0, 0, "", "", "", "", role, nodes=list(nodes), scaled=scaled)
 
 
 def devices(sizing=FIRST):
@@ -101,6 +106,9 @@ def devices(sizing=FIRST):
             out.append(mos(m.upper, sizing.composite, m.gate, m.gate, mid, "VSS", "composite shift, upper"))
             out.append(mos(m.lower, sizing.composite, mid, mid, m.diode_node, "VSS", "composite shift, lower"))
 
+    # trim DAC
+    out += trim_devices()
+
     # bias pairs
     for pair, (follower, sink, source, node) in PAIRS.items():
         out.append(mos(follower, sizing.native, "VDD", source, node, "VSS",
@@ -113,7 +121,7 @@ def devices(sizing=FIRST):
     out.append(mos("mvb", sizing.native, "VB", "VB", "VSS", "VSS", "VB diode"))
     out.append(resistor("rs", sizing.shift_resistor, "t", "sr", "R_s, sets Vs"))
     out.append(mos("mn0", sizing.amplifier_n, "IREF", "IREF", "VSS", "VSS", "reference current diode"))
-    out.append(mos("mn1", sizing.amplifier_n, "tail", "IREF", "VSS", "VSS", "amplifier tail"))
+    out.append(mos("mn1", sizing.amplifier_tail, "tail", "IREF", "VSS", "VSS", "amplifier tail"))
     out.append(mos("mn2", sizing.amplifier_n, "sr", "IREF", "VSS", "VSS", "takes the R_s current out of sr"))
     out.append(mos("mn3", sizing.amplifier_n, "pb", "IREF", "VSS", "VSS", "feeds the p diode"))
     out.append(mos("mp0", sizing.amplifier_p, "pb", "pb", "VDD", "VDD", "p diode"))
@@ -128,9 +136,39 @@ def devices(sizing=FIRST):
     return out
 
 
+def trim_devices(trim=TRIM):
+    """The trim DAC: code units drawn from F's side of the DDT, a fixed 16 from E's side, the rest dumped.
+
+    The units sink from df_a and de_b, under the cascodes that feed F and E, so their drains stay off the
+    high-impedance nodes. Each bit's nMOS passes its group to df_a with TRIM at VDD; its pMOS feeds the group
+    from VDD with TRIM at VSS.
+    """
+    mirror = MIRRORS["a"]
+    out = [resistor("rtc", trim.copy_resistor, "VDD", "stc", "degeneration of the M19 copy", segments=trim.copy_segments),
+           mos("mtc", trim.copy, "tg", mirror.diode_node, "stc", "stc", "copy of M19, feeds the DAC's diode"),
+           mos("mtd", Size(trim.unit.model, trim.unit.w, trim.unit.l, parallel=2 * trim.diode_units), "tg", "tg",
+               "VSS", "VSS", f"DAC diode, {trim.diode_units} units of two fingers"),
+           instance("trim", TRIM_CELL, [*(f"u{name}" for name, _ in trim.groups), "tg", "VSS", "VSS"],
+                    "DAC unit array", scaled=False)]
+    for bit, (name, _) in zip(range(4, -1, -1), reversed(trim.groups[:-1])):
+        pin = f"TRIM{bit}"
+        out.append(mos(f"mts{bit}", trim.switch_n, "df_a", pin, f"u{name}", "VSS", f"passes {name} to F's side"))
+        out.append(mos(f"mtp{bit}", trim.switch_p, f"u{name}", pin, "VDD", "VDD", f"feeds {name} from VDD"))
+    fixed = trim.groups[-1][0]
+    out.append(mos("mtsf", trim.switch_n, "de_b", "VDD", f"u{fixed}", "VSS", f"passes {fixed} to E's side, always on"))
+    return out
+
+
+def trim_array(trim=TRIM):
+    """The DAC's unit array as the array generator draws it: SPICE text with each gate's sa and sb."""
+    _, text, _ = array.cell(TRIM_CELL, trim.unit.model, trim.unit.w, trim.unit.l, [list(g) for g in trim.groups])
+    return text
+
+
 def ddt_netlist(sizing=FIRST, cell=CELL):
-    return render("subckt.spice.j2", cell=cell, ports=["VDD", "VSS", "Y1", "Y2", "X1", "X2", "E", "F", "VCM", "VCN", "VCP", "IREF"],
-                  about="differential difference transconductor, halves a and b, bias pairs, VB servo, mirrors and cascodes",
+    return render("subckt.spice.j2", cell=cell, ports=DDT_PORTS,
+                  about="differential difference transconductor, halves a and b, bias pairs, VB servo, mirrors, "
+                        "cascodes and the trim DAC",
                   devices=devices(sizing))
 
 
@@ -185,8 +223,7 @@ def conveyor_devices(cell=FIRST_CONVEYOR, sizing=FIRST):
     """Every device of the conveyor's top level: bias lines, class AB stages, Z copies, both feedbacks."""
     c = cell
     out = [instance("ref", REFERENCE, ["VDD", "VSS", "PB", "NB", "NBB"], "bias reference"),
-           instance("ddt", CELL, ["VDD", "VSS", "Y1", "Y2", "X1", "X2", "E", "F", "VCM", "VCN", "VCP", "IREF"],
-                    "transconductor, mirrors and Vs servo")]
+           instance("ddt", CELL, DDT_PORTS, "transconductor, mirrors, Vs servo and trim DAC")]
 
     # bias lines
     out.append(mos("micm", c.vcm_source, "VCM", "PB", "VDD", "VDD", "feeds the VCM replica"))
@@ -246,8 +283,8 @@ def conveyor_devices(cell=FIRST_CONVEYOR, sizing=FIRST):
     out.append(capacitor("cxo", c.x_capacitor, "xz", "xo", "integrating capacitor of the X common-mode loop"))
     out.append(mos("mie", c.x_injector, "E", "xo", "VDD", "VDD", "injects into E"))
     out.append(mos("mif", c.x_injector, "F", "xo", "VDD", "VDD", "injects into F"))
-    out.append(mos("mse", UNIT_N, "E", "NB", "VSS", "VSS", "standing sink of E"))
-    out.append(mos("msf", UNIT_N, "F", "NB", "VSS", "VSS", "standing sink of F"))
+    out.append(mos("mse", c.x_sink, "E", "NB", "VSS", "VSS", "standing sink of E"))
+    out.append(mos("msf", c.x_sink, "F", "NB", "VSS", "VSS", "standing sink of F"))
 
     # Z common-mode feedback: a pair per Z against VCM, equal currents into Z1 and Z2
     for side in "12":
@@ -266,11 +303,11 @@ def conveyor_devices(cell=FIRST_CONVEYOR, sizing=FIRST):
 
 def netlist(sizing=FIRST, cell=FIRST_CONVEYOR, ref=FIRST_REFERENCE):
     """The conveyor: the transconductor and the reference as subcircuits under fdccii."""
-    parts = [ddt_netlist(sizing),
+    parts = [trim_array(), ddt_netlist(sizing),
              render("subckt.spice.j2", cell=REFERENCE, ports=["VDD", "VSS", "PB", "NB", "NBB"],
                     about="bias reference with start-up, and a beta multiplier for R_s", devices=reference_devices(ref)),
              render("subckt.spice.j2", cell=CONVEYOR, ports=list(PORTS),
-                    about="fully differential second-generation current conveyor, trim pins not yet connected",
+                    about="fully differential second-generation current conveyor with its 5-bit trim",
                     devices=conveyor_devices(cell, sizing))]
     return "".join(parts)
 

@@ -1,5 +1,25 @@
 # Changelog
 
+## Release 0.2, step 3: trim DAC and calibration (not released)
+
+- The transconductor `ddt` holds a 5-bit trim DAC: a copy of M19's current at 1/32 of its W/L
+  feeds a diode of 9 units, and a unit array from the array generator (groups 1, 2, 4, 8, 16 and a
+  fixed 16, with its dummies, sa and sb) draws code units from F's side and 16 from E's side. The
+  conveyor's TRIM4..0 pins are connected; code 16 is mid-scale.
+- `python3 -m noalay.fdccii.calibrate` is the sign-off's trim bench: a successive approximation
+  and the best of its neighbours in one ngspice session a sample, every op guarded against a dead
+  or latched part. `--transfer` prints VX12 at all 32 codes. `make nodesets` writes its node set.
+- `python -m noalay.fdccii.samples` runs the dc bench and the search on mismatch samples.
+- The planted faults calibration_sign_flip, m3_double_width and trim_msb_open join no_startup; all
+  four are caught in the step-3 run.
+- The standing sinks of E and F and the Vs servo's tail are smaller, so the DAC's current leaves
+  the supply budget where it was.
+- The hand analyses print the DAC's LSB, its gate on the mirror node, and, for the whole cell, the
+  offset sigma by matched group.
+
+Still open (signoff/pending): peaking at 1.006 dB, spurious operating points at three cold points,
+the LSB's spread over samples, the search's time, and IZ/IX and gain on samples.
+
 ## Release 0.1, primitives: bar passed, not cut
 
 Release 0.1 is the library of primitives: transistors, resistors, 1:4 mirrors, pairs,

@@ -124,7 +124,7 @@ supply; it makes its own reference, with a start-up circuit, and its own VCM.
 | X1, X2 | in/out | VX12 follows VY12; the current into each X is copied to its Z |
 | Z1, Z2 | out | current outputs, IZ1 = IX1 and IZ2 = IX2, common mode held at VCM |
 | VCM | out | the common mode that X and Z are held to |
-| TRIM4..0 | in | trim code, tie to 16 (TRIM4 high); not connected until the trim DAC exists |
+| TRIM4..0 | in | trim code, each pin at VDD (1) or VSS (0); 16 (TRIM4 high) is mid-scale |
 
 `signoff run signoff/fdccii.toml` runs the benches of the locked table on the schematic at the
 27 points, at the crossings (ss_rclow and ff_rchigh at 1.4 V, -20 and 85 C) and, for psrr, on 40
@@ -137,6 +137,7 @@ mismatch samples at tt:
 | `benches/startup.sp` | power-up and recovery from each rail, 12 us a window, judged by `python3 -m noalay.fdccii.settle` |
 | `benches/apps.sp` | gain-1, 2 and 4 amplifiers with 2 pF on each X and Z, transimpedance |
 | `python3 -m noalay.fdccii.tc` | dc and ac again with every res_xhigh_po body length scaled by sky130.lib.spice's TC |
+| `python3 -m noalay.fdccii.calibrate` | the trim search on each mismatch sample at tt, VX12 before and after it |
 
 The start-up bench's end state is a .op at full supply. It must agree with the hand analysis's
 VCM, supply current, NB and NBB at the same corner and point (`benches/startup_expected.csv`), and
@@ -168,6 +169,93 @@ rules read from the kit's model files, drawing rules, laygo2 grids, device templ
 `noalay/build.py` (the cell list), `noalay/checks/` (the geometry check), `noalay/celltable.py` (the
 cell table of doc/primitives.md), `noalay/fdccii/` (the conveyor's sizes, netlist, hand analysis and
 the kit's mismatch figures), `noalay/sim/` (ngspice decks and runs), `benches/` (ngspice decks).
+
+### Trim DAC and calibration (release 0.2, step 3)
+
+The trim DAC sits inside `ddt`. A copy of M19's current (mtc, 1/32 of its W/L) feeds a diode of 9
+units, and a unit array of nfet_01v8_lvt 2.62/4 drawn by the array generator (groups 1, 2, 4, 8
+and 16, a fixed 16, and dummies) mirrors it. Bit k passes its group to F's side of the
+transconductor under the cascode, or feeds it from VDD when the bit is 0. The fixed 16 always draw
+from E's side, so code 16 balances the two. The netlist takes the array's own SPICE, with each
+gate's sa and sb.
+
+The 5-bit trim (TRIM4 is the MSB, and a pin at VDD is a 1) raises VX12 as the code rises, by about
+2.0 mV a code at tt 1.5 V 27 C. Mid-scale is code 16. `python3 -m noalay.fdccii.calibrate` finds
+the code of one part as a trim at test would. It runs `benches/trim.sp`, the follower of dc.sp at
+VY12 = 0, in one ngspice session in pipe mode. The deck is sourced once, and each trial code is set
+by altering the sources Vtrim4..Vtrim0 and solving an op. The search is a successive approximation
+from the MSB that keeps a bit while VX12 is still below zero. The final code and its two neighbours
+are then compared, and the code of least |VX12| is chosen (on an exact tie, the one nearer 16, then
+the lower). The first trial is code 16, which is also the untrimmed reading.
+
+| figure | what it is |
+|---|---|
+| `offset_mv` | \|VX12\| at the chosen code |
+| `offset_raw_mv` | \|VX12\| at code 16 |
+| `vx_raw_mv` | VX12 at code 16, with its sign |
+| `code` | the chosen code |
+
+Every op is guarded. X's common mode must lie within 20 mV of VCM, and the supply current within
+20 % of the hand analysis's value at the same point (`benches/startup_expected.csv`) plus the
+current that VX12 drives: VX12 / 10 kOhm through the bench's load and the same again through the
+Z copies, 2 |VX12| / 10 kOhm in all. A guard that
+trips, an ngspice error, an op that does not converge, a print that is missing or not a finite
+number, or an ngspice that exits or stops answering ends the run with a non-zero exit. A dead or
+latched part therefore never passes with VX12 = 0. A further line gives the number of ops, the
+time of the `source` (one model load), the time of the search and the whole sample's time in
+model loads.
+
+The sign-off runs it as the command bench `trim` on the mismatch samples of offset_trimmed and
+offset_untrimmed. To run one sample yourself, give the point and the seed:
+
+    python3 -m noalay.fdccii.calibrate --corner tt --vdd 1.5 --temp 27 --seed 5
+
+The header is then the project's own (the corner's process, res and cap from
+`signoff/fdccii.limits.toml`, mismatch on with `.option seed=5`), and `--seed 1` reproduces the
+sign-off's sample 1. `--netlist` picks another netlist (default `build/spice/fdccii.spice`) and
+`--work` the run folder (default `build/calibrate/CORNER_VDD_TEMP_seedN`). Add `--transfer` to
+measure VX12 at all 32 codes in one session. It prints a table of VX12 and each step, the end-point
+LSB (`lsb_mv`), the greatest and least step, the worst DNL with its code, and the range below and
+above mid-scale. It exits non-zero when a step is over 2.5 mV or a DNL is past 0.25 LSB.
+
+Each op starts from `benches/trim_nodeset.spice`, a `.nodeset` on every node of the cell at tt
+1.5 V 27 C and code 16, so that it converges by direct Newton in about 10 iterations. With dc.sp's
+coarse nodesets alone, every op falls back on gmin stepping. A node that rises with the supply is
+set against `{vdd}`, so that the set also serves 1.4 and 1.6 V. The TRIM pins and the DAC's switch
+nodes follow the code and are left out, because a value from code 16 on them sent code 15 of seed 5
+into a state with VX12 at -4.7 V. `make nodesets` rewrites the file after `make fdccii` (`make test`
+does both), and you must rewrite it after every change to the netlist. A run without the file stops
+with an error. The deck solves with KLU, which halves each op's time against Sparse 1.3. The source
+takes 0.7 to 1.0 s and each op about 0.15 s, so a sample of 5 to 7 ops takes 1.5 to 2 s, or about
+2.3 model loads. `--transfer` takes about 6 s.
+
+The nodesets hold at tt and at ss and ff at 1.5 V. At ss 1.4 V -20 C and ss_rclow 1.4 V -20 C the
+first op settles in a spurious state (X's common mode far from VCM, or an overflow in the kit
+resistor's model), the guard stops the run, and no transfer is read there (signoff/pending).
+
+### Planted faults
+
+Each fault is a patch in `tests/faults/` that the sign-off applies to a copy of the project. The
+design never carries a switch for it.
+
+| fault | what the patch does | row that must fail |
+|---|---|---|
+| no_startup | removes the reference's start-up device | startup |
+| calibration_sign_flip | flips the search's bit decision, so it runs to code 0 or 31 | offset_trimmed |
+| m3_double_width | draws M3 of both halves at twice the width | offset_trimmed |
+| trim_msb_open | cuts the MSB group's drain from its switches | offset_trimmed |
+
+### Mismatch samples of the whole conveyor
+
+`python -m noalay.fdccii.samples` runs the dc bench, and with `--trim` the calibration search, on
+mismatch samples 1 to N at tt 1.5 V 27 C under the sign-off's own header (`.option seed=N`). It
+prints each sample's least and greatest gain, IZ/IX error, supply current, untrimmed VX12, code and
+trimmed offset against the rows' limits, and a summary with the untrimmed sigma. A sample whose
+bench fails, or whose dc bench draws a supply current more than 20 % from the hand analysis's
+value at tt 1.5 V 27 C (a spurious operating point), is reported and the run goes on, and the
+command exits non-zero at the end.
+
+    python -m noalay.fdccii.samples --samples 40 --jobs 2 --trim --work build/samples --out build/samples/mc.md
 
 ## What stands in for what
 

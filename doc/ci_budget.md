@@ -29,6 +29,8 @@ signoff/pending) on a clean clone of main with a copy of the shared folder besid
 | 2026-12-24 | 53e336a | `taskset -c 0,1 bash .ci/run` | 2 | 1185 s | as 10b9995, design notes 36 |
 | 2026-12-24 | 87e0aa8 | `taskset -c 0,1 bash .ci/run` | 2 | 1227 s | as 53e336a, after the review of the diff |
 | 2026-12-24 | 4224f28 | `taskset -c 0,1 bash .ci/run` | 2 | 1920 s | the common-mode repair; 1114 pytest cases and 4 expected failures |
+| 2026-12-24 | 2190041 | `taskset -c 0,1 bash .ci/run` | 2 | 1830 s | as 4224f28, with its CI time recorded |
+| 2026-12-24 | 7d0585e | `taskset -c 0,1 bash .ci/run` | 2 | 1562 s | as 2190041, after the review of the diff (one report_bandwidth for cell_hand) |
 
 On 1f718cf pytest took 22 s, most of it drawing a 1010 um test finger at three finger counts;
 from 613cfd5 it is drawn at one, and pytest took 6 s. On ef30e7f pytest took 4 s and the

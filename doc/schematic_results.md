@@ -8,9 +8,9 @@ The tc rows hold at -20 and 85 C with every res_xhigh_po body length scaled by s
 TC. The layout is release 0.2 step 4, so no row is signed off: each extracted item stands in
 signoff/pending.
 
-The figures come from `signoff run signoff/fdccii.toml` (signoff 1.6c, spec check 272 s), run on
-2026-12-24 on the tree of commit e793c99, the common-mode repair. Every figure that a bench prints
-is judged.
+The figures come from `signoff run signoff/fdccii.toml -j 8` (signoff 1.6c, spec check 541 s), run
+on 2026-12-25 on the tree of release 0.2 step 3, with the trim DAC ("the step-3 run"). Every
+figure that a bench prints is judged.
 
 | bench | deck | what it drives |
 |---|---|---|
@@ -19,49 +19,48 @@ is judged.
 | startup | benches/startup.sp, then `python3 -m noalay.fdccii.settle` | a follower from a 1 us supply ramp, then X forced to VDD at 12 us and to VSS at 24.5 us and released; end state from a .op at full supply, checked against benches/startup_expected.csv |
 | apps | benches/apps.sp | gain-1, 2 and 4 amplifiers and a transimpedance stage, 2 pF on each X and on each Z |
 | tc | `python3 -m noalay.fdccii.tc` | dc and ac on a copy of the netlist with the resistors' TC restored |
+| trim | `python3 -m noalay.fdccii.calibrate` | the calibration search on each of the 40 mismatch samples at tt 1.5 V 27 C, VX12 at code 16 and at the code it chooses |
 
 ## Binding rows
 
 | row | limit | worst | at | range | on the schematic |
 |---|---|---|---|---|---|
-| gain_xy (V/V), 432 step gains | 0.98 to 1.01 | 0.98873 | ff 1.4 V 85 C | 0.98873 to 0.99528 | met |
-| current_gain_error (%) | at most 2 | 0.209 | ff 1.4 V 85 C | 0.001 to 0.209 | met |
-| rx12 (Ohm) | at most 150 | 94.36 | ff 1.4 V 85 C | 43.38 to 94.36 | met |
-| supply_current (uA) | at most 300 | 277.0 | ff 1.6 V 85 C | 172.1 to 277.0 | met |
-| bandwidth (MHz) | at least 15 | 18.30 | ss 1.6 V 85 C | 18.30 to 48.63 | met |
-| peaking (dB) | at most 1 | 0.907 | ff 1.4 V -20 C | 0 to 0.907 | met |
-| startup (us) | at most 10 | 5.25 | ss 1.4 V -20 C | 3.49 to 5.25 | met |
-| offset_trimmed (mV) | at most 1.5 | | | | not measured: step 3 |
-| crossing_startup (us) | at most 10 | 4.70 | ss_rclow 1.4 V 85 C | 4.53 to 4.70 | met |
-| crossing_gain (V/V), 64 step gains | 0.98 to 1.01 | 0.98756 | ss_rclow 1.4 V 85 C | 0.98756 to 0.99418 | met |
-| crossing_peaking (dB) | at most 1 | 2.48 | ss_rclow 1.4 V -20 C | 0 to 2.48 | missed at one point |
-| supply_current_tc (uA) | at most 300 | 299.25 | ff 1.6 V 85 C | 159.5 to 299.25 | met |
-| gain_xy_tc (V/V), 288 step gains | 0.98 to 1.01 | 0.98748 | ff 1.4 V 85 C | 0.98748 to 0.99520 | met |
-| current_gain_error_tc (%) | at most 2 | 0.247 | ff 1.4 V 85 C | 0.003 to 0.247 | met |
-| rx12_tc (Ohm) | at most 150 | 102.08 | ff 1.4 V 85 C | 44.40 to 102.08 | met |
-| bandwidth_tc (MHz) | at least 15 | 20.39 | ss 1.4 V 85 C | 20.39 to 46.68 | met |
-| peaking_tc (dB) | at most 1 | 0.732 | ff 1.4 V -20 C | 0 to 0.732 | met |
+| gain_xy (V/V), 432 step gains | 0.98 to 1.01 | 0.98861 | ff 1.4 V 85 C | 0.98861 to 0.99538 | met |
+| current_gain_error (%) | at most 2 | 0.212 | ff 1.4 V 85 C | 0.001 to 0.212 | met |
+| rx12 (Ohm) | at most 150 | 94.31 | ff 1.4 V 85 C | 42.48 to 94.31 | met |
+| supply_current (uA) | at most 300 | 276.75 | ff 1.6 V 85 C | 172.7 to 276.75 | met |
+| bandwidth (MHz) | at least 15 | 18.59 | ss 1.4 V 85 C | 18.59 to 48.70 | met |
+| peaking (dB) | at most 1 | 1.006 | ff 1.4 V -20 C | 0 to 1.006 | missed at one point |
+| startup (us) | at most 10 | 5.44 | ss 1.4 V -20 C | 3.42 to 5.44 | met |
+| offset_trimmed (mV), 40 samples at tt | at most 1.5 | 1.464 | sample 25 | 0.033 to 1.464 | met |
+| crossing_startup (us) | at most 10 | 20 | ss_rclow 1.4 V -20 C | 4.50 to 20 | missed at one point: a spurious .op |
+| crossing_gain (V/V), 64 step gains | 0.98 to 1.01 | 0.98744 | ss_rclow 1.4 V 85 C | 0.98744 to 0.99429 | met |
+| crossing_peaking (dB) | at most 1 | 2.578 | ss_rclow 1.4 V -20 C | 0 to 2.578 | missed at one point |
+| supply_current_tc (uA) | at most 300 | -1429 | ss 1.4 V -20 C | 298.93 at most at the other 17 points (ff 1.6 V 85 C) | missed at one point: a spurious op |
+| gain_xy_tc (V/V), 288 step gains | 0.98 to 1.01 | 0.00133 | ss 1.4 V -20 C | 0.98728 to 0.99530 at the other 17 points | missed at one point: the same op |
+| current_gain_error_tc (%) | at most 2 | 0.250 | ff 1.4 V 85 C | 0.002 to 0.250 | met |
+| rx12_tc (Ohm) | at most 150 | 102.72 | ff 1.4 V 85 C | 43.44 to 102.72 | met |
+| bandwidth_tc (MHz) | at least 15 | 20.63 | ss 1.4 V 85 C | 20.63 to 46.76 | met |
+| peaking_tc (dB) | at most 1 | 0.832 | ff 1.4 V -20 C | 0 to 0.832 | met |
 
-At ss_rclow, 1.4 V, -20 C the follower peaks 2.48 dB near 28 MHz. Above the native followers'
-pole (near 2.5 MHz there) the transconductor's Gm rises, which lifts the loop's crossing at the
-cold corner (doc/design.md, finding 44). The no_startup fault is judged and caught: its patched
-netlist prints 20 us at every point.
+The trim DAC's drains on the transconductor's cascode sources raise the peaking at ff 1.4 V
+-20 C from 0.907 to 1.006 dB (doc/design.md, finding 46). At ss_rclow 1.4 V -20 C the follower
+peaks 2.578 dB near 28 MHz, as in step 2 (finding 44). Three items fail on a spurious operating
+point, not on the part's response: the start-up bench's reference .op at ss_rclow 1.4 V -20 C
+(supply current -36 mA) and the tc bench's dc run at ss 1.4 V -20 C (-1429 uA), whose step gains
+then read near 0.01 (finding 47). All four planted faults are caught: no_startup by startup (20 us
+at all 27 points), and calibration_sign_flip, m3_double_width and trim_msb_open by offset_trimmed.
 
 ## Stretch rows
 
 | row | limit | worst | at | range | on the schematic |
 |---|---|---|---|---|---|
-| psrr (dB), 40 samples at tt | at least 60 | 33.28 | sample 32 | 33.28 to 86.39, median 49.85 | missed on 32 samples; samples 6 and 19 voided |
-| input_noise (nV/sqrt(Hz)) | at most 50 | 192.3 | ss | 165.9 to 192.3 | missed |
-| bandwidth_spread (%) | at most 10 | 89.23 | tt | 89.17 to 89.23 | missed |
+| psrr (dB), 40 samples at tt | at least 60 | 40.16 | sample 29 | 40.16 to 87.38, median 53.92 | missed on 25 samples; samples 20, 24 and 33 voided |
+| input_noise (nV/sqrt(Hz)) | at most 50 | 196.4 | ss | 170.0 to 196.4 | missed |
+| bandwidth_spread (%) | at most 10 | 89.27 | tt | 89.19 to 89.27 | missed |
 | transimpedance_error (%) | at most 2 | 5.88 | tt | 5.85 to 5.88 | missed |
-| offset_untrimmed (mV) | at most 7 | | | | not measured: step 3 |
+| offset_untrimmed (mV), 40 samples at tt | at most 7 | 30.08 | sample 18 | 0.58 to 30.08 | missed on 18 samples |
 | area (um2) | at most 50000 | | | | not measured: step 4 |
-
-Supply to X's common mode (psrr_xcm_db, the project's own figure) is 40.11 to 40.43 dB over the
-38 samples read. Sample 6 settles in the cell's second state (rx12 613 Ohm, a 94 dB peak), so its
-bandwidth is missing and the sign-off voids the sample. On sample 19 the kit resistor's body
-prints "out of range for ^" during the .op search.
 
 ## Reading the figures
 
