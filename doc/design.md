@@ -1050,6 +1050,14 @@ back the DAC's current to the supply budget.
     first op of the transfer settles in a spurious state (X's common mode 74 mV off VCM and the
     supply current negative), the guard stops the run, and no transfer is read there.
 
+52. **Junction areas change the picture.** With AD and AS at W x 0.29 um and PD and PS at
+    W + 0.58 um on every transistor (one finger's drain and source, a scratch copy of the
+    netlist), the start-up bench at ss_rclow 1.4 V -20 C finds its working .op (233.8 uA) and
+    starts in 4.82 us, but the peaking at ff 1.4 V -20 C rises to 1.350 dB and the bandwidth at
+    ss 1.4 V 85 C reads 19.09 MHz; the ac bench at ss_rclow 1.4 V -20 C stops on the kit
+    resistor's overflow ("out of range for ^"). The extracted netlist of step 4 carries its
+    junctions, so the peaking needs a design step before the layout is judged.
+
 ### Measured
 
 | figure | value | run |
