@@ -32,6 +32,7 @@ signoff/pending) on a clean clone of main with a copy of the shared folder besid
 | 2026-12-24 | 2190041 | `taskset -c 0,1 bash .ci/run` | 2 | 1830 s | as 4224f28, with its CI time recorded |
 | 2026-12-24 | 7d0585e | `taskset -c 0,1 bash .ci/run` | 2 | 1562 s | as 2190041, after the review of the diff (one report_bandwidth for cell_hand) |
 | 2026-12-25 | b5432fb | `taskset -c 0,1 bash .ci/run` | 2 | 3085 s | release 0.2 step 3: the trim bench on 40 samples and four faults; pytest 471 s (1260 cases, 4 expected failures), the conveyor's spec check 1922 s and its faults 609 s |
+| 2026-12-25 | bc9ce07 | `taskset -c 0,1 bash .ci/run` | 2 | 2903 s | as b5432fb, design note 52; pytest 384 s, the conveyor's spec check 1816 s and its faults 621 s |
 
 On 1f718cf pytest took 22 s, most of it drawing a 1010 um test finger at three finger counts;
 from 613cfd5 it is drawn at one, and pytest took 6 s. On ef30e7f pytest took 4 s and the
@@ -72,7 +73,8 @@ On 4224f28 (the common-mode repair) pytest took 280.7 s, and the conveyor's sign
 spec 272 s and faults 63 s on e793c99 with the machine's 8 cores. `python -m noalay.fdccii.cell_hand`
 with `--bandwidth` and `--jobs 3` took 575 s, and `python -m noalay.fdccii.cmloop` 15 s at tt.
 
-On b5432fb (release 0.2 step 3) the 2-core run took 3085 s, 51 of the 60 minutes. Four cold
+On b5432fb (release 0.2 step 3) the 2-core run took 3085 s, 51 of the 60 minutes, and on bc9ce07
+2903 s. Four cold
 points carry most of the growth: the ac bench at ss 1.4 V -20 C and ss_rclow 1.4 V -20 C and the
 tc bench at ss 1.4 V -20 C reach their ops only through ngspice's transient fallback, about
 140 s each beside 5 s for a point that converges directly (the step-3 run on 8 cores). pytest
