@@ -198,9 +198,9 @@ def test_part_reads_vx12_at_the_code_it_set():
 
 
 @pytest.mark.parametrize("lines, words", [
-    (answer(garbled="v(x1_f) = nan"), "v(x1_f) = nan"),
+    (answer(garbled="v(x1_f) = nan"), "v(x1_f) = 'nan' is not a finite number"),
     (answer(garbled="v(x1_f) = 1.2.3"), "'1.2.3' is not a number"),
-    (answer(garbled="v(x2_f) = inf"), "v(x2_f) = inf"),
+    (answer(garbled="v(x2_f) = inf"), "v(x2_f) = 'inf' is not a finite number"),
     (answer(garbled="v(x1_f) = 7.7e-01 V"), "printed no v(x1_f)"),
     (answer(dropped="i(vdd_f)"), "printed no i(vdd_f)"),
     (answer() + ["v(x1_f) = 7.7e-01"], "printed twice"),
@@ -367,7 +367,7 @@ def test_nodeset_warning_is_no_error(signoff_run, capsys):
 
 
 @pytest.mark.parametrize("scenario, words", [
-    ({"garble": {"v(x1_f)": "v(x1_f) = nan"}}, "code 16: v(x1_f) = nan"),
+    ({"garble": {"v(x1_f)": "v(x1_f) = nan"}}, "code 16: v(x1_f) = 'nan' is not a finite number"),
     ({"garble": {"v(x1_f)": "v(x1_f) = 1.2.3"}, "garble_at": 3}, "code 12: v(x1_f) = '1.2.3'"),
     ({"drop": "v(x2_f)"}, "printed no v(x2_f)"),
     ({"op_lines": ["Error: no such vector x1_f"]}, "Error: no such vector"),

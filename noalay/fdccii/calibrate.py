@@ -256,17 +256,6 @@ class Session:
                                  f"(transcript {self.folder / 'trim.log'})")
 
 
-def printed(name, text, where):
-    """A printed value as a finite number; anything else fails."""
-    try:
-        value = float(text)
-    except ValueError:
-        raise CalibrateError(f"{where}: {name} = {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise CalibrateError(f"{where}: {name} = {text}")
-    return value
-
-
 def answers(lines, names, where):
     """Values of the printed names, each on exactly one 'name = number' line."""
     found = {}
@@ -277,7 +266,7 @@ def answers(lines, names, where):
         name, text = match.group(1).lower(), match.group(2)
         if name in found:
             raise CalibrateError(f"{where}: {name} printed twice")
-        found[name] = printed(name, text, where)
+        found[name] = number(text, f"{where}: {name} =")
     missing = [name for name in names if name not in found]
     if missing:
         raise CalibrateError(f"{where}: ngspice printed no {', '.join(missing)}")
@@ -429,7 +418,7 @@ def node_voltages(lines, where):
         if not match or "#" in match.group(1):
             continue
         name, text = match.groups()
-        nodes[name] = printed(name, text, where)
+        nodes[name] = number(text, f"{where}: {name} =")
     if not nodes:
         raise CalibrateError(f"{where}: no node voltage printed")
     return nodes
@@ -512,13 +501,14 @@ def print_transfer(readings):
 
 # ---------------------------------------------------------------- command line
 
-def number(text, name):
+def number(text, label):
+    """A printed or given value as a finite number; anything else fails, named by its label."""
     try:
         value = float(text)
     except (TypeError, ValueError):
-        raise CalibrateError(f"{name} {text!r} is not a number") from None
+        raise CalibrateError(f"{label} {text!r} is not a number") from None
     if not math.isfinite(value):
-        raise CalibrateError(f"{name} {text!r} is not a finite number")
+        raise CalibrateError(f"{label} {text!r} is not a finite number")
     return value
 
 
