@@ -33,6 +33,7 @@ signoff/pending) on a clean clone of main with a copy of the shared folder besid
 | 2026-12-24 | 7d0585e | `taskset -c 0,1 bash .ci/run` | 2 | 1562 s | as 2190041, after the review of the diff (one report_bandwidth for cell_hand) |
 | 2026-12-25 | b5432fb | `taskset -c 0,1 bash .ci/run` | 2 | 3085 s | release 0.2 step 3: the trim bench on 40 samples and four faults; pytest 471 s (1260 cases, 4 expected failures), the conveyor's spec check 1922 s and its faults 609 s |
 | 2026-12-25 | bc9ce07 | `taskset -c 0,1 bash .ci/run` | 2 | 2903 s | as b5432fb, design note 52; pytest 384 s, the conveyor's spec check 1816 s and its faults 621 s |
+| 2026-12-25 | 7856e11 | `taskset -c 0,1 bash .ci/run` | 2 | 3113 s | as bc9ce07, after the review of the diff (one number reader in calibrate); the conveyor's spec check 1835 s and its faults 791 s |
 
 On 1f718cf pytest took 22 s, most of it drawing a 1010 um test finger at three finger counts;
 from 613cfd5 it is drawn at one, and pytest took 6 s. On ef30e7f pytest took 4 s and the
