@@ -16,6 +16,8 @@
   the supply budget where it was.
 - The hand analyses print the DAC's LSB, its gate on the mirror node, and, for the whole cell, the
   offset sigma by matched group.
+- The README says that the trimmed offset holds only at the point where the search ran, and
+  signoff/pending lists the views of step 5 (LEF, symbol, Verilog-A model, datasheet) as not built.
 
 Still open (signoff/pending): peaking at 1.006 dB, spurious operating points at three cold points,
 the LSB's spread over samples, the search's time, and IZ/IX and gain on samples.

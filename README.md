@@ -233,6 +233,13 @@ The nodesets hold at tt and at ss and ff at 1.5 V. At ss 1.4 V -20 C and ss_rclo
 first op settles in a spurious state (X's common mode far from VCM, or an overflow in the kit
 resistor's model), the guard stops the run, and no transfer is read there (signoff/pending).
 
+The trimmed offset is held to 1.5 mV only at the supply and temperature where the search ran. The
+offset_trimmed row calibrates each sample at the point where it is read, and nothing binds a code
+that is carried to another point. A code found at 1.5 V and 27 C and kept at -20 C, or at another
+supply, fails that limit on some mismatch samples: the offset left at the search's point moves
+with Gm and the unit current, so a sample trimmed to just under 1.5 mV at 27 C ends above it when
+it is cooled or its supply is lowered with the same code. Run the search at the point of use.
+
 ### Planted faults
 
 Each fault is a patch in `tests/faults/` that the sign-off applies to a copy of the project. The
