@@ -61,9 +61,10 @@ random-sizes: install
 fdccii: install
 	$(PY) -m noalay.fdccii.netlist --out build/spice/fdccii.spice
 
-# Starting values for calibrate's ops: every node of benches/trim.sp at tt 1.5 V 27 C that does not follow the code
+# Starting values for calibrate's ops: every node of benches/trim.sp at tt 1.5 V 27 C that does not follow the code,
+# and at each of calibrate's cold points the nominal part's state after its power-up there
 nodesets: fdccii
-	$(PY) -m noalay.fdccii.calibrate --nodesets benches/trim_nodeset.spice
+	$(PY) -m noalay.fdccii.calibrate --nodesets benches/trim_nodeset.spice --cold-nodesets
 
 views datasheet:
 	@echo "make $@: not built yet (release 0.2; see signoff/pending)" >&2; exit 1

@@ -31,14 +31,20 @@ Vz2_f cm_f z2_f 0
 .nodeset v(xr.e)=0.6 v(xr.f)=0.6 v(xr.et)={vdd-0.50} v(xr.ft)={vdd-0.50} v(xr.xs)=0.77 v(xr.xo)={vdd-0.60} v(xr.qd)={vdd-0.58} v(xr.qt)=0.08 v(xr.qn)=0.41
 .nodeset v(xr.xz)={vdd} v(xr.nmid)=0.62 v(xr.pmid)={vdd-0.49} v(xr.zpz)={vdd-0.55} v(xr.zpv)={vdd-0.55} v(xr.znb)=0.56 v(xr.zt1)=0.22 v(xr.zt2)=0.22
 .nodeset v(xr.xddt.ea)=0.5 v(xr.xddt.fb)=0.5 v(xr.xddt.s17)={vdd-0.15} v(xr.xddt.s18)={vdd-0.15} v(xr.xddt.s19)={vdd-0.15} v(xr.xddt.s37)={vdd-0.15} v(xr.xddt.vb)=0.1 v(xr.xddt.oa)={vdd-0.57}
+.nodeset v(xr.xddt.stc)={vdd-0.16} v(xr.xddt.rtc_1_n1)={vdd-0.12} v(xr.xddt.rtc_1_n2)={vdd-0.08} v(xr.xddt.rtc_1_n3)={vdd-0.04} v(xr.xddt.tg)=0.41
 .nodeset v(xr.xref.pc)={vdd-0.67} v(xr.xref.rb1)={vdd-0.68} v(xr.xref.ra)=0.5 v(xr.xref.rs)=0 v(xr.xref.ns)=0.46 v(xr.xref.pbb)={vdd-0.67} v(xr.xref.nbi)=0.58
 .nodeset v(xr.nb)=0.58 v(xr.pb)={vdd-0.67} v(xr.nbb)=0.58 v(xr.pt)={vdd-0.57} v(xr.nt)=0.82 v(xr.vbn)=1.13 v(xr.vbp)={vdd-0.88} v(xr.vcn)=0.96 v(xr.vcp)={vdd-1.14}
 .nodeset v(xf.e)=0.6 v(xf.f)=0.6 v(xf.et)={vdd-0.50} v(xf.ft)={vdd-0.50} v(xf.xs)=0.77 v(xf.xo)={vdd-0.60} v(xf.qd)={vdd-0.58} v(xf.qt)=0.08 v(xf.qn)=0.41
 .nodeset v(xf.xz)={vdd} v(xf.nmid)=0.62 v(xf.pmid)={vdd-0.49} v(xf.zpz)={vdd-0.55} v(xf.zpv)={vdd-0.55} v(xf.znb)=0.56 v(xf.zt1)=0.22 v(xf.zt2)=0.22
 .nodeset v(xf.xddt.ea)=0.5 v(xf.xddt.fb)=0.5 v(xf.xddt.s17)={vdd-0.15} v(xf.xddt.s18)={vdd-0.15} v(xf.xddt.s19)={vdd-0.15} v(xf.xddt.s37)={vdd-0.15} v(xf.xddt.vb)=0.1 v(xf.xddt.oa)={vdd-0.57}
+.nodeset v(xf.xddt.stc)={vdd-0.16} v(xf.xddt.rtc_1_n1)={vdd-0.12} v(xf.xddt.rtc_1_n2)={vdd-0.08} v(xf.xddt.rtc_1_n3)={vdd-0.04} v(xf.xddt.tg)=0.41
 .nodeset v(xf.xref.pc)={vdd-0.67} v(xf.xref.rb1)={vdd-0.68} v(xf.xref.ra)=0.5 v(xf.xref.rs)=0 v(xf.xref.ns)=0.46 v(xf.xref.pbb)={vdd-0.67} v(xf.xref.nbi)=0.58
 .nodeset v(xf.nb)=0.58 v(xf.pb)={vdd-0.67} v(xf.nbb)=0.58 v(xf.pt)={vdd-0.57} v(xf.nt)=0.82 v(xf.vbn)=1.13 v(xf.vbp)={vdd-0.88} v(xf.vcn)=0.96 v(xf.vcp)={vdd-1.14}
 
+* Go straight to gmin stepping. A plain Newton solve from these values can throw the trim copy's
+* resistor string hundreds of volts out, where the kit resistor's body turns negative and its model
+* overflows ("out of range for ^"), an error that voids the run even after the op converges.
+.option noopiter
 .control
 * sweep from 1 kHz, the low-frequency point (index 0)
 ac dec 50 1k 1g

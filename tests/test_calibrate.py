@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from noalay.fdccii import calibrate
+from noalay.fdccii import calibrate, settle
 from noalay.fdccii.calibrate import CalibrateError, search, transfer
 from noalay.sim import ngspice
 
@@ -259,7 +259,7 @@ FAKE = '''
 import json, os, sys, time
 
 scenario = json.loads(os.environ.get("FAKE_NGSPICE", "{}"))
-vdd = 1.5
+vdd = scenario.get("vdd", 1.5)
 levels = {4: vdd, 3: 0.0, 2: 0.0, 1: 0.0, 0: 0.0}
 ops = 0
 count = 100
@@ -431,6 +431,112 @@ def test_missing_or_garbled_nodeset_file_fails(signoff_run, capsys, tmp_path, te
     assert code != 0 and words in err and figures == {}
 
 
+# ---------------------------------------------------------------- node set of the point
+
+COLD = {"SIGNOFF_CORNER": "ss", "SIGNOFF_VDD": "1.4", "SIGNOFF_TEMP": "-20"}
+COLD_FILE = "trim_nodeset_ss_1.4_-20.spice"
+
+
+def write_cold_files(folder):
+    """A one-line node set for every cold point, each with its own value."""
+    for index, point in enumerate(calibrate.COLD_POINTS):
+        (folder / calibrate.cold_name(*point)).write_text(f"* generated\n.nodeset v(xf.e)=0.6{index + 1}\n")
+
+
+@pytest.mark.parametrize("vdd, temp", [("1.4", "-20"), ("1.40", "-20.0")])
+def test_cold_point_takes_its_own_node_set(signoff_run, capsys, tmp_path, vdd, temp):
+    write_cold_files(tmp_path)
+    point = ("ss", 1.4, -20.0)
+    line = f".nodeset v(xf.e)=0.6{calibrate.COLD_POINTS.index(point) + 1}"
+    changes = {**COLD, "SIGNOFF_VDD": vdd, "SIGNOFF_TEMP": temp}
+    code, figures, out, _ = signoff_run(capsys, {"offset": 5.4e-3, "vdd": 1.4}, changes=changes)
+    assert code == 0 and figures["code"] == "13"
+    assert f"calibrate: node set {tmp_path / COLD_FILE}" in out
+    deck = (tmp_path / "run" / "trim.sp").read_text().splitlines()
+    assert deck[-2:] == [line, ".end"]
+
+
+@pytest.mark.parametrize("corner, vdd, temp", [("tt", "1.5", "27"), ("ss", "1.6", "-20"), ("ss", "1.4", "85"),
+                                               ("ss_rclow", "1.4", "-20")])
+def test_other_points_take_the_tt_node_set(signoff_run, capsys, tmp_path, corner, vdd, temp):
+    write_cold_files(tmp_path)
+    changes = {"SIGNOFF_CORNER": corner, "SIGNOFF_VDD": vdd, "SIGNOFF_TEMP": temp}
+    expected = settle.read_expected(calibrate.EXPECTED, corner, float(vdd), float(temp))["idd_ua"]
+    scenario = {"offset": 5.4e-3, "vdd": float(vdd), "idd": expected * 1e-6}
+    code, figures, out, _ = signoff_run(capsys, scenario, changes=changes)
+    assert code == 0 and figures["code"] == "13"
+    assert f"calibrate: node set {tmp_path / 'nodeset.spice'}" in out
+    deck = (tmp_path / "run" / "trim.sp").read_text().splitlines()
+    assert deck[-2:] == [".nodeset v(xf.e)=0.6", ".end"]
+
+
+@pytest.mark.parametrize("text, words", [
+    (None, f"{COLD_FILE} is missing; `python3 -m noalay.fdccii.calibrate --nodesets benches/trim_nodeset.spice "
+           "--cold-nodesets` (make nodesets) writes it"),
+    ("* generated\n", "no .nodeset line"),
+    ("* generated\n.nodeset v(xf.e)=0.6\n.ic v(xf.e)=0.6\n", "'.ic v(xf.e)=0.6' is not a .nodeset line"),
+])
+def test_missing_or_garbled_point_file_fails(signoff_run, capsys, tmp_path, text, words):
+    # the tt file is there and well formed, so the point's own file alone fails the run
+    write_cold_files(tmp_path)
+    path = tmp_path / COLD_FILE
+    if text is None:
+        path.unlink()
+    else:
+        path.write_text(text)
+    code, figures, _, err = signoff_run(capsys, {"vdd": 1.4}, changes=COLD)
+    assert code != 0 and words in err and figures == {}
+
+
+def test_cold_nodesets_go_with_nodesets(signoff_run, capsys):
+    code, _, _, err = signoff_run(capsys, argv=["--cold-nodesets"])
+    assert code != 0 and "--cold-nodesets goes with --nodesets" in err
+
+
+def test_the_power_up_ramps_sources_of_the_bench():
+    deck = (calibrate.ROOT / "benches" / "trim.sp").read_text()
+    assert re.search(r"^Vdd_f vdd_f 0 dc \{vdd\} pwl\(", deck, re.M)
+    assert re.search(r"^Vtrim4 trim4_f 0 dc \{vdd\} pwl\(", deck, re.M)
+    assert calibrate.MID == 16
+
+
+# ---------------------------------------------------------------- power-up end state
+
+def powerup_file(folder, rows, names="time a b#branch time"):
+    path = folder / "powerup.txt"
+    path.write_text(f" {names}\n" + "".join(" ".join(f"{value:.10e}" for value in row) + "\n" for row in rows))
+    return path
+
+
+def test_power_up_end_state_and_its_greatest_move(tmp_path):
+    rows = [[25e-6, 0.7702, 1e-4, 25e-6], [27.5e-6, 0.7699, 1e-4, 27.5e-6], [30e-6, 0.7700, 2e-4, 30e-6]]
+    state, worst, move = calibrate.powerup_state(powerup_file(tmp_path, rows))
+    print(state, worst, move)
+    assert state == {"a": pytest.approx(0.77)}
+    assert worst == "a" and move == pytest.approx(0.2e-3)
+
+
+@pytest.mark.parametrize("moves, worst", [((0.3e-3, 0.1e-3), "a"), ((0.1e-3, 0.3e-3), "c")])
+def test_power_up_names_the_node_that_moves_most(tmp_path, moves, worst):
+    # two nodes with unequal moves, in both orders
+    rows = [[25e-6, 0.77 + moves[0], 0.5 - moves[1], 25e-6], [30e-6, 0.77, 0.5, 30e-6]]
+    _, name, move = calibrate.powerup_state(powerup_file(tmp_path, rows, names="time a c time"))
+    print(name, move)
+    assert name == worst and move == pytest.approx(max(moves))
+
+
+@pytest.mark.parametrize("rows, words", [
+    ([[25e-6, 0.77, 0, 25e-6], [29e-6, 0.77, 0, 29e-6]], "ends at 2.9e-05 s, not 3e-05 s"),
+    ([[25e-6, 0.77, 0, 25e-6], [30e-6, 0.77, 0]], "line 3 holds 3 values for 4 names"),
+    ([[25e-6, 0.77, 0, 25e-6], [30e-6, float("nan"), 0, 30e-6]], "'nan' is not a finite number"),
+    ([[30e-6, 0.77, 0, 30e-6]], "no two rows"),
+])
+def test_garbled_power_up_fails(tmp_path, rows, words):
+    with pytest.raises(CalibrateError, match=re.escape(words)) as error:
+        calibrate.powerup_state(powerup_file(tmp_path, rows))
+    print(error.value)
+
+
 def test_transfer_under_the_fake(signoff_run, capsys):
     code, figures, _, err = signoff_run(capsys, {"offset": 1e-3}, argv=["--transfer"])
     assert code == 0
@@ -454,7 +560,7 @@ def test_sign_off_path_imports_the_standard_library_alone():
 
 SEARCH = """
 import json, sys
-from noalay.fdccii import calibrate
+from noalay.fdccii import calibrate, settle
 assert calibrate.__file__.startswith(sys.argv[1]), calibrate.__file__
 code, readings = calibrate.search(lambda code: 5e-3 + 2.04e-3 * (code - 16))
 print(json.dumps({"code": code, "offset": abs(readings[code])}))

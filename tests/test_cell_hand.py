@@ -447,7 +447,7 @@ def test_hand_blocks_count_every_unit():
     # VCM source 20/8, VCN 8/8, bottom-diode feed, tail-diode feed; VCP 1, top diode 1, n stack 1, p stack 1;
     # beta diode and IREF
     assert blocks["bias lines"] == pytest.approx((2.5 + 1 + 2) * u + 4 * n + 2 * b)
-    # p diode and R_s one beta unit each, the amplifier's tail 1/2 over 2/2 of the IREF diode
+    # p diode and R_s one beta unit each, the amplifier's tail 4/8 over 8/8 of the IREF diode
     assert blocks["Vs servo"] == pytest.approx(2.5 * b + pair)
     assert blocks["bias pairs"] == pytest.approx(5 * pair)
     # 8 devices at K/2 0.3^2 = 4.5 uA and 8 at K/2 0.2^2 = 2 uA
@@ -455,10 +455,10 @@ def test_hand_blocks_count_every_unit():
     # two top sources of 1 unit, two output pMOS of 10 replica fingers
     assert blocks["class AB stages"] == pytest.approx(2 * n + 20 * n)
     assert blocks["Z copies"] == pytest.approx(20 * n)
-    # M19 at 2 x (4.5 + 2) = 13 uA, its copy at 1.56/2 over 25/1 = 0.0312 of it, 0.4056 uA, a unit 1/9 of that
-    unit = 13e-6 * 0.0312 / 9
+    # M19 at 2 x (4.5 + 2) = 13 uA, its copy at 1.68/2 over 25/1 = 0.0336 of it, 0.4368 uA, a unit 1/9 of that
+    unit = 13e-6 * 0.0336 / 9
     # the copy, and 1 + 2 + 4 + 8 = 15 units dumped at code 16
-    assert blocks["trim DAC"] == pytest.approx(0.4056e-6 + 15 * unit)
+    assert blocks["trim DAC"] == pytest.approx(0.4368e-6 + 15 * unit)
     # a tail of 6 copies of the PB-fed tail diode; two injectors, each at a standing sink of 4.8/8 of an NB
     # unit and the DAC's 16 units on its side
     assert blocks["X common-mode feedback"] == pytest.approx(6 * u + 2 * 0.6 * n + 32 * unit)
@@ -470,7 +470,7 @@ def test_hand_blocks_count_every_unit():
 def test_hand_dac_blocks_follow_the_code(code, units):
     bias = Bias(vcm=0.8, unit_p=1e-6, unit_n=2e-6, unit_beta=4e-6, vs=0.1, pair=8e-6, k=100e-6, vt=0.5, nb=0.6,
                 nbb=0.58)
-    unit = 13e-6 * 0.0312 / 9
+    unit = 13e-6 * 0.0336 / 9
     blocks = hand_blocks(bias, code=code)
     assert blocks["trim DAC"] == pytest.approx(9 * unit + (31 - units) * unit)
     assert blocks["X common-mode feedback"] == pytest.approx(6e-6 + 2.4e-6 + (units + 16) * unit)

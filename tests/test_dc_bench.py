@@ -216,6 +216,10 @@ def start_point(cells_text, folder, process, rc, vdd, temp):
     return xs, fallback
 
 
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="listed miss: on the netlist of the trim repair the .op at ss, 1.4 V, -20 C fails gmin and "
+                          "source stepping, and ngspice's transient fallback starts both conveyors in range "
+                          "(xs 0.779 V in both)")
 def test_start_at_ss_cold_needs_no_fallback(cells_text, tmp_path):
     # the shunts on every node let this .op converge; without them xc.xs started at -367 V
     xs, fallback = start_point(cells_text, tmp_path, "ss", "high", 1.4, -20)

@@ -158,10 +158,10 @@ def test_strength_of_strings():
 
 
 def test_trim_unit_and_lsb_by_hand():
-    # 12.5 uA x (1.56/2) / (25/1) = 0.39 uA over 9 units = 43.33 nA; over 10 + 15 uS it is 1.7333 mV
+    # 12.5 uA x (1.68/2) / (25/1) = 0.42 uA over 9 units = 46.67 nA; over 10 + 15 uS it is 1.8667 mV
     unit = trim_unit(12.5e-6)
-    assert unit == pytest.approx(0.39e-6 / 9, rel=1e-12)
-    assert trim_lsb(unit, 10e-6, 15e-6) == pytest.approx(1.73333e-3, rel=1e-5)
+    assert unit == pytest.approx(0.42e-6 / 9, rel=1e-12)
+    assert trim_lsb(unit, 10e-6, 15e-6) == pytest.approx(1.86667e-3, rel=1e-5)
     assert trim_lsb(unit, 15e-6, 10e-6) == trim_lsb(unit, 10e-6, 15e-6)
 
 
@@ -343,7 +343,7 @@ def test_trim_gate_loads_the_mirror_pole(tt_point):
     share = tt_point.trim_gate / tt_point.mirror_node
     print(f"trim gate {tt_point.trim_gate * 1e15:.1f} fF, {100 * share:.1f} % of the node; pole "
           f"{tt_point.mirror_pole_bare * 1e-6:.1f} MHz without, {tt_point.mirror_pole * 1e-6:.1f} MHz with it")
-    # a 1.56/2 gate against two 25/1 gates: about 3.1 / 50 of the area
+    # a 1.68/2 gate against two 25/1 gates: about 3.4 / 50 of the area
     assert 0.02 < share < 0.15
     assert tt_point.mirror_pole == pytest.approx(tt_point.mirror_pole_bare * (1 - share), rel=1e-9)
 

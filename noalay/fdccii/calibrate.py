@@ -22,6 +22,7 @@ EXPECTED = ROOT / settle.TABLE
 NETLIST = ROOT / "build" / "spice" / "fdccii.spice"
 ENVIRONMENT = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP")
 NODESET_COMMAND = "python3 -m noalay.fdccii.calibrate --nodesets benches/trim_nodeset.spice"
+COLD_COMMAND = NODESET_COMMAND + " --cold-nodesets"
 
 # trim code: TRIM4 is the MSB, a pin at the supply is a 1
 BITS = 5
@@ -48,6 +49,20 @@ CODE_MOVE = 0.1
 # nodes that rise more than this a volt of the supply get their .nodeset against {vdd}
 SUPPLY_SLOPE = 0.5
 SUPPLY_STEP = 0.1
+
+# cold points with a node set of their own: corner, vdd, temp
+COLD_POINTS = (("tt", 1.4, -20.0), ("ss", 1.4, -20.0), ("ss", 1.5, -20.0), ("ff", 1.4, -20.0))
+
+# power-up of the nominal part at a cold point: ramp, length, span kept at the end, greatest step
+# Steps of up to 50 ns end within 0.04 mV of 10 ns steps at the four points in a third of the time. At 100 ns
+# the trapezoidal rule leaves some nodes alternating by 1.3 mV from step to step at ss 1.5 V -20 C.
+RAMP = 1e-6
+POWERUP = 30e-6
+KEPT = 5e-6
+POWERUP_STEP = 50e-9
+POWERUP_FILE = "powerup.txt"
+# V a node may move over the kept span, and V the op may leave the power-up's end state by
+SETTLED = 1e-3
 
 # transfer limits: greatest step of VX12 and DNL
 STEP_LIMIT = 2.5e-3
@@ -329,17 +344,34 @@ class Part:
 
 # ---------------------------------------------------------------- runs
 
-def read_nodesets(path):
+def cold_name(corner, vdd, temp):
+    return f"trim_nodeset_{corner}_{vdd:g}_{temp:g}.spice"
+
+
+def cold_nodesets(corner, vdd, temp):
+    """The node set file of a cold point, beside the tt file."""
+    return NODESETS.with_name(cold_name(corner, vdd, temp))
+
+
+def nodeset_file(corner, vdd, temp):
+    """The node set of a listed cold point, or else the tt file, with the command that writes it."""
+    for point in COLD_POINTS:
+        if point[0] == corner and abs(point[1] - vdd) < 1e-9 and abs(point[2] - temp) < 1e-9:
+            return cold_nodesets(*point), COLD_COMMAND
+    return NODESETS, NODESET_COMMAND
+
+
+def read_nodesets(path, command=NODESET_COMMAND):
     """The .nodeset lines of the generated file; a missing, empty or garbled file fails."""
     if not Path(path).is_file():
-        raise CalibrateError(f"{path} is missing; `{NODESET_COMMAND}` (make nodesets) writes it")
+        raise CalibrateError(f"{path} is missing; `{command}` (make nodesets) writes it")
     lines = [line.strip() for line in bench.read(path).splitlines()]
     lines = [line for line in lines if line and not line.startswith("*")]
     garbled = [line for line in lines if not line.lower().startswith(".nodeset ")]
     if garbled:
-        raise CalibrateError(f"{path}: {garbled[0]!r} is not a .nodeset line; `{NODESET_COMMAND}` rewrites it")
+        raise CalibrateError(f"{path}: {garbled[0]!r} is not a .nodeset line; `{command}` rewrites it")
     if not lines:
-        raise CalibrateError(f"{path}: no .nodeset line; `{NODESET_COMMAND}` rewrites it")
+        raise CalibrateError(f"{path}: no .nodeset line; `{command}` rewrites it")
     return lines
 
 
@@ -424,6 +456,11 @@ def node_voltages(lines, where):
     return nodes
 
 
+def following(at_mid, at_flipped):
+    """Nodes that move more than CODE_MOVE between the two codes."""
+    return sorted(name for name in at_mid if abs(at_mid[name] - at_flipped[name]) > CODE_MOVE)
+
+
 def nodeset_lines(at_mid, at_flipped, at_high, vdd, step):
     """A .nodeset for every node that does not follow the code, set against VDD where it follows the supply.
 
@@ -432,7 +469,7 @@ def nodeset_lines(at_mid, at_flipped, at_high, vdd, step):
     """
     if not set(at_mid) == set(at_flipped) == set(at_high):
         raise CalibrateError("the three nominal ops print different nodes")
-    moving = sorted(name for name in at_mid if abs(at_mid[name] - at_flipped[name]) > CODE_MOVE)
+    moving = following(at_mid, at_flipped)
     lines, hanging = [], []
     for name, value in at_mid.items():
         if name in moving:
@@ -446,7 +483,8 @@ def nodeset_lines(at_mid, at_flipped, at_high, vdd, step):
 
 
 def write_nodesets(path, netlist, folder, report=say):
-    """Run the nominal op of the bench and write a .nodeset for every node that does not follow the code."""
+    """Run the nominal op of the bench, write a .nodeset for every node that does not follow the code, and
+    return the nodes that follow it."""
     corner, vdd, temp = NOMINAL
     header = own_header(corner, vdd, temp)
     deck = bench.compose(bench.read(BENCH), header, Path(netlist).resolve())
@@ -459,10 +497,16 @@ def write_nodesets(path, netlist, folder, report=say):
         part.vx12(flipped)
         at_flipped = node_voltages(session.ask(["print all"], "print all"), f"print all at code {flipped}")
 
-        # raise the follower's supply alone, at code 16
-        commands = [f"alter {SOURCES[bit]} dc={vdd if MID >> bit & 1 else 0:.10g}" for bit in reversed(range(BITS))]
-        commands += [f"alter Vdd_f dc={vdd + SUPPLY_STEP:.10g}", "destroy all", "op", "print all"]
-        at_high = node_voltages(session.ask(commands, "print all"), f"print all at {vdd + SUPPLY_STEP:g} V")
+    # Raise the supply in a session of its own that starts from the state at code 16, and guard its op.
+    # From the bench's coarse node set alone the raised op once settled with X2 rising with the supply.
+    raised = vdd + SUPPLY_STEP
+    start_state = [f".nodeset v({name})={value:.10g}" for name, value in at_mid.items()
+                   if name not in following(at_mid, at_flipped)]
+    deck = bench.compose(bench.read(BENCH), own_header(corner, raised, temp), Path(netlist).resolve())
+    session, _, idd_ua = start(Path(folder) / "raised", with_nodesets(deck, start_state), raised, corner, temp, report)
+    with session:
+        Part(session, raised, idd_ua, report).vx12(MID)
+        at_high = node_voltages(session.ask(["print all"], "print all"), f"print all at {raised:g} V")
 
     # The TRIM pins and the DAC's switch nodes move by a volt between codes 16 and 15, where every bit flips.
     # A .nodeset from code 16 on them fights the sources at other codes: at code 15 of seed 5 it sent the op
@@ -478,6 +522,93 @@ def write_nodesets(path, netlist, folder, report=say):
         *nodes]) + "\n")
     report(f"calibrate: {len(nodes)} nodesets written to {out}, {len(hanging)} against the supply; "
            f"{len(moving)} nodes follow the code: {' '.join(moving) or 'none'}")
+    return moving
+
+
+def powerup_state(path):
+    """Node voltages at the end of the power-up's wrdata file, and the node that moves most over the file's span."""
+    rows = [line.split() for line in bench.read(path).splitlines() if line.strip()]
+    if len(rows) < 3 or rows[0][:1] != ["time"]:
+        raise CalibrateError(f"{path}: no header line starting with time and no two rows under it")
+    names = rows[0]
+    values = []
+    for line, row in enumerate(rows[1:], 2):
+        if len(row) != len(names):
+            raise CalibrateError(f"{path}: line {line} holds {len(row)} values for {len(names)} names")
+        values.append([number(text, f"{path}: line {line}:") for text in row])
+    if abs(values[-1][0] - POWERUP) > 1e-9:
+        raise CalibrateError(f"{path}: ends at {values[-1][0]:g} s, not {POWERUP:g} s")
+
+    # device-internal nodes and branch currents hold a '#'; "all" repeats the time
+    nodes = [index for index, name in enumerate(names) if name != "time" and "#" not in name]
+    if not nodes:
+        raise CalibrateError(f"{path}: no node voltage")
+    state = {names[index]: values[-1][index] for index in nodes}
+    moves = {names[index]: max(abs(row[index] - values[-1][index]) for row in values) for index in nodes}
+    worst = max(moves, key=lambda name: moves[name])
+    return state, worst, moves[worst]
+
+
+def write_cold_nodesets(point, path, netlist, folder, moving, command, report=say):
+    """Power the nominal part up at a cold point, check its end state by ops at two codes, and write it.
+
+    moving holds the nodes that follow the code, as the nominal ops at tt 1.5 V 27 C find them. They are not
+    sought at the cold point, because there an op at code 15 seeded with every node of the power-up but the
+    TRIM pins settled with X at 0 V (ff 1.4 V -20 C).
+    """
+    corner, vdd, temp = point
+    folder = Path(folder)
+    deck = bench.compose(bench.read(BENCH), own_header(corner, vdd, temp), Path(netlist).resolve())
+    flipped = CODES - 1 - MID
+
+    # ramp the supply and the pins at 1 from 0
+    ramp = f"[ 0 0 {RAMP:g} {vdd:.10g} ]"
+    commands = ["set wr_vecnames", "set wr_singlescale", f"alter @Vdd_f[pwl] = {ramp}"]
+    commands += [f"alter @{SOURCES[bit]}[pwl] = {ramp}" for bit in range(BITS) if MID >> bit & 1]
+    commands += [f"tran {POWERUP_STEP:g} {POWERUP:g} {POWERUP - KEPT:g} {POWERUP_STEP:g} uic",
+                 f"wrdata {POWERUP_FILE} all"]
+    session, _, _ = start(folder / "powerup", deck, vdd, corner, temp, report)
+    with session:
+        session.ask(commands, "power-up")
+    state, worst, move = powerup_state(folder / "powerup" / POWERUP_FILE)
+    report(f"calibrate: power-up at code {MID}: {len(state)} nodes, {worst} moves most over the last "
+           f"{KEPT * 1e6:g} us, {move * 1e3:.4f} mV")
+    if move > SETTLED:
+        raise CalibrateError(f"{corner} {vdd:g} V {temp:g} C: the power-up has not settled by {POWERUP * 1e6:g} us: "
+                             f"{worst} moves {move * 1e3:.3f} mV over the last {KEPT * 1e6:g} us")
+    missing = sorted(set(moving) - set(state))
+    if missing:
+        raise CalibrateError(f"{corner} {vdd:g} V {temp:g} C: the power-up has no node {', '.join(missing)}")
+
+    # check the node set as the search uses it: a working part at both codes, on the power-up's state
+    nodes = [f".nodeset v({name})={value:.10g}" for name, value in state.items() if name not in moving]
+    session, _, idd_ua = start(folder / "ops", with_nodesets(deck, nodes), vdd, corner, temp, report)
+    with session:
+        part = Part(session, vdd, idd_ua, report)
+        part.vx12(MID)
+        at_mid = node_voltages(session.ask(["print all"], "print all"), f"print all at code {MID}")
+        part.vx12(flipped)
+    if set(at_mid) != set(state):
+        raise CalibrateError(f"{corner} {vdd:g} V {temp:g} C: the power-up and the op give different nodes")
+    left = max(state, key=lambda name: abs(at_mid[name] - state[name]))
+    if abs(at_mid[left] - state[left]) > SETTLED:
+        raise CalibrateError(f"{corner} {vdd:g} V {temp:g} C: the op at code {MID} leaves the power-up's state: "
+                             f"{left} at {at_mid[left]:.6g} V against {state[left]:.6g} V")
+
+    # write the end state
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join([
+        f"* generated by {command}; do not edit",
+        f"* every node of {BENCH.relative_to(ROOT)} on {shown(netlist)} at {corner} {vdd:g} V {temp:g} C at the end "
+        f"of the nominal part's",
+        f"* power-up at trim code {MID}, the supply and TRIM{BITS - 1} ramped from 0 in {RAMP * 1e6:g} us and "
+        f"{POWERUP * 1e6:g} us in all,",
+        f"* except those that move more than {CODE_MOVE:g} V at code {flipped} at tt 1.5 V 27 C: {' '.join(moving)}",
+        "* The values are absolute, since the file serves this point alone.",
+        *nodes]) + "\n")
+    report(f"calibrate: {len(nodes)} nodesets written to {path}; the op at code {MID} is within "
+           f"{abs(at_mid[left] - state[left]) * 1e3:.4f} mV of the power-up")
 
 
 def print_transfer(readings):
@@ -526,6 +657,9 @@ def arguments(argv):
     parser.add_argument("--transfer", action="store_true", help="VX12 at all 32 codes, LSB, steps and DNL")
     parser.add_argument("--nodesets", metavar="PATH",
                         help="write the nominal op's node voltages to PATH as .nodeset lines, and stop")
+    parser.add_argument("--cold-nodesets", action="store_true",
+                        help="with --nodesets: also write beside PATH the node set of every cold point, from the "
+                             "nominal part's power-up there")
     return parser.parse_args(argv)
 
 
@@ -558,7 +692,9 @@ def setting(given, environment):
     if not netlist.is_file():
         raise CalibrateError(f"netlist {netlist} is missing; make fdccii writes it")
     deck = bench.compose(bench.read(BENCH), header, netlist)
-    return folder, with_nodesets(deck, read_nodesets(NODESETS)), corner, vdd, temp
+    path, command = nodeset_file(corner, vdd, temp)
+    say(f"calibrate: node set {shown(path)}")
+    return folder, with_nodesets(deck, read_nodesets(path, command)), corner, vdd, temp
 
 
 def main(argv=None, environment=None):
@@ -567,8 +703,16 @@ def main(argv=None, environment=None):
         given = arguments(argv)
         if given.nodesets:
             folder = Path(given.work) if given.work else ROOT / "build" / "calibrate" / "nodesets"
-            write_nodesets(given.nodesets, given.netlist, folder)
+            moving = write_nodesets(given.nodesets, given.netlist, folder)
+            if given.cold_nodesets:
+                command = f"python3 -m noalay.fdccii.calibrate --nodesets {given.nodesets} --cold-nodesets"
+                for point in COLD_POINTS:
+                    corner, vdd, temp = point
+                    write_cold_nodesets(point, Path(given.nodesets).with_name(cold_name(*point)), given.netlist,
+                                        folder / f"{corner}_{vdd:g}_{temp:g}", moving, command)
             return 0
+        if given.cold_nodesets:
+            raise CalibrateError("--cold-nodesets goes with --nodesets")
         folder, deck, corner, vdd, temp = setting(given, environment)
         code, readings = calibrate(folder, deck, corner, vdd, temp, whole=given.transfer)
         if given.transfer:

@@ -50,7 +50,7 @@ OVERDRIVE_MIN = 0.05
 # trim DAC: the code the bench's TRIM pins set, and the end-point LSB of VX12 at tt 1.5 V 27 C from
 # python3 -m noalay.fdccii.calibrate --corner tt --vdd 1.5 --temp 27 --transfer on this netlist
 TRIM_CODE = 16
-TRIM_LSB_SIM = 2.045e-3
+TRIM_LSB_SIM = 2.152e-3
 
 
 class SpuriousPoint(HandError):

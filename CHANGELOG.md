@@ -1,5 +1,19 @@
 # Changelog
 
+## Release 0.2, step 3 repair: the trim at -20 C (not released)
+
+- The Vs servo's mirrors and amplifier are drawn at 8/8, and the beta multiplier's p mirror and its
+  copy into the servo at 16/8, so that Vs, and with it the trim's LSB, spreads less from sample to
+  sample. The DAC's units are 2.62/16, and mtc copies M19 at 1/29.8 of its W/L, for an LSB of
+  about 2.15 mV at tt 1.5 V 27 C.
+- `make nodesets` also writes a node set at tt 1.4 V, ss 1.4 V, ss 1.5 V and ff 1.4 V, all at
+  -20 C, from the nominal part's power-up there, and the trim bench starts its ops from it.
+- The row offset_trimmed_cold holds the trimmed offset at tt and ss, 1.4 V, -20 C, on 40 samples.
+- `make nodesets` raises the supply for its slope test in a session that starts from the nominal
+  state, and guards that op.
+- benches/ac.sp sets the trim copy's resistor string and goes straight to gmin stepping, so that
+  its ops do not pass through the kit resistor's overflow.
+
 ## Release 0.2, step 3: trim DAC and calibration (not released)
 
 - The transconductor `ddt` holds a 5-bit trim DAC: a copy of M19's current at 1/32 of its W/L

@@ -172,16 +172,16 @@ the kit's mismatch figures), `noalay/sim/` (ngspice decks and runs), `benches/` 
 
 ### Trim DAC and calibration (release 0.2, step 3)
 
-The trim DAC sits inside `ddt`. A copy of M19's current (mtc, 1/32 of its W/L) feeds a diode of 9
-units, and a unit array of nfet_01v8_lvt 2.62/4 drawn by the array generator (groups 1, 2, 4, 8
+The trim DAC sits inside `ddt`. A copy of M19's current (mtc, 1/29.8 of its W/L) feeds a diode of
+9 units, and a unit array of nfet_01v8_lvt 2.62/16 drawn by the array generator (groups 1, 2, 4, 8
 and 16, a fixed 16, and dummies) mirrors it. Bit k passes its group to F's side of the
 transconductor under the cascode, or feeds it from VDD when the bit is 0. The fixed 16 always draw
 from E's side, so code 16 balances the two. The netlist takes the array's own SPICE, with each
 gate's sa and sb.
 
 The 5-bit trim (TRIM4 is the MSB, and a pin at VDD is a 1) raises VX12 as the code rises, by about
-2.0 mV a code at tt 1.5 V 27 C. Mid-scale is code 16. `python3 -m noalay.fdccii.calibrate` finds
-the code of one part as a trim at test would. It runs `benches/trim.sp`, the follower of dc.sp at
+2.15 mV a code at tt 1.5 V 27 C. Mid-scale is code 16. `python3 -m noalay.fdccii.calibrate` finds
+the code of one part at one supply and temperature. It runs `benches/trim.sp`, the follower of dc.sp at
 VY12 = 0, in one ngspice session in pipe mode. The deck is sourced once, and each trial code is set
 by altering the sources Vtrim4..Vtrim0 and solving an op. The search is a successive approximation
 from the MSB that keeps a bit while VX12 is still below zero. The final code and its two neighbours
@@ -229,9 +229,15 @@ with an error. The deck solves with KLU, which halves each op's time against Spa
 takes 0.7 to 1.0 s and each op about 0.15 s, so a sample of 5 to 7 ops takes 1.5 to 2 s, or about
 2.3 model loads. `--transfer` takes about 6 s.
 
-The nodesets hold at tt and at ss and ff at 1.5 V. At ss 1.4 V -20 C and ss_rclow 1.4 V -20 C the
-first op settles in a spurious state (X's common mode far from VCM, or an overflow in the kit
-resistor's model), the guard stops the run, and no transfer is read there (signoff/pending).
+The tt file serves tt and every point above -20 C. At tt 1.4 V, ss 1.4 V, ss 1.5 V and ff 1.4 V,
+all at -20 C, the search starts instead from a node set of its own point
+(`benches/trim_nodeset_ss_1.4_-20.spice` and the like), because from the tt file the schematic can
+settle in a spurious state there or reach its op only by gmin stepping. `make nodesets` writes each
+of these files from the nominal part's power-up at that point (the supply and TRIM4 ramped from 0
+in 1 us, 30 us in all), leaves out the nodes that follow the code, and checks the state with
+guarded ops at codes 16 and 15. A listed point whose file is missing or garbled stops with an
+error. ss_rclow 1.4 V -20 C has no file, and its transfer stops on a spurious state. The
+offset_trimmed_cold row reads the trimmed offset at tt and ss at 1.4 V -20 C.
 
 The trimmed offset is held to 1.5 mV only at the supply and temperature where the search ran. The
 offset_trimmed row calibrates each sample at the point where it is read, and nothing binds a code

@@ -18,7 +18,7 @@ start-up, and benches/dc.sp, ac.sp, startup.sp on it at 27 points;
 | R1 | Uncascoded loads and DDT drains leave about 0.28 MOhm at e and f, so Gm R_ef is near 7 and both RX and gain rows fail. | `make hand`: doc/hand_analysis.md prints R_ef from simulated gds and Gm R_ef gm_out (>= 20 mS) at 27 points; benches/dc.sp (dc.gain) and benches/ac.sp (ac.rx12_ohm) on the schematic at 27 points | fixed on the schematic: signoff run on the step-2 netlist (doc/schematic_results.md, 2026-12-24) gives rx12 at most 143.05 Ohm (ff 1.4 V 85 C) and every step's gain 0.9798 to 0.9927 by ramp; held levels give 0.98005 to 0.99272 in the repair run (section 5). The common-mode run (signoff run on e793c99, doc/schematic_results.md) gives gain_xy 0.98873 to 0.99528, gain_xy_tc at least 0.98748 and rx12_tc at most 102.08 Ohm (ff 1.4 V 85 C), all met on the schematic. Extracted: step 4 | 0.2 step 1 (hand), step 2 (benches) |
 | R2 | Without a mirror per half, a common X move feeds back positively through the tail-less DDT and can latch X at a rail; Vcmirror must have a single owner. | benches/ac.sp X common-mode loop .ac at 27 points (gain and phase printed); benches/startup.sp from X = 0 and from X = VDD at 27 points; `make hand` prints Ve - Vf | fixed on the schematic: the hand run on e793c99 (doc/cell_hand.md) steps the X common-mode loop's reference at every point of both resistor passes, and the step decays at every point read (worst 0.344 a period at ss_rclow 1.4 V -20 C); the common-mode run (signoff run on e793c99, doc/schematic_results.md, 2026-12-24) gives startup 3.49 to 5.25 us at the 27 points and crossing_startup 4.53 to 4.70 us, each start and each release from a rail included. Two TC points of the hand run gave no operating point (pending noalay:design:hand_tc_refused_points) | 0.2 step 1 (Ve - Vf), step 2 |
 | R3 | The followers' body effect lifts Vs above VB, and a free native VGS swings about 3 x over corners and may change sign, taking Gm with it. | `make hand`: doc/hand_analysis.md prints Vs, Gm and the M5-M8 overdrive at +-100 mV at 27 points | open, unmet: `make hand` on f738237 (doc/hand_analysis.md, 2026-12-24) gives Vs 115 to 161 mV (138 mV at tt) and Gm by three forms against the .dc slope. The least M5-M8 overdrive is 36.9 mV at ss, 1.6 V, -20 C against 50 mV with a flat reference current, and 59.2 mV with a beta-multiplier current, which step 2 builds | 0.2 step 1 |
-| R4 | The offset budget left out its two largest terms, the load mirrors and the near-minimum natives, so about half the samples fall outside the trim range. | `make hand` prints offset sigma per matched group with the kit's slopes; 40-sample Monte Carlo on the schematic (`python3 -m noalay.fdccii.calibrate`, trim.offset_raw_mv) with its worst sample inside -38..+36 mV | open, unmet: `make hand` on the step-3 tree (doc/hand_analysis.md, 2026-12-25) gives the transconductor's untrimmed sigma 11.7 mV at tt (M1-M8, bias pairs, loads and the trim units) and 17.7 mV at ff 1.4 V 85 C against 10 mV; 40 samples of the transconductor give 10.05 mV. For the whole conveyor the hand run (doc/cell_hand.md) adds the top level's E/F pairs and gives 12.15 mV at tt, against a sigma of 10.67 mV over 39 samples of the sample run (`python -m noalay.fdccii.samples --samples 40 --jobs 2 --trim`, build/samples/mc.md); tests/test_cell_hand.py holds that ratio within 1.5 (1.14 here). The loads dominate (10.2 mV by hand). The step-3 run's greatest untrimmed \|VX12\| is 30.08 mV (sample 18), inside the -32.25..+31.15 mV range at tt, and every sample trims (offset_trimmed 1.464 mV at sample 25); 18 of 40 samples are over offset_untrimmed's 7 mV | 0.2 step 1, step 3 |
+| R4 | The offset budget left out its two largest terms, the load mirrors and the near-minimum natives, so about half the samples fall outside the trim range. | `make hand` prints offset sigma per matched group with the kit's slopes; 40-sample Monte Carlo on the schematic (`python3 -m noalay.fdccii.calibrate`, trim.offset_raw_mv) with its worst sample inside -38..+36 mV | open, unmet: `make hand` on the trim repair's netlist (2026-12-25, its document not kept, pending noalay:design:hand_docs_repair) gives the transconductor's untrimmed sigma 11.9 mV at tt (M1-M8, bias pairs, loads and the trim units) and 18.2 mV at ff 1.4 V 85 C against 10 mV, 11.13 mV over 40 samples of the transconductor. The repair runs' trim bench gives the whole conveyor 10.66 mV over 40 samples; cell_hand was not rerun on this netlist. The loads dominate by hand. The greatest untrimmed \|VX12\| is 28.26 mV (sample 18), inside the -33.94..+32.78 mV range at tt, and every sample trims at every point read (offset_trimmed 1.086 mV, offset_trimmed_cold 1.166 mV); 23 of 40 samples are over offset_untrimmed's 7 mV | 0.2 step 1, step 3, trim repair |
 | R5 | A beta-multiplier reference grows 1.5 to 2 x at 85 C, taking the supply current past 300 uA. | `make hand` prints supply current at 27 points; dc.idd_ua from benches/dc.sp at 27 points | open: the common-mode run (signoff run on e793c99, doc/schematic_results.md, 2026-12-24) gives supply_current 172.1 to 277.0 uA and supply_current_tc 299.25 uA at ff 1.6 V 85 C, both met, the second with under 1 uA to spare (pending noalay:design:supply_current_tc_margin); the hand run on e793c99 (doc/cell_hand.md) gives 318.1 uA there with the combined model's tc1, a sensitivity (pending noalay:review:F5_reference_spread) | 0.2 step 1 (reference chosen), step 2 |
 | R6 | One Miller capacitor cannot hold 15 MHz and 1 dB peaking across a 3 x Gm spread once C_ef (~0.2 pF) is counted. | benches/ac.sp on the schematic at 27 points: ac.f3db_mhz (worst at ss 85 C) and ac.peak_db (worst at ff -20 C, 1.6 V) | fixed on the schematic: signoff run on the step-2 netlist (doc/schematic_results.md, 2026-12-24) gives f3db 15.57 MHz at ss 1.4 V 85 C and peaking 0.87 dB at ff 1.6 V -20 C, with a Miller capacitor and a series resistor (doc/design.md, step 2, choice 7). Extracted: step 4 | 0.2 step 2 |
 | R7 | settle_us judged against the run's own end, and an offset read from a latched .op, both pass a dead part. | benches/startup.sp case from a latched start; tests/test_calibrate.py dead .op case (must exit non-zero); the no_startup [[fault]] | fixed on the schematic: benches/startup.sp judges the .op against the hand analysis's VCM, supply current, NB and NBB at every point and crossing, and each window's end against the .op (section 5, B5 and P5); tests/test_settle.py has latched and dead traces that must give 20, and tests/test_startup_bench.py a netlist without the beta multiplier's start-up device; the no_startup [[fault]] is caught in the step-3 run (20 us at all 27 points of the patched netlist). calibrate guards every op (X's common mode within 20 mV of VCM, the supply current within 20 % of the hand value plus 2 \|VX12\| / 10 kOhm), and tests/test_calibrate.py has dead, latched and garbled ops that must end non-zero and do. The start-up bench's own .op at ss_rclow 1.4 V -20 C is spurious in the step-3 run (doc/design.md, finding 47) | 0.2 step 2 (startup, no_startup), step 3 (calibrate) |
@@ -98,4 +98,5 @@ that became 55fca71 ("the repair run"), and the scratch runs of the same day nam
 | P3 | The 300 uA budget no longer follows the reference. | supply_current_tc and bandwidth rows, a branch budget | built: the hand run on e793c99 (doc/cell_hand.md) prints the supply current by branch at every point, each branch's greatest and least and what it adds at ff 1.6 V 85 C (TC); the cuts came from the bias lines and Z tails, not from the class AB stages, Z copies or bias pairs that add most there (doc/design.md, finding 43). supply_current_tc is met at 299.25 uA, under 1 uA to spare (pending noalay:design:supply_current_tc_margin) | common-mode repair |
 | P4 | The overload windows keep B5's blind spot. | a settle test at 9.5 us in each window | built: every window is 12 us (force at 12.0 and 24.5 us, 37 us in all); tests/test_settle.py passes 9.5 and 9.95 us and misses 10.05 us in each window | 0.2 step 2 repair |
 | P5 | VX12 in the end-state check measures nothing. | settle tests with a state 5 % off in each of e and f, the output stages' quiescent current and the transconductor's half current | built: VX12 is held to 1 mV, and the state rests on E, F, the output gate drives (1.5 mV) and the half currents (3 %) | 0.2 step 2 repair |
-| P6 | The trim DAC's step allowed a residual over the row. | the DAC's transfer and DNL at tt and its worst corner | met at the points read, unmet on samples: the transfer runs (`python3 -m noalay.fdccii.calibrate --transfer`, 2026-12-25) give at tt 1.5 V 27 C an LSB of 2.045 mV, steps 1.983 to 2.112 mV, worst DNL 0.033 LSB and a range of -32.25..+31.15 mV; the greatest step of the points read is 2.230 mV at ss 1.4 V 85 C (ff 1.5 V 27 C 2.181, ff 1.6 V -20 C 1.986 mV). Per sample the LSB follows Gm, and 9 of 40 samples have a step over 2.5 mV (greatest 3.935 mV, seed 25; pending noalay:design:trim_lsb_spread). ss 1.4 V -20 C gives no transfer (doc/design.md, finding 51) | 0.2 step 3 |
+| P6 | The trim DAC's step allowed a residual over the row. | the DAC's transfer and DNL at tt and its worst corner | met at the points read, unmet on samples: the transfer runs (`python3 -m noalay.fdccii.calibrate --transfer`, 2026-12-25, trim repair) give at tt 1.5 V 27 C an LSB of 2.152 mV, steps 2.101 to 2.222 mV, worst DNL 0.032 LSB and a range of -33.94..+32.78 mV; the greatest step of the nine points read is 2.369 mV at ff 1.6 V 85 C, and ss 1.4 V -20 C gives an LSB of 2.047 mV. Per sample 4 of 40 have a step over 2.5 mV (greatest 2.605 mV, seed 4; pending noalay:design:trim_lsb_spread), while the search's residual stays at 1.18 mV or less at seven points (doc/design.md, finding 50). ss_rclow 1.4 V -20 C gives no transfer (finding 51) | 0.2 step 3, trim repair |
+| T1 | The trim could not reach the widest sample at -20 C. | offset_trimmed_cold, tt and ss, 1.4 V, -20 C, 40 samples | met on the schematic: 1.166 mV worst (search runs); Vs servo and beta path drawn large (doc/design.md, finding 50) | trim repair |
