@@ -500,8 +500,8 @@ def write_nodesets(path, netlist, folder, report=say):
     # Raise the supply in a session of its own that starts from the state at code 16, and guard its op.
     # From the bench's coarse node set alone the raised op once settled with X2 rising with the supply.
     raised = vdd + SUPPLY_STEP
-    start_state = [f".nodeset v({name})={value:.10g}" for name, value in at_mid.items()
-                   if name not in following(at_mid, at_flipped)]
+    moving = following(at_mid, at_flipped)
+    start_state = [f".nodeset v({name})={value:.10g}" for name, value in at_mid.items() if name not in moving]
     deck = bench.compose(bench.read(BENCH), own_header(corner, raised, temp), Path(netlist).resolve())
     session, _, idd_ua = start(Path(folder) / "raised", with_nodesets(deck, start_state), raised, corner, temp, report)
     with session:

@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from noalay.export.spice import render
-from noalay.fdccii.sizing import (CELL, CONVEYOR, DDT_GATES, FIRST, FIRST_CONVEYOR, FIRST_REFERENCE, MIRRORS,
+from noalay.fdccii.sizing import (BETA_P, CELL, CONVEYOR, DDT_GATES, FIRST, FIRST_CONVEYOR, FIRST_REFERENCE, MIRRORS,
                                   PAIRS, PORTS, REFERENCE, TRIM, TRIM_CELL, TRIM_PINS, UNIT_N, UNIT_P, Size)
 from noalay.primitives import array
 
@@ -200,13 +200,13 @@ def reference_devices(ref=FIRST_REFERENCE):
     out.append(mos("mstart", ref.start, "VDD", "rs", "rb1", "VSS", "start-up device, lifts rb1"))
 
     # beta multiplier for R_s of the Vs servo
-    out.append(mos("mbp1", ref.beta_source, "PBB", "PBB", "VDD", "VDD", "beta multiplier diode"))
-    out.append(mos("mbp2", ref.beta_source, "NBI", "PBB", "VDD", "VDD", "beta multiplier copy"))
+    out.append(mos("mbp1", BETA_P, "PBB", "PBB", "VDD", "VDD", "beta multiplier diode"))
+    out.append(mos("mbp2", BETA_P, "NBI", "PBB", "VDD", "VDD", "beta multiplier copy"))
     out.append(mos("mbn1", ref.diode_n, "NBI", "NBI", "VSS", "VSS", "beta multiplier 1x"))
     wide = Size(ref.diode_n.model, ref.diode_n.w, ref.diode_n.l, ref.diode_n.series, ref.beta_ratio)
     out.append(mos("mbn2", wide, "PBB", "NBI", "rbt", "VSS", f"beta multiplier {ref.beta_ratio}x"))
     out.append(resistor("rbt", ref.beta_resistor, "rbt", "VSS", "beta multiplier resistor", segments=ref.beta_segments))
-    out.append(mos("mbp3", ref.beta_source, "NBB", "PBB", "VDD", "VDD", "beta copy feeding the NBB diode"))
+    out.append(mos("mbp3", BETA_P, "NBB", "PBB", "VDD", "VDD", "beta copy feeding the NBB diode"))
     out.append(mos("mbn3", ref.diode_n, "NBB", "NBB", "VSS", "VSS", "diode, sets NBB"))
     out.append(mos("mbsu", ref.beta_pullup, "rsb", "NBI", "VDD", "VDD", "beta start-up pull-up"))
     out.append(mos("mbsense", ref.beta_sense, "rsb", "NBI", "VSS", "VSS", "beta start-up sense"))
@@ -233,8 +233,8 @@ def conveyor_devices(cell=FIRST_CONVEYOR, sizing=FIRST):
     out.append(mos("micp", copies(UNIT_N, c.vcp_sinks), "VCP", "NB", "VSS", "VSS", "draws the VCP diode"))
     out.append(mos("mcp", c.vcp_diode, "VCP", "VCP", "VDD", "VDD", "VCP diode, p cascode gates"))
     out.append(mos("mibb", UNIT_N, "pbb", "NBB", "VSS", "VSS", "beta current out of the multiplier"))
-    out.append(mos("mpbb", c.beta_copy, "pbb", "pbb", "VDD", "VDD", "diode of the beta current"))
-    out.append(mos("miref", c.beta_copy, "IREF", "pbb", "VDD", "VDD", "feeds the Vs servo"))
+    out.append(mos("mpbb", BETA_P, "pbb", "pbb", "VDD", "VDD", "diode of the beta current"))
+    out.append(mos("miref", BETA_P, "IREF", "pbb", "VDD", "VDD", "feeds the Vs servo"))
 
     # class AB bias: the n stack sets VBN, the p stack VBP
     out.append(mos("mipt", UNIT_N, "PT", "NB", "VSS", "VSS", "draws the top-source diode"))

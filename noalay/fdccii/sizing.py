@@ -122,6 +122,10 @@ TRIM_PINS = ("TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0")
 UNIT_P = Size("pfet_01v8_lvt", 8, 4)
 UNIT_N = Size("nfet_01v8_lvt", 8, 4, series=3)
 
+# the beta current's p mirror, from the multiplier to the Vs servo, at four times a unit source's area,
+# because its current sets Vs
+BETA_P = Size("pfet_01v8_lvt", 16, 8)
+
 
 @dataclass
 class Reference:
@@ -144,16 +148,12 @@ class Reference:
     beta_resistor: Resistor = Resistor("res_xhigh_po_1p41", 1.41, 13.7)
     beta_segments: int = 2
     beta_ratio: int = 4
-    # the multiplier's p mirror at four times a unit source's area, because its current sets Vs
-    beta_source: Size = Size("pfet_01v8_lvt", 16, 8)
 
 
 @dataclass
 class Conveyor:
     """Everything of the conveyor outside the transconductor and the reference."""
     vcm_source: Size = Size("pfet_01v8_lvt", 20, 4)
-    # the beta current's diode and its copy into the Vs servo, as the multiplier's p mirror
-    beta_copy: Size = Size("pfet_01v8_lvt", 16, 8)
     vcm_replica: Size = Size("nfet_01v8_lvt", 3, 8)
     vcn_source: Size = Size("pfet_01v8_lvt", 8, 4)
     vcn_diode: Size = Size("nfet_01v8_lvt", 0.53, 8)
